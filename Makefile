@@ -1,0 +1,50 @@
+# ------------------------------------------------------------------------------
+# Makefile    build, simulate and sign off prompt-rail
+# ------------------------------------------------------------------------------
+
+PYTHON  ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+NETLIST := build/rail_ctrl/rail_ctrl.spice
+
+.PHONY: all deps netlist test sim signoff check clean
+
+all: netlist
+
+# ------------------------------------------------------------------------------
+# Set-up
+# ------------------------------------------------------------------------------
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
+
+# ------------------------------------------------------------------------------
+# Control logic onto the kit's cells
+# ------------------------------------------------------------------------------
+netlist: $(NETLIST)
+
+$(NETLIST): rtl/rail_ctrl.sv synth/rail_ctrl.ys synth/rail_ctrl.sh
+	bash synth/rail_ctrl.sh
+
+# ------------------------------------------------------------------------------
+# Tests and simulation
+# ------------------------------------------------------------------------------
+test: deps
+	$(PYTHON) -m pytest -q
+
+sim: deps netlist
+	signoff sim signoff/prompt_rail.toml top --corner tt
+	signoff sim signoff/prompt_rail.toml wake --corner tt
+	$(PYTHON) scripts/plot_wake.py build/signoff/prompt_rail.sim.wake build/plots/wake_tt.png
+
+signoff: netlist
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+check: deps netlist test
+	@echo "== open items (signoff/pending)"
+	@cat signoff/pending
+	@$(MAKE) --no-print-directory signoff
+
+clean:
+	rm -rf build

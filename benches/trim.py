@@ -1,0 +1,211 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# trim.py    production trim on the transistors, then the range sweep
+# ------------------------------------------------------------------------------
+"""Trims the whole regulator at 27 C, 1.8 V and 1 mA with the production
+routine, then sweeps VOUT over -20 to 85 C at VIN 1.62, 1.8 and 1.98 V.
+
+Every ngspice run uses the same deck text and the same seed, so each reading
+sees the same mismatch sample as the sweep. Figures go to stdout as
+'name = value'; everything else goes to stderr."""
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from prompt_rail.trim import TrimError, trim  # noqa: E402
+
+# ------------------------------------------------------------------------------
+# Conditions
+# ------------------------------------------------------------------------------
+TARGET_V      = 1.2
+TRIM_TEMP_C   = 27.0
+TRIM_VIN_V    = 1.8
+LOAD_A        = 1e-3
+NOMINAL_CODE  = 16
+SWEEP_VIN_V   = (1.62, 1.8, 1.98)
+SWEEP_TEMPS_C = (-20.0, 85.0, 15.0)      # start, stop, step of .dc temp
+
+DECK = """\
+* trim deck
+.include {header}
+.include {netlist}
+.include {root}/design/prompt_rail.spice
+.include {root}/design/ldo_loop.spice
+.include {root}/benches/lib/domain_load.spice
+
+xdut vin en trim0 trim1 trim2 trim3 trim4 vout 0 prompt_rail
+xload vout 0 domain_load
+iload vout 0 {load}
+
+vsupply vin      0 {vin}
+vpins   hi_drive 0 {vin}
+ren     hi_drive en 1k
+{trim_pins}
+
+.control
+{commands}
+.endc
+
+.end
+"""
+
+
+def trim_pins():
+    lines = []
+    for bit in range(5):
+        lines.append(f"vtrim{bit} trim{bit}_drive 0 0")
+        lines.append(f"rtrim{bit} trim{bit}_drive trim{bit} 1k")
+    return "\n".join(lines)
+
+
+def set_code(code, vin):
+    return "\n".join(
+        f"alter vtrim{bit} dc={vin if (code >> bit) & 1 else 0}" for bit in range(5)
+    )
+
+
+def set_supply(vin):
+    return f"alter vsupply dc={vin}\nalter vpins dc={vin}"
+
+
+# ------------------------------------------------------------------------------
+# ngspice runs
+# ------------------------------------------------------------------------------
+class Bench:
+    def __init__(self):
+        try:
+            self.header = os.environ["SIGNOFF_HEADER"]
+            self.netlist = os.environ["SIGNOFF_NETLIST"]
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+        except KeyError as missing:
+            raise SystemExit(f"error: {missing} is not set; run this bench through signoff")
+        self.runs = 0
+
+    def run(self, commands, tag):
+        self.runs += 1
+        deck = self.folder / f"{tag}.sp"
+        deck.write_text(DECK.format(
+            header=self.header, netlist=self.netlist, root=ROOT,
+            load=LOAD_A, vin=TRIM_VIN_V, trim_pins=trim_pins(), commands=commands))
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.folder,
+                                capture_output=True, text=True)
+        (self.folder / f"{tag}.log").write_text(result.stdout + result.stderr)
+        if result.returncode != 0:
+            raise SystemExit(f"error: ngspice failed on {tag} (exit {result.returncode})")
+        return result.stdout
+
+    def reading(self, code):
+        """VOUT at the trim condition for one code."""
+        commands = "\n".join([
+            "set num_threads=1",
+            f"option temp={TRIM_TEMP_C}",
+            set_supply(TRIM_VIN_V),
+            set_code(code, TRIM_VIN_V),
+            "op",
+            "let reading = v(vout)",
+            'echo "reading = $&reading"',
+        ])
+        return parse(self.run(commands, f"read_{code:02d}"), ["reading"])["reading"]
+
+    def sweep(self, code):
+        """VOUT over temperature at each supply, as rows of (vin, temp, vout)."""
+        start, stop, step = SWEEP_TEMPS_C
+        commands = ["set num_threads=1"]
+        for index, vin in enumerate(SWEEP_VIN_V):
+            commands += [
+                set_supply(vin),
+                set_code(code, vin),
+                f"dc temp {start} {stop} {step}",
+                f"wrdata sweep_{index}.txt v(vout)",
+            ]
+        self.run("\n".join(commands), "sweep")
+        rows = []
+        for index, vin in enumerate(SWEEP_VIN_V):
+            path = self.folder / f"sweep_{index}.txt"
+            if not path.exists():
+                raise SystemExit(f"error: {path.name} was not written")
+            values = read_columns(path)
+            expected = int(round((stop - start) / step)) + 1
+            if len(values) != expected:
+                raise SystemExit(f"error: {path.name} holds {len(values)} points, not {expected}")
+            rows += [(vin, temp, vout) for temp, vout in values]
+        return rows
+
+
+def parse(text, names):
+    found = {}
+    for line in text.splitlines():
+        parts = line.split("=")
+        if len(parts) == 2 and parts[0].strip() in names:
+            try:
+                found[parts[0].strip()] = float(parts[1])
+            except ValueError:
+                raise SystemExit(f"error: unreadable figure line '{line}'")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SystemExit(f"error: ngspice printed no {', '.join(missing)}")
+    return found
+
+
+def read_columns(path):
+    values = []
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            temp, vout = float(fields[0]), float(fields[1])
+        except (ValueError, IndexError):
+            raise SystemExit(f"error: unreadable line in {path.name}: '{line}'")
+        if not (math.isfinite(temp) and math.isfinite(vout)):
+            raise SystemExit(f"error: non-finite value in {path.name}")
+        values.append((temp, vout))
+    return values
+
+
+# ------------------------------------------------------------------------------
+# Trim, then sweep
+# ------------------------------------------------------------------------------
+def main():
+    bench = Bench()
+
+    untrimmed = bench.reading(NOMINAL_CODE)
+    cache = {NOMINAL_CODE: untrimmed}
+
+    def measure(code):
+        if code not in cache:
+            cache[code] = bench.reading(code)
+        return cache[code]
+
+    try:
+        result = trim(measure, target=TARGET_V)
+    except TrimError as error:
+        raise SystemExit(f"error: trim failed: {error}")
+
+    if result.out_of_range:
+        print(f"note: the target lies outside the trim range, code {result.code} is the end",
+              file=sys.stderr)
+
+    rows = bench.sweep(result.code)
+    for vin, temp, vout in rows:
+        print(f"  vin {vin:.2f} V  temp {temp:6.1f} C  vout {vout:.5f} V", file=sys.stderr)
+
+    trimmed = result.readings[result.code]
+    vouts = [vout for _, _, vout in rows]
+    print(f"code = {result.code}")
+    print(f"readings = {len(result.readings)}")
+    print(f"out_of_range = {int(result.out_of_range)}")
+    print(f"untrimmed_err_pct = {100 * (untrimmed - TARGET_V) / TARGET_V:.4f}")
+    print(f"trimmed_err_pct = {100 * (trimmed - TARGET_V) / TARGET_V:.4f}")
+    print(f"vout_min_v = {min(vouts):.6f}")
+    print(f"vout_max_v = {max(vouts):.6f}")
+
+
+if __name__ == "__main__":
+    main()
