@@ -21,7 +21,7 @@ deps:
 # ------------------------------------------------------------------------------
 netlist: $(NETLIST)
 
-$(NETLIST): rtl/rail_ctrl.sv synth/rail_ctrl.ys synth/rail_ctrl.sh
+$(NETLIST): rtl/rail_ctrl.sv synth/rail_ctrl.ys synth/rail_ctrl.sh synth/gates_to_spice.py
 	bash synth/rail_ctrl.sh
 
 # ------------------------------------------------------------------------------

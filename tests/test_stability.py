@@ -36,7 +36,7 @@ def two_pole_margin(dc_gain, pole_1, pole_2):
     return margin, crossover
 
 
-def broken_loop(freq, drive, source_z, load_z):
+def broken_loop(drive, source_z, load_z):
     """Injection readings of a driver (open-circuit gain -drive behind
     source_z) loaded by load_z, with ngspice's sign of i(Vinj)."""
     ratio = source_z / load_z
@@ -75,7 +75,7 @@ def analytic_case(freq=FREQ):
     truth = drive * load_z / (source_z + load_z)
     parallel = SOURCE_R * LOAD_R / (SOURCE_R + LOAD_R)
     node_pole = 1 / (2 * np.pi * parallel * (SOURCE_C + LOAD_C))
-    return broken_loop(freq, drive, source_z, load_z), truth, \
+    return broken_loop(drive, source_z, load_z), truth, \
         two_pole_margin(CHAIN_GM * parallel, CHAIN_POLE, node_pole)
 
 

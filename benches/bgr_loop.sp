@@ -1,0 +1,118 @@
+Reference amplifier loop bench
+* ------------------------------------------------------------------------------
+* bgr_loop.sp    A1 loop gain by double injection at amp_out
+* ------------------------------------------------------------------------------
+
+.include "design/bgr_core.spice"
+.include "design/vref_trim.spice"
+
+.param vac = 1
+.param iac = 0
+
+* Diode-node guesses keep the operating point off the zero-current state
+.nodeset v(xbgr.node_a)=0.7 v(xbgr.node_b)=0.7 v(xbgr.node_q2)=0.64
+
+* ------------------------------------------------------------------------------
+* Supply, enable and code 16
+* ------------------------------------------------------------------------------
+
+vvin vin 0 {vdd}
+
+ren_a  vin en_a 1k
+ren_n  en_n 0   1k
+
+rsel16 vin sel16 1k
+rsel00 sel0  0 1k
+rsel01 sel1  0 1k
+rsel02 sel2  0 1k
+rsel03 sel3  0 1k
+rsel04 sel4  0 1k
+rsel05 sel5  0 1k
+rsel06 sel6  0 1k
+rsel07 sel7  0 1k
+rsel08 sel8  0 1k
+rsel09 sel9  0 1k
+rsel10 sel10 0 1k
+rsel11 sel11 0 1k
+rsel12 sel12 0 1k
+rsel13 sel13 0 1k
+rsel14 sel14 0 1k
+rsel15 sel15 0 1k
+rsel17 sel17 0 1k
+rsel18 sel18 0 1k
+rsel19 sel19 0 1k
+rsel20 sel20 0 1k
+rsel21 sel21 0 1k
+rsel22 sel22 0 1k
+rsel23 sel23 0 1k
+rsel24 sel24 0 1k
+rsel25 sel25 0 1k
+rsel26 sel26 0 1k
+rsel27 sel27 0 1k
+rsel28 sel28 0 1k
+rsel29 sel29 0 1k
+rsel30 sel30 0 1k
+rsel31 sel31 0 1k
+
+* ------------------------------------------------------------------------------
+* Reference with the loop broken at amp_out
+* ------------------------------------------------------------------------------
+
+xbgr vin 0 en_a en_n amp_out gate i_out r3_top ibias bgr_core
+xtrim i_out r3_top
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
++ sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31
++ vref 0 vin vref_trim
+
+* Driver amp_out, load gate
+vinj gate amp_out dc 0 ac {vac}
+iinj 0    amp_out dc 0 ac {iac}
+
+* ------------------------------------------------------------------------------
+* Next-stage loads
+* ------------------------------------------------------------------------------
+
+xload_vref 0 vref 0 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xload_ibias ibias ibias 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ------------------------------------------------------------------------------
+* Runs
+* ------------------------------------------------------------------------------
+
+.control
+set num_threads=1
+save v(amp_out) v(gate) v(vref) i(vinj)
+
+* Operating point
+op
+let level = v(vref)
+if level < 0.7
+  echo "error: operating point off the reference level"
+  quit 1
+end
+set dc_level = "$&level"
+
+* Voltage injection
+alterparam vac = 1
+alterparam iac = 0
+reset
+ac dec 40 10 1g
+set voltage_run = "$curplot"
+
+* Current injection
+alterparam vac = 0
+alterparam iac = 1
+reset
+ac dec 40 10 1g
+let vd = {$voltage_run}.v(amp_out)
+let vl = {$voltage_run}.v(gate)
+let iv = i(vinj)
+
+set wr_singlescale
+set wr_vecnames
+wrdata bgr.loop vd vl iv
+
+echo "vref_dc_v = $dc_level"
+.endc
+
+.end

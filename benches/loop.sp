@@ -1,0 +1,146 @@
+Regulator loop gain by double injection
+* ------------------------------------------------------------------------------
+* loop.sp    regulator loop gain at 0.1 mA, 10 mA and no load
+* ------------------------------------------------------------------------------
+
+.include design/bgr_core.spice
+.include design/vref_trim.spice
+.include design/error_amp.spice
+.include design/pass_device.spice
+.include design/fb_divider.spice
+.include design/ldo_loop.spice
+.include benches/lib/domain_load.spice
+
+.param vac = 1
+.param iac = 0
+
+* ------------------------------------------------------------------------------
+* Reference and trim tap, code 16
+* ------------------------------------------------------------------------------
+
+xbgr vin 0 en_a en_n bgr_gate bgr_gate i_out r3_top ibias bgr_core
+xtrim i_out r3_top
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
++ sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31
++ vref 0 vin vref_trim
+
+* ------------------------------------------------------------------------------
+* Loop, broken between fb_sense and fb_amp
+* ------------------------------------------------------------------------------
+
+xloop vin 0 en_a en_n vref ibias vout fb_d fb_l ldo_loop
+
+vinj fb_l fb_d dc 0 ac {vac}
+iinj 0    fb_d dc 0 ac {iac}
+
+* Wire-load estimates of the routes between blocks
+cw_vref  vref  0 30f
+cw_ibias ibias 0 30f
+cw_fb    fb_d  0 20f
+
+* ------------------------------------------------------------------------------
+* Load
+* ------------------------------------------------------------------------------
+
+xdomain vout 0 domain_load
+rload   vout 0 12k
+
+* ------------------------------------------------------------------------------
+* Supply, enable and code
+* ------------------------------------------------------------------------------
+
+vsupply vin 0 {vdd}
+ren_a vin  en_a 1k
+ren_n en_n 0    1k
+
+rsel00 sel0 0 1k
+rsel01 sel1 0 1k
+rsel02 sel2 0 1k
+rsel03 sel3 0 1k
+rsel04 sel4 0 1k
+rsel05 sel5 0 1k
+rsel06 sel6 0 1k
+rsel07 sel7 0 1k
+rsel08 sel8 0 1k
+rsel09 sel9 0 1k
+rsel10 sel10 0 1k
+rsel11 sel11 0 1k
+rsel12 sel12 0 1k
+rsel13 sel13 0 1k
+rsel14 sel14 0 1k
+rsel15 sel15 0 1k
+rsel16 vin   sel16 1k
+rsel17 sel17 0 1k
+rsel18 sel18 0 1k
+rsel19 sel19 0 1k
+rsel20 sel20 0 1k
+rsel21 sel21 0 1k
+rsel22 sel22 0 1k
+rsel23 sel23 0 1k
+rsel24 sel24 0 1k
+rsel25 sel25 0 1k
+rsel26 sel26 0 1k
+rsel27 sel27 0 1k
+rsel28 sel28 0 1k
+rsel29 sel29 0 1k
+rsel30 sel30 0 1k
+rsel31 sel31 0 1k
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(fb_d) v(fb_l) i(vinj) v(vout) v(vref)
+
+* Domain resistor 1.2 V / I_load; 1e15 ohm stands for no load
+let failures = 0
+foreach rdomain 12e3 120 1e15
+  let rvalue = $rdomain
+  set case = noload
+  if rvalue = 12e3
+    set case = light
+  end
+  if rvalue = 120
+    set case = heavy
+  end
+  alter rload = $rdomain
+
+  * operating point
+  op
+  let vout_dc = v(vout)
+  let vref_dc = v(vref)
+  echo "vout_{$case}_v = $&vout_dc"
+  set vref_text = "$&vref_dc"
+
+  * A reference outside its range gives margins of some other circuit
+  if vref_dc < 0.7 or vref_dc > 0.9
+    echo "error: vref $&vref_dc V is outside its range"
+    quit 1
+  end
+
+  * voltage injection
+  alter @vinj[acmag] = 1
+  alter @iinj[acmag] = 0
+  ac dec 20 10 1g
+  set voltplot = $curplot
+
+  * current injection
+  alter @vinj[acmag] = 0
+  alter @iinj[acmag] = 1
+  ac dec 20 10 1g
+  let vd = {$voltplot}.v(fb_d)
+  let vl = {$voltplot}.v(fb_l)
+  let iv = i(vinj)
+  if length(vd) < 161 or length(iv) < 161
+    let failures = failures + 1
+  end
+  wrdata {$case}.loop vd vl iv
+end
+echo "vref_v = $vref_text"
+
+if failures > 0
+  echo "error: an AC analysis failed"
+  quit 1
+end
+.endc
+.end

@@ -1,0 +1,203 @@
+* ------------------------------------------------------------------------------
+* bgr_core.spice    current-mode bandgap core with start-up
+* ------------------------------------------------------------------------------
+
+* ------------------------------------------------------------------------------
+* Resistor unit strings
+* ------------------------------------------------------------------------------
+
+* Every core resistor and the trim ladder use this one res_high_po unit
+* (w 1.41, l 8, about 2.1 kohm), so their ratios track over process and
+* temperature. Ten units in series make one string.
+.subckt bgr_core_string10 top bottom gnd
+xr0  top n1     gnd sky130_fd_pr__res_high_po w=1.41 l=8
+xr1  n1  n2     gnd sky130_fd_pr__res_high_po w=1.41 l=8
+xr2  n2  n3     gnd sky130_fd_pr__res_high_po w=1.41 l=8
+xr3  n3  n4     gnd sky130_fd_pr__res_high_po w=1.41 l=8
+xr4  n4  n5     gnd sky130_fd_pr__res_high_po w=1.41 l=8
+xr5  n5  n6     gnd sky130_fd_pr__res_high_po w=1.41 l=8
+xr6  n6  n7     gnd sky130_fd_pr__res_high_po w=1.41 l=8
+xr7  n7  n8     gnd sky130_fd_pr__res_high_po w=1.41 l=8
+xr8  n8  n9     gnd sky130_fd_pr__res_high_po w=1.41 l=8
+xr9  n9  bottom gnd sky130_fd_pr__res_high_po w=1.41 l=8
+.ends bgr_core_string10
+
+.subckt bgr_core vin gnd en_a en_n amp_out gate i_out r3_top ibias
+
+* ------------------------------------------------------------------------------
+* PNP pair, 1:8
+* ------------------------------------------------------------------------------
+
+* Q2 is eight separate units so that each draws its own mismatch; the array
+* is drawn 3 by 3 with Q1 at the centre.
+xq1  gnd gnd node_a  sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2a gnd gnd node_q2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2b gnd gnd node_q2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2c gnd gnd node_q2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2d gnd gnd node_q2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2e gnd gnd node_q2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2f gnd gnd node_q2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2g gnd gnd node_q2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2h gnd gnd node_q2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+
+* ------------------------------------------------------------------------------
+* R1, 13 units
+* ------------------------------------------------------------------------------
+
+xr1s  node_b r1_10  gnd bgr_core_string10
+xr1a  r1_10  r1_11  gnd sky130_fd_pr__res_high_po w=1.41 l=8
+xr1b  r1_11  r1_12  gnd sky130_fd_pr__res_high_po w=1.41 l=8
+xr1c  r1_12  node_q2 gnd sky130_fd_pr__res_high_po w=1.41 l=8
+
+* ------------------------------------------------------------------------------
+* R2a and R2b, 130 units each
+* ------------------------------------------------------------------------------
+
+xr2a00 node_a r2a_1  gnd bgr_core_string10
+xr2a01 r2a_1  r2a_2  gnd bgr_core_string10
+xr2a02 r2a_2  r2a_3  gnd bgr_core_string10
+xr2a03 r2a_3  r2a_4  gnd bgr_core_string10
+xr2a04 r2a_4  r2a_5  gnd bgr_core_string10
+xr2a05 r2a_5  r2a_6  gnd bgr_core_string10
+xr2a06 r2a_6  r2a_7  gnd bgr_core_string10
+xr2a07 r2a_7  r2a_8  gnd bgr_core_string10
+xr2a08 r2a_8  r2a_9  gnd bgr_core_string10
+xr2a09 r2a_9  r2a_10 gnd bgr_core_string10
+xr2a10 r2a_10 r2a_11 gnd bgr_core_string10
+xr2a11 r2a_11 r2a_12 gnd bgr_core_string10
+xr2a12 r2a_12 gnd    gnd bgr_core_string10
+
+xr2b00 node_b r2b_1  gnd bgr_core_string10
+xr2b01 r2b_1  r2b_2  gnd bgr_core_string10
+xr2b02 r2b_2  r2b_3  gnd bgr_core_string10
+xr2b03 r2b_3  r2b_4  gnd bgr_core_string10
+xr2b04 r2b_4  r2b_5  gnd bgr_core_string10
+xr2b05 r2b_5  r2b_6  gnd bgr_core_string10
+xr2b06 r2b_6  r2b_7  gnd bgr_core_string10
+xr2b07 r2b_7  r2b_8  gnd bgr_core_string10
+xr2b08 r2b_8  r2b_9  gnd bgr_core_string10
+xr2b09 r2b_9  r2b_10 gnd bgr_core_string10
+xr2b10 r2b_10 r2b_11 gnd bgr_core_string10
+xr2b11 r2b_11 r2b_12 gnd bgr_core_string10
+xr2b12 r2b_12 gnd    gnd bgr_core_string10
+
+* ------------------------------------------------------------------------------
+* R3 main, 79 6/7 units
+* ------------------------------------------------------------------------------
+
+* The last 6/7 unit (one unit beside a string of six) sets code 16 to 0.800 V
+* at tt, 27 C.
+xr3s0 r3_top r3_1  gnd bgr_core_string10
+xr3s1 r3_1   r3_2  gnd bgr_core_string10
+xr3s2 r3_2   r3_3  gnd bgr_core_string10
+xr3s3 r3_3   r3_4  gnd bgr_core_string10
+xr3s4 r3_4   r3_5  gnd bgr_core_string10
+xr3s5 r3_5   r3_6  gnd bgr_core_string10
+xr3s6 r3_6   r3_7  gnd bgr_core_string10
+xr3a  r3_7   r3_8  gnd sky130_fd_pr__res_high_po w=1.41 l=8
+xr3b  r3_8   r3_9  gnd sky130_fd_pr__res_high_po w=1.41 l=8
+xr3c  r3_9   r3_10 gnd sky130_fd_pr__res_high_po w=1.41 l=8
+xr3d  r3_10  r3_11 gnd sky130_fd_pr__res_high_po w=1.41 l=8
+xr3e  r3_11  r3_12 gnd sky130_fd_pr__res_high_po w=1.41 l=8
+xr3f  r3_12  r3_13 gnd sky130_fd_pr__res_high_po w=1.41 l=8
+xr3g  r3_13  r3_14 gnd sky130_fd_pr__res_high_po w=1.41 l=8
+xr3h  r3_14  r3_15 gnd sky130_fd_pr__res_high_po w=1.41 l=8
+xr3i  r3_15  r3_16 gnd sky130_fd_pr__res_high_po w=1.41 l=8
+xr3j  r3_16  gnd   gnd sky130_fd_pr__res_high_po w=1.41 l=8
+xr3k  r3_16  r3_17 gnd sky130_fd_pr__res_high_po w=1.41 l=8
+xr3l  r3_17  r3_18 gnd sky130_fd_pr__res_high_po w=1.41 l=8
+xr3m  r3_18  r3_19 gnd sky130_fd_pr__res_high_po w=1.41 l=8
+xr3n  r3_19  r3_20 gnd sky130_fd_pr__res_high_po w=1.41 l=8
+xr3o  r3_20  r3_21 gnd sky130_fd_pr__res_high_po w=1.41 l=8
+xr3p  r3_21  gnd   gnd sky130_fd_pr__res_high_po w=1.41 l=8
+
+* ------------------------------------------------------------------------------
+* PMOS mirror
+* ------------------------------------------------------------------------------
+
+* 190 um2 a leg keeps one-sigma leg mismatch near 0.25%; lvt leaves
+* headroom above i_out at 1.62 V, ss, -20 C
+xm_a   node_a gate vin vin sky130_fd_pr__pfet_01v8_lvt w=10 l=19 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm_b   node_b gate vin vin sky130_fd_pr__pfet_01v8_lvt w=10 l=19 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm_out i_out  gate vin vin sky130_fd_pr__pfet_01v8_lvt w=10 l=19 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* Bias leg for the error amplifier at the core's current density; matching
+* does not matter here, so it is small to keep the gate capacitance down
+xm_ibias ibias gate vin vin sky130_fd_pr__pfet_01v8_lvt w=2.1 l=4 ad=0.609 as=0.609 pd=4.78 ps=4.78
+
+* ------------------------------------------------------------------------------
+* Amplifier A1
+* ------------------------------------------------------------------------------
+
+* Tail bias, a mirror leg of about 1 uA into an NMOS diode. The 200 kohm
+* source resistor limits the tail when the gates are low. Without it the tail
+* outgrows the load diode and A1 latches with the core fully on (seen on the
+* VIN ramp at tt and ff, -20 C).
+xr_a1_deg0  vin     a1_deg1 gnd sky130_fd_pr__res_high_po w=0.35 l=110
+xr_a1_deg1  a1_deg1 a1_deg  gnd sky130_fd_pr__res_high_po w=0.35 l=110
+xm_a1_leg   a1_bias gate    a1_deg vin sky130_fd_pr__pfet_01v8_lvt w=1.4 l=4 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xm_a1_diode a1_bias a1_bias gnd gnd sky130_fd_pr__nfet_01v8     w=8   l=4  ad=2.32  as=2.32  pd=16.58 ps=16.58
+xm_a1_tail  a1_tail a1_bias gnd gnd sky130_fd_pr__nfet_01v8     w=16  l=4  ad=4.64  as=4.64  pd=32.58 ps=32.58
+
+* Input pair, lvt for common mode down to 0.59 V at ss, -20 C, and sized for
+* an offset near 0.55 mV one sigma
+xm_a1_inp a1_mirror node_b a1_tail gnd sky130_fd_pr__nfet_01v8_lvt w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xm_a1_inn amp_out   node_a a1_tail gnd sky130_fd_pr__nfet_01v8_lvt w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* Load at the mirror's current density, so the balanced output sits at the
+* gate voltage that the core needs
+xm_a1_ld a1_mirror a1_mirror vin vin sky130_fd_pr__pfet_01v8_lvt w=2.2 l=19 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xm_a1_lo amp_out   a1_mirror vin vin sky130_fd_pr__pfet_01v8_lvt w=2.2 l=19 ad=0.638 as=0.638 pd=4.98 ps=4.98
+
+* ------------------------------------------------------------------------------
+* Start-up leg
+* ------------------------------------------------------------------------------
+
+* Replica leg, about 1.3 uA at nominal, into 580 kohm, so sense sits near
+* 0.75 V at tt, 27 C. The lvt detector trips near 0.42 V there.
+xm_su_rep sense gate vin vin sky130_fd_pr__pfet_01v8_lvt w=0.52 l=4 ad=0.1508 as=0.1508 pd=1.62 ps=1.62
+xr_su0 sense su_1  gnd sky130_fd_pr__res_high_po w=0.35 l=105
+xr_su1 su_1  su_2  gnd sky130_fd_pr__res_high_po w=0.35 l=105
+xr_su2 su_2  su_3  gnd sky130_fd_pr__res_high_po w=0.35 l=105
+xr_su3 su_3  su_4  gnd sky130_fd_pr__res_high_po w=0.35 l=105
+xr_su4 su_4  su_5  gnd sky130_fd_pr__res_high_po w=0.35 l=105
+xr_su5 su_5  gnd   gnd sky130_fd_pr__res_high_po w=0.35 l=105
+
+* Detector, a weak long PMOS against an lvt NMOS
+xm_su_en  su_pu  en_n  vin   vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_su_pu  ctrl   sense su_pu vin sky130_fd_pr__pfet_01v8 w=0.42 l=8   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_su_det ctrl   sense gnd   gnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Pull-down on the mirror gates. L = 2 balances the wake at ss: shorter
+* overshoots at 85 C before the replica releases, longer is slow at -20 C.
+xm_su_pull gate ctrl gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* The A1 load diode is dragged down with the gates. Left alone it sits near
+* VIN at enable and needs over a microsecond to discharge, while A1 drives
+* the core further on.
+xm_su_track a1_mirror ctrl gate gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ------------------------------------------------------------------------------
+* Power-down
+* ------------------------------------------------------------------------------
+
+xm_pd_gate gate    en_a vin vin sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xm_pd_amp  amp_out en_a vin vin sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+
+* Sense is discharged while off, so a quick re-enable starts at once
+xm_pd_sense sense en_n gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_pd_ctrl  ctrl  en_n gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+
+* wire-load estimates
+cw_gate    gate    gnd 40f
+cw_amp_out amp_out gnd 10f
+cw_node_a  node_a  gnd 15f
+cw_node_b  node_b  gnd 15f
+cw_i_out   i_out   gnd 20f
+cw_ibias   ibias   gnd 30f
+
+.ends bgr_core

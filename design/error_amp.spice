@@ -1,0 +1,102 @@
+* ------------------------------------------------------------------------------
+* error_amp.spice    two-stage Miller error amplifier of the regulator
+* ------------------------------------------------------------------------------
+
+.subckt error_amp vin gnd en_a en_n inp inn ibias out
+
+* ------------------------------------------------------------------------------
+* Bias
+* ------------------------------------------------------------------------------
+
+* ibias (4.5 uA) arrives from a mirror leg of the reference
+xmb    ibias ibias gnd   gnd sky130_fd_pr__nfet_01v8     w=4  l=2
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Tail at four units, 18 uA, for pass-gate slew through Cc
+xm5    tail  ibias gnd   gnd sky130_fd_pr__nfet_01v8     w=16 l=2 nf=4
++ ad=2.32 as=3.48 pd=17.16 ps=25.74
+
+* ------------------------------------------------------------------------------
+* First stage
+* ------------------------------------------------------------------------------
+
+* Moderate inversion gives gm1 near 150 uS at 9 uA; 32 um2 a side for offset
+xm1    out1  inp   tail  gnd sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=2
++ ad=2.32 as=4.64 pd=16.58 ps=33.16
+xm2    pg    inn   tail  gnd sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=2
++ ad=2.32 as=4.64 pd=16.58 ps=33.16
+
+* Mirror load, diode on the inn side so that inp is non-inverting overall
+xm3    pmir  pg    vin   vin sky130_fd_pr__pfet_01v8_lvt w=6  l=1
++ ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm4    out1  pg    vin   vin sky130_fd_pr__pfet_01v8_lvt w=6  l=1
++ ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* The diode is closed through 28 kohm, so the balanced out1 sits 0.25 V above
+* the mirror gate. The second stage then idles near its threshold, and at
+* wake-up the pass gate cannot fall far beyond the no-load level.
+xrl    pmir  pg    gnd   sky130_fd_pr__res_high_po w=1 l=85
+
+* ------------------------------------------------------------------------------
+* Second stage
+* ------------------------------------------------------------------------------
+
+* Sized to carry 27 uA at the shifted out1 level, so the first stage sits
+* balanced; gm2 sets the pass-gate pole
+xm7    out   out1  vin   vin sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 nf=2
++ ad=4.35 as=8.7 pd=30.58 ps=61.16
+* Sink of 27 uA, twelve units of the replica diode
+xm6    out   nsink gnd   gnd sky130_fd_pr__nfet_01v8     w=24 l=1 nf=6
++ ad=3.48 as=4.64 pd=25.74 ps=34.32
+
+* ------------------------------------------------------------------------------
+* Compensation
+* ------------------------------------------------------------------------------
+
+* Rz about 20 kohm
+xrz    out1  zc    gnd   sky130_fd_pr__res_high_po w=1 l=61
+* Cc 25 pF, five 5 pF MIM units
+xcc0   zc    out   sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcc1   zc    out   sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcc2   zc    out   sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcc3   zc    out   sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcc4   zc    out   sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* ------------------------------------------------------------------------------
+* Sink bias from a replica of the input side
+* ------------------------------------------------------------------------------
+
+* The sink only conducts once a quarter-size copy of the inn transistor does,
+* so while vref is still below the input range the pass gate is never pulled
+* down and VOUT cannot run away towards VIN.
+xm5r   rtail ibias gnd   gnd sky130_fd_pr__nfet_01v8     w=2  l=2
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm1r   rp    inn   rtail gnd sky130_fd_pr__nfet_01v8_lvt w=4  l=2
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpr   rp    rp    vin   vin sky130_fd_pr__pfet_01v8     w=1.5 l=1
++ ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmpr2  nsink rp    vin   vin sky130_fd_pr__pfet_01v8     w=1.5 l=1
++ ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmn6b  nsink nsink gnd   gnd sky130_fd_pr__nfet_01v8     w=2  l=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ------------------------------------------------------------------------------
+* Power-down
+* ------------------------------------------------------------------------------
+
+xsbias ibias en_n  gnd   gnd sky130_fd_pr__nfet_01v8     w=1  l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xssink nsink en_n  gnd   gnd sky130_fd_pr__nfet_01v8     w=1  l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsout  out   en_a  vin   vin sky130_fd_pr__pfet_01v8     w=2  l=0.15
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsout1 out1  en_a  vin   vin sky130_fd_pr__pfet_01v8     w=1  l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xspg   pg    en_a  vin   vin sky130_fd_pr__pfet_01v8     w=1  l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsrp   rp    en_a  vin   vin sky130_fd_pr__pfet_01v8     w=1  l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Wire-load estimate, output route to the pass gate
+cw_out out gnd 20f
+
+.ends error_amp
