@@ -16,13 +16,31 @@ xm5    tail  ibias gnd   gnd sky130_fd_pr__nfet_01v8     w=16 l=2 nf=4
 + ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * ------------------------------------------------------------------------------
+* Soft start
+* ------------------------------------------------------------------------------
+
+* The input pair only engages once inf reaches about 0.6 V, and a fast
+* reference then makes VOUT catch up in one slew and overshoot. Css behind the
+* tap's own 175 kohm plus Rss (about 0.5 us) slows the last part of the rise
+* so that the loop catches up early and then tracks. Css is held at ground
+* while en is low, because vref floats with every tap open.
+xrss   inn   inf   gnd   sky130_fd_pr__res_high_po w=1 l=120
+xcss   inf   gnd   sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xsinf  inf   en_n  gnd   gnd sky130_fd_pr__nfet_01v8     w=0.42 l=0.5
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Rg (175 kohm) isolates the inn gate from Css, as the bare tap did before.
+* With the gate tied straight to Css, pm_heavy fell to 45.7 deg at tt, -20 C.
+xrg    inf   ing   gnd   sky130_fd_pr__res_high_po w=1 l=525
+
+* ------------------------------------------------------------------------------
 * First stage
 * ------------------------------------------------------------------------------
 
 * Moderate inversion gives gm1 near 150 uS at 9 uA; 32 um2 a side for offset
 xm1    out1  inp   tail  gnd sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=2
 + ad=2.32 as=4.64 pd=16.58 ps=33.16
-xm2    pg    inn   tail  gnd sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=2
+xm2    pg    ing   tail  gnd sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=2
 + ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * Mirror load, diode on the inn side so that inp is non-inverting overall
@@ -70,7 +88,7 @@ xcc4   zc    out   sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * down and VOUT cannot run away towards VIN.
 xm5r   rtail ibias gnd   gnd sky130_fd_pr__nfet_01v8     w=2  l=2
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm1r   rp    inn   rtail gnd sky130_fd_pr__nfet_01v8_lvt w=4  l=2
+xm1r   rp    ing   rtail gnd sky130_fd_pr__nfet_01v8_lvt w=4  l=2
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmpr   rp    rp    vin   vin sky130_fd_pr__pfet_01v8     w=1.5 l=1
 + ad=0.435 as=0.435 pd=3.58 ps=3.58
