@@ -132,12 +132,14 @@ xm_ibias ibias gate vin vin sky130_fd_pr__pfet_01v8_lvt w=2.1 l=4 ad=0.609 as=0.
 * Tail bias, a mirror leg of about 1 uA into an NMOS diode. The 200 kohm
 * source resistor limits the tail when the gates are low. Without it the tail
 * outgrows the load diode and A1 latches with the core fully on (seen on the
-* VIN ramp at tt and ff, -20 C).
+* VIN ramp at tt and ff, -20 C). The diode and tail are short so that the
+* tail is up by the time the start-up leg lets go; at L = 4 it lagged by
+* about 0.5 us and A1 could only pull the gates down.
 xr_a1_deg0  vin     a1_deg1 gnd sky130_fd_pr__res_high_po w=0.35 l=110
 xr_a1_deg1  a1_deg1 a1_deg  gnd sky130_fd_pr__res_high_po w=0.35 l=110
 xm_a1_leg   a1_bias gate    a1_deg vin sky130_fd_pr__pfet_01v8_lvt w=1.4 l=4 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xm_a1_diode a1_bias a1_bias gnd gnd sky130_fd_pr__nfet_01v8     w=8   l=4  ad=2.32  as=2.32  pd=16.58 ps=16.58
-xm_a1_tail  a1_tail a1_bias gnd gnd sky130_fd_pr__nfet_01v8     w=16  l=4  ad=4.64  as=4.64  pd=32.58 ps=32.58
+xm_a1_diode a1_bias a1_bias gnd gnd sky130_fd_pr__nfet_01v8     w=2   l=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
+xm_a1_tail  a1_tail a1_bias gnd gnd sky130_fd_pr__nfet_01v8     w=4   l=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
 
 * Input pair, lvt for common mode down to 0.59 V at ss, -20 C, and sized for
 * an offset near 0.55 mV one sigma
@@ -168,14 +170,34 @@ xm_su_en  su_pu  en_n  vin   vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 
 xm_su_pu  ctrl   sense su_pu vin sky130_fd_pr__pfet_01v8 w=0.42 l=8   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm_su_det ctrl   sense gnd   gnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Pull-down on the mirror gates. L = 2 balances the wake at ss: shorter
-* overshoots at 85 C before the replica releases, longer is slow at -20 C.
-xm_su_pull gate ctrl gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Pull-down on the mirror gates, a switch and about 40 kohm. The resistor
+* slows the gates as they near their level, where the mirror's channel
+* charge is largest, so the detector's lag costs only a few millivolts. A
+* transistor pull ran at 7 to 20 V/us and left the gates 100 mV low.
+* Lower resistance overshoots after short en low pulses; higher misses
+* 1.5 us at ss, 85 C.
+xm_su_pull su_pull ctrl    gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xr_su_pull gate    su_pull gnd     sky130_fd_pr__res_high_po w=0.35 l=43
 
-* The A1 load diode is dragged down with the gates. Left alone it sits near
-* VIN at enable and needs over a microsecond to discharge, while A1 drives
-* the core further on.
-xm_su_track a1_mirror ctrl gate gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The A1 load diode is dragged down with the gates. Left alone it floats
+* near VIN while the input pair is off, and A1 can then only pull the gates
+* down. The tracking holds until node_b turns on an lvt device, so it
+* outlasts the pull-down by the 100 to 150 ns that the diode nodes need.
+xm_su_track a1_mirror hold gate gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Tracking detector on node_b
+xm_ho_en  ho_pu en_n   vin   vin sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_ho_pu  hold  node_b ho_pu vin sky130_fd_pr__pfet_01v8     w=0.42 l=8   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_ho_det hold  node_b gnd   gnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ------------------------------------------------------------------------------
+* Diode-node balance
+* ------------------------------------------------------------------------------
+
+* About 0.2 pF on node_a, so that it charges with node_b (eight units and
+* R1) at enable. Without it node_a led by up to 50 mV and A1 drove the core
+* past its level.
+xc_bal node_a gnd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * ------------------------------------------------------------------------------
 * Power-down
@@ -187,6 +209,7 @@ xm_pd_amp  amp_out en_a vin vin sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   
 * Sense is discharged while off, so a quick re-enable starts at once
 xm_pd_sense sense en_n gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm_pd_ctrl  ctrl  en_n gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_pd_hold  hold  en_n gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
 * Wire loads

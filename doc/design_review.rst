@@ -105,17 +105,19 @@ row or test that covers it.
        second stage pull the pass gate down, and only the 48 kohm divider
        discharges VOUT
      - serious
-     - The pass device is held off until the amplifier's input pair carries
-       current; wake at no load and 0.1 mA with project rows
-     - bench wake_light; rows wake_light and wake_light_peak
+     - Confirmed at every corner (peak 1.37 to 1.70 V). Fixed at the cause:
+       the reference no longer overshoots at wake-up (bgr_core start-up
+       leg), and a soft start on the error amplifier's reference input lets
+       the amplifier follow it; wake at no load and 0.1 mA with project rows
+     - bench wake_light; rows wake_light and wake_light_peak, met
    * - S2
      - No row judged the re-wake time, so a start-up sense node that
        discharges only by leakage could leave the core dead after a short en
        low pulse
      - serious
      - Project row on t_rewake_us at every corner and both temperature ends;
-       power-down resets the start-up sense node
-     - bench rewake; row rewake
+       power-down resets the start-up sense node and the tracking detector
+     - bench rewake; row rewake, met
    * - S3
      - A C-only extraction cannot show a layout error in reference level or
        slope, such as 1 kohm of li1 in series with R1 (VREF -1.6%)
