@@ -44,6 +44,8 @@ xq2h gnd gnd node_q2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 * R1, 13 units
 * ------------------------------------------------------------------------------
 
+* About 27 kohm: ln 8 VT / R1 gives about 2 uA of PTAT current a branch at
+* 27 C
 xr1s  node_b r1_10  gnd bgr_core_string10
 xr1a  r1_10  r1_11  gnd sky130_fd_pr__res_high_po w=1.41 l=8
 xr1b  r1_11  r1_12  gnd sky130_fd_pr__res_high_po w=1.41 l=8
@@ -53,6 +55,8 @@ xr1c  r1_12  node_q2 gnd sky130_fd_pr__res_high_po w=1.41 l=8
 * R2a and R2b, 130 units each
 * ------------------------------------------------------------------------------
 
+* R2 = 10 R1 puts the temperature slope of VREF near zero after a 27 C trim
+* (design review finding R9; the trim bench sweeps -20 to 85 C)
 xr2a00 node_a r2a_1  gnd bgr_core_string10
 xr2a01 r2a_1  r2a_2  gnd bgr_core_string10
 xr2a02 r2a_2  r2a_3  gnd bgr_core_string10
@@ -165,7 +169,8 @@ xr_su3 su_3  su_4  gnd sky130_fd_pr__res_high_po w=0.35 l=105
 xr_su4 su_4  su_5  gnd sky130_fd_pr__res_high_po w=0.35 l=105
 xr_su5 su_5  gnd   gnd sky130_fd_pr__res_high_po w=0.35 l=105
 
-* Detector, a weak long PMOS against an lvt NMOS
+* Detector, a weak long PMOS (L = 8) against an lvt NMOS, so that it trips
+* low on sense; the enable device is a small switch in series
 xm_su_en  su_pu  en_n  vin   vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm_su_pu  ctrl   sense su_pu vin sky130_fd_pr__pfet_01v8 w=0.42 l=8   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm_su_det ctrl   sense gnd   gnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -183,9 +188,12 @@ xr_su_pull gate    su_pull gnd     sky130_fd_pr__res_high_po w=0.35 l=43
 * near VIN while the input pair is off, and A1 can then only pull the gates
 * down. The tracking holds until node_b turns on an lvt device, so it
 * outlasts the pull-down by the 100 to 150 ns that the diode nodes need.
+* A switch carrying only the diode node's charge: near-minimum size.
 xm_su_track a1_mirror hold gate gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Tracking detector on node_b
+* Tracking detector on node_b, built as the start-up detector; its lvt NMOS
+* at L = 2 is weaker against the L = 8 pull-up, so it trips only as node_b
+* nears its level
 xm_ho_en  ho_pu en_n   vin   vin sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm_ho_pu  hold  node_b ho_pu vin sky130_fd_pr__pfet_01v8     w=0.42 l=8   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm_ho_det hold  node_b gnd   gnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -203,6 +211,10 @@ xc_bal node_a gnd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * Power-down
 * ------------------------------------------------------------------------------
 
+* The power-down switches conduct only while en is low, and then only move
+* charge, so they are at minimum length: 1 um wide on the gates and amp_out,
+* which carry the mirror's gate capacitance, minimum width on the detector
+* nodes.
 xm_pd_gate gate    en_a vin vin sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 xm_pd_amp  amp_out en_a vin vin sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 

@@ -21,16 +21,19 @@ xm5    tail  ibias gnd   gnd sky130_fd_pr__nfet_01v8     w=16 l=2 nf=4
 
 * The input pair only engages once inf reaches about 0.6 V, and a fast
 * reference then makes VOUT catch up in one slew and overshoot. Css behind the
-* tap's own 175 kohm plus Rss (about 0.5 us) slows the last part of the rise
+* tap's own 175 kohm plus Rss (about 0.5 us; the tap switch adds up to 275
+* kohm at ss, -20 C, 1.62 V, see vref_trim) slows the last part of the rise
 * so that the loop catches up early and then tracks. Css is held at ground
 * while en is low, because vref floats with every tap open.
 xrss   inn   inf   gnd   sky130_fd_pr__res_high_po w=1 l=120
 xcss   inf   gnd   sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+* Minimum-width switch: it only discharges Css while off
 xsinf  inf   en_n  gnd   gnd sky130_fd_pr__nfet_01v8     w=0.42 l=0.5
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Rg (175 kohm) isolates the inn gate from Css, as the bare tap did before.
-* With the gate tied straight to Css, pm_heavy fell to 45.7 deg at tt, -20 C.
+* With the gate tied straight to Css, pm_heavy fell to 45.7 deg at tt, -20 C
+* (trial run of the loop bench; see the design failure notes).
 xrg    inf   ing   gnd   sky130_fd_pr__res_high_po w=1 l=525
 
 * ------------------------------------------------------------------------------
@@ -43,7 +46,9 @@ xm1    out1  inp   tail  gnd sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=2
 xm2    pg    ing   tail  gnd sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=2
 + ad=2.32 as=4.64 pd=16.58 ps=33.16
 
-* Mirror load, diode on the inn side so that inp is non-inverting overall
+* Mirror load, diode on the inn side so that inp is non-inverting overall;
+* L = 1 for output resistance and first-stage gain; W = 6 keeps its VSG,
+* and so the input pair's headroom at 1.62 V, low at 9 uA
 xm3    pmir  pg    vin   vin sky130_fd_pr__pfet_01v8_lvt w=6  l=1
 + ad=1.74 as=1.74 pd=12.58 ps=12.58
 xm4    out1  pg    vin   vin sky130_fd_pr__pfet_01v8_lvt w=6  l=1
@@ -70,7 +75,8 @@ xm6    out   nsink gnd   gnd sky130_fd_pr__nfet_01v8     w=24 l=1 nf=6
 * Compensation
 * ------------------------------------------------------------------------------
 
-* Rz about 20 kohm
+* Rz about 20 kohm puts the nulling zero near the pass-gate pole: 15 kohm
+* (with 20 pF) left 34 deg at no load, 30 kohm 29 deg at 10 mA
 xrz    out1  zc    gnd   sky130_fd_pr__res_high_po w=1 l=61
 * Cc 25 pF, five 5 pF MIM units
 xcc0   zc    out   sky130_fd_pr__cap_mim_m3_1 w=50 l=50
@@ -85,7 +91,10 @@ xcc4   zc    out   sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * The sink only conducts once a quarter-size copy of the inn transistor does,
 * so while vref is still below the input range the pass gate is never pulled
-* down and VOUT cannot run away towards VIN.
+* down and VOUT cannot run away towards VIN. Its tail is a half-width copy of
+* the bias diode; the PMOS mirror and the sink diode are small because they
+* carry only the replica's few microamps, and the 1:12 ratio to the sink sets
+* its 27 uA.
 xm5r   rtail ibias gnd   gnd sky130_fd_pr__nfet_01v8     w=2  l=2
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm1r   rp    ing   rtail gnd sky130_fd_pr__nfet_01v8_lvt w=4  l=2
@@ -100,6 +109,9 @@ xmn6b  nsink nsink gnd   gnd sky130_fd_pr__nfet_01v8     w=2  l=1
 * ------------------------------------------------------------------------------
 * Power-down
 * ------------------------------------------------------------------------------
+
+* Minimum-length switches that conduct only while en is low; the output one
+* is 2 um because it holds the pass gate, 320 um of PMOS, at VIN.
 
 xsbias ibias en_n  gnd   gnd sky130_fd_pr__nfet_01v8     w=1  l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -67,8 +67,13 @@ lines += [""]
 # Tap switches
 lines += title("Tap switches")
 lines += [
-    "* Transmission gate and local inverter per tap. vref drives only a gate, so",
-    "* the switches carry no DC current and minimum size is enough.",
+    "* Transmission gate and local inverter per tap, at minimum length. vref",
+    "* carries no DC current, so the switch resistance sets no error in VREF; it",
+    "* only adds to the soft start's time constant in the error amplifier. At",
+    "* 0.8 V both 1 um devices are near threshold: an operating point of one",
+    "* switch in plain ngspice at 1.62 V gave 275 kohm at ss, -20 C, 49 kohm at",
+    "* ss, 85 C and 7 to 16 kohm at ff (2026-12-25). The inverter's PMOS is",
+    "* twice its NMOS for even edges.",
 ]
 for index in range(TAPS):
     sel = f"sel{index}"

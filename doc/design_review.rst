@@ -105,7 +105,8 @@ row or test that covers it.
        second stage pull the pass gate down, and only the 48 kohm divider
        discharges VOUT
      - serious
-     - Confirmed at every corner (peak 1.37 to 1.70 V). Fixed at the cause:
+     - Confirmed at every corner (peak 1.37 to 1.70 V, schematic, wake_light
+       on commit 006aabf). Fixed at the cause:
        the reference no longer overshoots at wake-up (bgr_core start-up
        leg), and a soft start on the error amplifier's reference input lets
        the amplifier follow it; wake at no load and 0.1 mA with project rows

@@ -46,7 +46,7 @@ The macro has the pins below. Digital inputs swing between ground and VIN.
 
 ## 3 Results
 
-All figures below are from one CI run, `.ci/run` on a fresh clone of commit 1762ce2 on 2026-12-25 (`make check`, which runs `signoff run signoff/prompt_rail.toml` on 8 cores), simulated on the schematic: the SPICE netlists of the blocks with junction areas and estimated wire loads, and rail_ctrl's synthesised gate netlist on the kit's cell netlists. No layout is drawn yet, so no figure is from an extracted layout. The run ended SIGNOFF OPEN: every locked and project row that was measured is met, the two stretch rows are missed (they gate nothing), and the six locked rows whose bench is not built yet stand in signoff/pending.
+All figures below are from one CI run, `.ci/run` on a fresh clone of commit 1762ce2 on 2026-12-25 (`make check`, which runs `signoff run signoff/prompt_rail.toml` on 8 cores), simulated on the schematic: the SPICE netlists of the blocks with junction areas and estimated wire loads, and rail_ctrl's synthesised gate netlist on the kit's cell netlists. No layout is drawn yet, so no figure is from an extracted layout. The run ended SIGNOFF OPEN: every locked and project row that was measured is met, the two stretch rows are missed (they gate nothing, and stand in signoff/pending under plain keys with their best figures), and the six locked rows whose bench is not built yet stand in signoff/pending.
 
 The tt column gives the typical corner at -20 and 85 C where the row is judged at both ends, or at 27 C where it has no temperature point; the worst column is the worst of tt, ss and ff at both temperature ends, or of the 20 mismatch seeds.
 

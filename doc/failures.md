@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry records a failure met while designing, with its cause and the fix taken. Figures are from schematic simulations in ngspice with the kit's models.
+Each entry records a failure met while designing, with its cause and the fix taken. Figures are from schematic simulations in ngspice with the kit's models. Where no run is named, the figure is from an intermediate revision that was never committed, and its run cannot be repeated from the history.
 
 ## 1 Reference
 
@@ -10,13 +10,13 @@ Each entry records a failure met while designing, with its cause and the fix tak
 
 **A1 latched with the core fully on.** At tt and ff, -20 C, the DC operating point and a slow VIN ramp both settled with the mirror gates near 0.2 V, VREF at 1.54 V (tt) and 1.72 V (ff) and 21 to 38 uA in the core. A transient started in that state stayed there. A1's tail current is mirrored from the core gates, so at high core current the tail outgrew what A1's load diode could carry, and A1's output was held low. A 200 kohm resistor in series with the tail's bias leg limits the tail current. A transient started in the latched state at ff -20 C now recovers to 0.797 V, and the whole-circuit supply-rejection bench, whose operating point had found this state at tt -20 C, now regulates.
 
-**Reference overshoot at wake-up.** VREF rose to 1.27 V for 2.8 us after en in an early revision. The start-up leg released late and A1's load diode sat near VIN, which pulled the core further on. Smaller non-matching legs, a switch that ties A1's load diode to the gates while the start-up leg is active, and a pull-down of L = 2 um reduced it, but the whole-circuit wake bench still showed VREF peaks of 0.90 to 1.15 V at the six corner and temperature points (see section 3). Four causes remained, each found at tt in the wake bench, and each was fixed in bgr_core:
+**Reference overshoot at wake-up.** VREF rose to 1.27 V for 2.8 us after en in an early revision that was not committed (wake bench at tt, schematic). The start-up leg released late and A1's load diode sat near VIN, which pulled the core further on. Smaller non-matching legs, a switch that ties A1's load diode to the gates while the start-up leg is active, and a pull-down of L = 2 um reduced it, but the whole-circuit wake bench still showed VREF peaks of 0.90 to 1.15 V at the six corner and temperature points (`signoff sim` of wake at tt, ss and ff on commit 006aabf, schematic; see section 3). Four causes remained, each found at tt in the wake bench on intermediate revisions that were not committed, from which the figures in this list come, and each was fixed in bgr_core:
 - A1's tail bias diode and tail were drawn at L = 4 um and came up about 0.5 us after the start-up leg released, so A1 could only pull the gates down. They are now W/L = 2/1 and 4/1.
 - The transistor pull-down ran the gates down at 7 to 20 V/us and left them 100 mV below their level when the detector let go. It is now a switch in series with about 40 kohm of res_high_po, which slows the gates as they near their level.
 - The switch that ties A1's load diode to the gates opened with the pull-down, 100 to 150 ns before the diode nodes had charged. It is now held by its own detector on node_b, reset at power-down like the start-up sense node.
 - node_a charged ahead of node_b (eight units and R1) by up to 50 mV, and A1 drove the core past its level. A 0.2 pF MIM capacitor on node_a balances them.
 
-With these the reference settles without overshoot (tt, 27 C: VREF peak equal to its final 0.7985 V, wake-up 3.36 us; run of signoff on the working tree before the commit that carries them).
+With these the reference settles without overshoot: in the CI run on commit 1762ce2 (schematic) the wake bench's VREF peak equals its final level at every corner point, 0.7985 V at tt, 85 C. The resistive pull-down makes the reference rise more slowly, so wake-up got longer: 3.36 us at tt, 85 C and 4.31 us at worst (ss, 85 C) in that run, against 2.81 and 4.02 us with the earlier core (`signoff sim` of wake at tt, ss and ff on commit b9a64f0, schematic).
 
 ## 2 Regulator loop
 
@@ -32,8 +32,10 @@ With these the reference settles without overshoot (tt, 27 C: VREF peak equal to
 
 ## 3 Whole circuit
 
-**Light-load wake-up overshoot.** A case from a second reading of the plan predicted that at light load VOUT overshoots at wake-up and only the divider discharges it. The bench wake_light confirmed it at every corner: VOUT peaked at 1.37 to 1.70 V and entered its 2% band for the last time 5.5 to 6.9 us after en (first whole-circuit run, schematic). The reference's own overshoot (VREF up to 1.15 V at ff -20 C) drives most of it, and the error amplifier's first stage then winds up on Cc, so VOUT undershoots to 1.04 V before it settles. At 10 mA the load removes the overshoot within tens of nanoseconds, which is why the wake bench alone did not show it.
+**Light-load wake-up overshoot.** A case from a second reading of the plan predicted that at light load VOUT overshoots at wake-up and only the divider discharges it. The bench wake_light confirmed it at every corner: VOUT peaked at 1.37 to 1.70 V and entered its 2% band for the last time 5.49 to 6.87 us after en (`signoff sim` of wake_light at tt, ss and ff on commit 006aabf, schematic). The reference's own overshoot drives most of it (VREF peaks of 0.90 to 1.15 V, the highest at ff, -20 C, in `signoff sim` of wake at tt, ss and ff on the same commit), and the error amplifier's first stage then winds up on Cc, so VOUT falls as low as 0.95 V (ff, -20 C) before it settles (the same wake_light runs re-run in ngspice with the minimum after 3 us measured). At 10 mA the load removes the overshoot within tens of nanoseconds, which is why the wake bench alone did not show it.
 
-The fix was taken in two parts. A soft start on the error amplifier's reference input (a 40 kohm res_high_po in series, a 35 x 35 um MIM capacitor to a node that en_n grounds while the macro is on, and 175 kohm from vref to the amplifier's gate) slows the input so that the amplifier follows it. With the soft start alone the heavy-load phase margin fell to 45.7 deg, because the capacitor loaded the input pair's gate through the series resistor; the 175 kohm path restored it, at the cost of a wake-up of 4.02 us at tt. The reference-overshoot fix of section 1 then removed the cause. Rows wake_light and wake_light_peak hold the case at every corner; both were met at all six corner and temperature points in a full run of signoff on the working tree before that commit (last entry into the band at most 3.84 us, at ss -20 C; peak at most 1.1985 V, at ss 85 C).
+The fix was taken in two parts. First, a soft start on the error amplifier's reference input: a 40 kohm res_high_po in series, a 35 x 35 um MIM capacitor to ground that a switch on en_n discharges while the macro is off, and 175 kohm (Rg) from the capacitor to the input pair's gate. With the gate tied straight to the capacitor, the heavy-load phase margin fell to 45.7 deg at tt, -20 C (a trial `signoff sim` of loop at tt on the tree of commit 1762ce2 with Rg removed); Rg restores 68.1 deg. The soft start alone met both rows at every corner (`signoff sim` of wake and wake_light at tt, ss and ff on commit b9a64f0, schematic: last entry at most 3.43 us, peak at most 1.223 V, wake-up at most 4.02 us). Second, the reference-overshoot fix of section 1 removed the cause. In the CI run on commit 1762ce2 (schematic), the rows wake_light and wake_light_peak were met at every corner point: last entry at most 3.84 us (ss, -20 C) and peak at most 1.1985 V (ss, 85 C).
+
+With the cause removed, the soft start may no longer be needed, and it costs wake-up time. A trial with bgr_core of commit 1762ce2 and the error amplifier without soft start (that of commit 006aabf; `signoff sim` of wake, wake_light, rewake and loop at tt, ss and ff, schematic) met every one of those rows: wake-up at most 2.76 us, re-wake at most 2.20 us, last entry at most 2.61 us, but peak up to 1.236 V and pm_heavy down to 51.6 deg at tt, -20 C. The soft start stays until that trade is decided; it is an open design choice, not a failing row.
 
 **Sign-off of several benches at once failed on the logic netlist.** signoff's multi-bench run could not find rail_ctrl's cells until rail_ctrl's cell entry in the configuration named the generated netlist build/rail_ctrl/rail_ctrl.spice as its schematic. `make netlist` writes it before any run.
