@@ -56,19 +56,20 @@ xload_ibias ibias ibias 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 
 set num_threads=1
 save v(amp_out) v(gate) v(vref) i(vinj)
 
-* Operating point
-op
-let level = v(vref)
-if level < 0.7
-  echo "error: operating point off the reference level"
-  quit 1
-end
-set dc_level = "$&level"
+* Each AC run starts from the same operating point; both are checked,
+* because the core also has a latched state near 1.6 V and a dead one
 
 * Voltage injection
 alterparam vac = 1
 alterparam iac = 0
 reset
+op
+let level = v(vref)
+if level < 0.7 or level > 0.9
+  echo "error: operating point off the reference level, $&level V"
+  quit 1
+end
+set dc_level = "$&level"
 ac dec 40 10 1g
 set voltage_run = "$curplot"
 
@@ -76,6 +77,12 @@ set voltage_run = "$curplot"
 alterparam vac = 0
 alterparam iac = 1
 reset
+op
+let level = v(vref)
+if level < 0.7 or level > 0.9
+  echo "error: operating point off the reference level, $&level V"
+  quit 1
+end
 ac dec 40 10 1g
 let vd = {$voltage_run}.v(amp_out)
 let vl = {$voltage_run}.v(gate)

@@ -1,6 +1,6 @@
 Reference start-up bench
 * ------------------------------------------------------------------------------
-* startup.sp    reference start-up from a slow ramp and from preset nodes
+* startup.sp    reference start-up from a ramp, dead states and a brown-out
 * ------------------------------------------------------------------------------
 
 .include "design/bgr_core.spice"
@@ -11,18 +11,25 @@ Reference start-up bench
 * Start conditions
 * ------------------------------------------------------------------------------
 
-* ramp = 1 ramps VIN from 0 V over 1 ms; ramp = 0 holds VIN from t = 0
-* while the diode nodes start from the preset level
-.param ramp = 1
+* mode 0: VIN ramps from 0 V over 1 ms with en high
+* mode 1: VIN held from t = 0, the core dead with en high
+* mode 2: VIN up in 2 us, then a brown-out to 0.5 V for 10 us with en high
+.param mode = 0
 .param preset = 0
 
-.ic v(xbgr.node_a)={preset} v(xbgr.node_b)={preset} v(xbgr.node_q2)={preset}
+* The dead state is the one a brown-out leaves: mirror gates and A1 at VIN,
+* start-up detector and tracking latch released, diode nodes at the preset.
+.ic v(gate)={vdd} v(xbgr.a1_mirror)={vdd} v(xbgr.ctrl)=0 v(r3_top)=0
++ v(xbgr.hold)=0 v(xbgr.hold_n)={vdd}
++ v(xbgr.node_a)={preset} v(xbgr.node_b)={preset} v(xbgr.node_q2)={preset}
 
 * ------------------------------------------------------------------------------
 * Supply, enable and code 16
 * ------------------------------------------------------------------------------
 
-vvin vin 0 pwl(0 {vdd*(1-ramp)} 1m {vdd})
+.param ramp_end = {mode == 0 ? 1m : 2u}
+.param dip_low  = {mode == 2 ? 0.5 : vdd}
+vvin vin 0 pwl(0 {mode == 1 ? vdd : 0} {ramp_end} {vdd} 20u {vdd} 21u {dip_low} 31u {dip_low} 32u {vdd})
 
 ren_a  vin en_a 1k
 ren_n  en_n 0   1k
@@ -64,8 +71,7 @@ set num_threads=1
 save v(vref) i(vsense_ibias) i(vvin)
 
 * Slow VIN ramp
-alterparam ramp = 1
-alterparam preset = 0
+alterparam mode = 0
 reset
 tran 0.5u 1.05m 0 1u
 let ramp_level = -1
@@ -74,16 +80,8 @@ let supply_current = 1
 meas tran ramp_level avg v(vref) from=1.04m to=1.05m
 meas tran core_current avg i(vsense_ibias) from=1.04m to=1.05m
 meas tran supply_current avg i(vvin) from=1.04m to=1.05m
-if ramp_level < 0
-  echo "error: vref_ramp_v not measured"
-  quit 1
-end
-if core_current < 0
-  echo "error: i_core_ua not measured"
-  quit 1
-end
-if supply_current > 0
-  echo "error: i_vin_ua not measured"
+if ramp_level < 0 or core_current < 0 or supply_current > 0
+  echo "error: ramp run not measured"
   quit 1
 end
 let core_current = core_current * 1e6
@@ -92,47 +90,68 @@ set ramp = "$&ramp_level"
 set core = "$&core_current"
 set supply = "$&supply_current"
 
-* Diode nodes preset low, inside the dead zone
-alterparam ramp = 0
-alterparam preset = 0.3
+* Dead core with en high, diode nodes at 0, 0.3 and 0.55 V
+foreach level 0 0.3 0.55
+  alterparam mode = 1
+  alterparam preset = $level
+  reset
+  tran 5n 20u 0 20n
+  let first = -1
+  let dead_level = -1
+  meas tran first max v(vref) from=0 to=2n
+  meas tran dead_level avg v(vref) from=19u to=20u
+  if first < -0.5 or dead_level < 0
+    echo "error: dead start from $level V not measured"
+    quit 1
+  end
+  if first > 0.1
+    echo "error: the dead start from $level V begins with vref at $&first V"
+    quit 1
+  end
+  set dead_$level = "$&dead_level"
+end
+
+* Brown-out with en high
+alterparam mode = 2
+alterparam preset = 0
 reset
-tran 5n 20u 0 20n
-let low_level = -1
-meas tran low_level avg v(vref) from=19u to=20u
-if low_level < 0
-  echo "error: vref_preset_low_v not measured"
+tran 5n 50u 0 20n
+let before = -1
+let after = -1
+meas tran before avg v(vref) from=19u to=20u
+meas tran after  avg v(vref) from=49u to=50u
+if before < 0 or after < 0
+  echo "error: brown-out run not measured"
   quit 1
 end
-set low = "$&low_level"
-
-* Diode nodes preset at the edge of the dead zone
-alterparam ramp = 0
-alterparam preset = 0.55
-reset
-tran 5n 20u 0 20n
-let high_level = -1
-meas tran high_level avg v(vref) from=19u to=20u
-if high_level < 0
-  echo "error: vref_preset_high_v not measured"
+if before < 0.7 or before > 0.9
+  echo "error: reference off its level before the brown-out, $&before V"
   quit 1
 end
-set high = "$&high_level"
+set brownout = "$&after"
 
-* Worst of the three starts
-let ramp = $ramp
-let low = $low
-let high = $high
-let vref_v = ramp
-if abs(low - 0.8) > abs(vref_v - 0.8)
-  let vref_v = low
-end
-if abs(high - 0.8) > abs(vref_v - 0.8)
-  let vref_v = high
+* Worst of the starts
+let starts = vector(5)
+let starts[0] = $ramp
+let starts[1] = $dead_0
+let starts[2] = $dead_0.3
+let starts[3] = $dead_0.55
+let starts[4] = $brownout
+let error = abs(starts - 0.8)
+let vref_v = starts[0]
+let index = 1
+while index < 5
+  if error[index] > abs(vref_v - 0.8)
+    let vref_v = starts[index]
+  end
+  let index = index + 1
 end
 
 echo "vref_ramp_v = $ramp"
-echo "vref_preset_low_v = $low"
-echo "vref_preset_high_v = $high"
+echo "vref_dead_0_v = $dead_0"
+echo "vref_dead_0p3_v = $dead_0.3"
+echo "vref_dead_0p55_v = $dead_0.55"
+echo "vref_brownout_v = $brownout"
 echo "vref_v = $&vref_v"
 echo "i_core_ua = $core"
 echo "i_vin_ua = $supply"

@@ -119,11 +119,13 @@ xr3p  r3_21  gnd   gnd sky130_fd_pr__res_high_po w=1.41 l=8
 * PMOS mirror
 * ------------------------------------------------------------------------------
 
-* 190 um2 a leg keeps one-sigma leg mismatch near 0.25%; lvt leaves
-* headroom above i_out at 1.62 V, ss, -20 C
-xm_a   node_a gate vin vin sky130_fd_pr__pfet_01v8_lvt w=10 l=19 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm_b   node_b gate vin vin sky130_fd_pr__pfet_01v8_lvt w=10 l=19 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm_out i_out  gate vin vin sky130_fd_pr__pfet_01v8_lvt w=10 l=19 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 93 um2 a leg, half the first cut's, halves the gate capacitance that A1
+* and the start-up leg must move. Leg mismatch rises to about 0.35% one
+* sigma, and the untrimmed spread stays near 2% three sigma. lvt leaves
+* headroom above i_out at 1.62 V, ss, -20 C.
+xm_a   node_a gate vin vin sky130_fd_pr__pfet_01v8_lvt w=7 l=13.3 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xm_b   node_b gate vin vin sky130_fd_pr__pfet_01v8_lvt w=7 l=13.3 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xm_out i_out  gate vin vin sky130_fd_pr__pfet_01v8_lvt w=7 l=13.3 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 * Bias leg for the error amplifier at the core's current density; matching
 * does not matter here, so it is small to keep the gate capacitance down
@@ -139,8 +141,7 @@ xm_ibias ibias gate vin vin sky130_fd_pr__pfet_01v8_lvt w=2.1 l=4 ad=0.609 as=0.
 * VIN ramp at tt and ff, -20 C). The diode and tail are short so that the
 * tail is up by the time the start-up leg lets go; at L = 4 it lagged by
 * about 0.5 us and A1 could only pull the gates down.
-xr_a1_deg0  vin     a1_deg1 gnd sky130_fd_pr__res_high_po w=0.35 l=110
-xr_a1_deg1  a1_deg1 a1_deg  gnd sky130_fd_pr__res_high_po w=0.35 l=110
+xr_a1_deg0  vin     a1_deg  gnd sky130_fd_pr__res_high_po w=0.35 l=220
 xm_a1_leg   a1_bias gate    a1_deg vin sky130_fd_pr__pfet_01v8_lvt w=1.4 l=4 ad=0.406 as=0.406 pd=3.38 ps=3.38
 xm_a1_diode a1_bias a1_bias gnd gnd sky130_fd_pr__nfet_01v8     w=2   l=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
 xm_a1_tail  a1_tail a1_bias gnd gnd sky130_fd_pr__nfet_01v8     w=4   l=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
@@ -151,38 +152,32 @@ xm_a1_inp a1_mirror node_b a1_tail gnd sky130_fd_pr__nfet_01v8_lvt w=40 l=5 ad=1
 xm_a1_inn amp_out   node_a a1_tail gnd sky130_fd_pr__nfet_01v8_lvt w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * Load at the mirror's current density, so the balanced output sits at the
-* gate voltage that the core needs
-xm_a1_ld a1_mirror a1_mirror vin vin sky130_fd_pr__pfet_01v8_lvt w=2.2 l=19 ad=0.638 as=0.638 pd=4.98 ps=4.98
-xm_a1_lo amp_out   a1_mirror vin vin sky130_fd_pr__pfet_01v8_lvt w=2.2 l=19 ad=0.638 as=0.638 pd=4.98 ps=4.98
+* gate voltage that the core needs. At a quarter of the first cut's area its
+* pole sits near 4 MHz, clear of the 0.6 to 1 MHz crossover.
+xm_a1_ld a1_mirror a1_mirror vin vin sky130_fd_pr__pfet_01v8_lvt w=1.1 l=9.5 ad=0.319 as=0.319 pd=2.78 ps=2.78
+xm_a1_lo amp_out   a1_mirror vin vin sky130_fd_pr__pfet_01v8_lvt w=1.1 l=9.5 ad=0.319 as=0.319 pd=2.78 ps=2.78
 
 * ------------------------------------------------------------------------------
 * Start-up leg
 * ------------------------------------------------------------------------------
 
-* Replica leg, about 1.3 uA at nominal, into 580 kohm, so sense sits near
-* 0.75 V at tt, 27 C. The lvt detector trips near 0.42 V there.
-xm_su_rep sense gate vin vin sky130_fd_pr__pfet_01v8_lvt w=0.52 l=4 ad=0.1508 as=0.1508 pd=1.62 ps=1.62
-xr_su0 sense su_1  gnd sky130_fd_pr__res_high_po w=0.35 l=105
-xr_su1 su_1  su_2  gnd sky130_fd_pr__res_high_po w=0.35 l=105
-xr_su2 su_2  su_3  gnd sky130_fd_pr__res_high_po w=0.35 l=105
-xr_su3 su_3  su_4  gnd sky130_fd_pr__res_high_po w=0.35 l=105
-xr_su4 su_4  su_5  gnd sky130_fd_pr__res_high_po w=0.35 l=105
-xr_su5 su_5  gnd   gnd sky130_fd_pr__res_high_po w=0.35 l=105
+* The detector watches r3_top, the output leg's current in R3 main. It sits
+* near 0.77 V at nominal current whatever the resistor corner, so the release
+* fraction follows the core current and not the sheet resistance.
 
-* Detector, a weak long PMOS (L = 8) against an lvt NMOS, so that it trips
-* low on sense; the enable device is a small switch in series
+* Detector, a weak long PMOS (L = 8) against a wide lvt NMOS, so that it
+* trips near 0.45 V, about 60% of the level. r3_top lags the core current by
+* the charging of R3 and the ladder, so an earlier trip avoids overshoot.
 xm_su_en  su_pu  en_n  vin   vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm_su_pu  ctrl   sense su_pu vin sky130_fd_pr__pfet_01v8 w=0.42 l=8   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm_su_det ctrl   sense gnd   gnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_su_pu  ctrl   r3_top su_pu vin sky130_fd_pr__pfet_01v8 w=0.42 l=8   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_su_det ctrl   r3_top gnd   gnd sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* Pull-down on the mirror gates, a switch and about 40 kohm. The resistor
-* slows the gates as they near their level, where the mirror's channel
-* charge is largest, so the detector's lag costs only a few millivolts. A
-* transistor pull ran at 7 to 20 V/us and left the gates 100 mV low.
-* Lower resistance overshoots after short en low pulses; higher misses
-* 1.5 us at ss, 85 C.
+* Pull-down on the mirror gates, a switch and about 200 kohm. The resistor
+* slows the gates as they near their level, so the lag of r3_top costs only
+* a few millivolts. At 40 kohm the reference overshot at 1.98 V, where the
+* gates start higher and fall faster.
 xm_su_pull su_pull ctrl    gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xr_su_pull gate    su_pull gnd     sky130_fd_pr__res_high_po w=0.35 l=43
+xr_su_pull gate    su_pull gnd     sky130_fd_pr__res_high_po w=0.35 l=215
 
 * The A1 load diode is dragged down with the gates. Left alone it floats
 * near VIN while the input pair is off, and A1 can then only pull the gates
@@ -191,12 +186,18 @@ xr_su_pull gate    su_pull gnd     sky130_fd_pr__res_high_po w=0.35 l=43
 * A switch carrying only the diode node's charge: near-minimum size.
 xm_su_track a1_mirror hold gate gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Tracking detector on node_b, built as the start-up detector; its lvt NMOS
-* at L = 2 is weaker against the L = 8 pull-up, so it trips only as node_b
-* nears its level
-xm_ho_en  ho_pu en_n   vin   vin sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm_ho_pu  hold  node_b ho_pu vin sky130_fd_pr__pfet_01v8     w=0.42 l=8   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm_ho_det hold  node_b gnd   gnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Tracking release on node_b, latched. The detector alone sat on its trip
+* point at ss, 85 C, 1.98 V and left the switch half on. Once hold falls,
+* hold_n pins it low and cuts the pull-up, so it stays released until en
+* goes low, and it draws no current after start-up.
+xm_ho_en  ho_pu  hold_n vin   vin sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_ho_pu  hold   node_b ho_pu vin sky130_fd_pr__pfet_01v8     w=0.42 l=8   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_ho_det hold   node_b gnd   gnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_ho_lat hold   hold_n gnd   gnd sky130_fd_pr__nfet_01v8     w=0.42 l=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Latch inverter, long so the power-down reset wins over it
+xm_ho_ip  hold_n hold   vin   vin sky130_fd_pr__pfet_01v8     w=0.42 l=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_ho_in  hold_n hold   gnd   gnd sky130_fd_pr__nfet_01v8     w=0.42 l=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
 * Diode-node balance
@@ -218,10 +219,11 @@ xc_bal node_a gnd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xm_pd_gate gate    en_a vin vin sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 xm_pd_amp  amp_out en_a vin vin sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 
-* Sense is discharged while off, so a quick re-enable starts at once
-xm_pd_sense sense en_n gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm_pd_ctrl  ctrl  en_n gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm_pd_hold  hold  en_n gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The tracking latch is set to track while off, so a quick re-enable starts
+* with the load diode tied to the gates
+xm_pd_ctrl  ctrl   en_n gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_pd_hold  hold   en_a vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_pd_holdn hold_n en_n gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
 * Wire loads
