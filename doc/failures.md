@@ -18,6 +18,18 @@ Each entry records a failure met while designing, with its cause and the fix tak
 
 With these the reference settles without overshoot: in the CI run on commit 1762ce2 (schematic) the wake bench's VREF peak equals its final level at every corner point, 0.7985 V at tt, 85 C. The resistive pull-down makes the reference rise more slowly, so wake-up got longer: 3.36 us at tt, 85 C and 4.31 us at worst (ss, 85 C) in that run, against 2.81 and 4.02 us with the earlier core (`signoff sim` of wake at tt, ss and ff on commit b9a64f0, schematic).
 
+**Tracking release sat on its trip point.** The detector that releases A1's load diode from the mirror gates compared node_b with a long PMOS whose strength rises with VIN. At ss, 85 C, 1.98 V it tripped at about the level where node_b settles, so over mismatch the hold node settled anywhere from 0.33 to 1.65 V and the switch stayed partly on. VREF then moved with VIN by -1.74% to +0.93% from 1.62 to 1.98 V (`signoff sim` of bgr_line at ss, 85 C, 20 seeds, with the circuits of commit 38bbcb8). The release is now a latch: once node_b trips it, hold is pinned low and its pull-up cut until en goes low, and power-down sets it back to track. The same run on commit 4ec9171 gives +0.07% to +0.12%, with hold below 2 uV in every seed. The project row bgr_line_mismatch keeps this case.
+
+**Start-up leg let go early at fast transistors with slow passives.** At ff transistors with high resistors and capacitors, -20 C, 1.62 V, wake-up took 4.93 us, and 4.70 to 6.70 us over 20 seeds (`signoff sim` of wake at that crossing on commit 38bbcb8). In the block's own start-up waveform the detector released at about 56% of the core current, node_a then lagged node_b behind its balance capacitor, A1 turned the core partly off again and the reference stalled near half its level before A1 slowly pulled it in. The sense string was a narrow res_high_po that does not follow R3's unit. The detector now watches r3_top, the output leg's current in R3 main itself, which sits near 0.76 V at full current at every resistor corner, so the replica leg and its string are gone. A1 was also made faster (below). On commit 8261fdd the reference settles in 1.50 us at that crossing (bench bgr_wake). The crossing is kept as the project corner ff_rc_high, at which every row without its own corners runs.
+
+**Reference slow to settle, and a faster A1 that lost its margin.** A1 slews the mirror gates with a 2 uA tail, and the gates carried about 5 pF. The mirror was halved to 93 um2 a leg. A first trial also doubled A1's tail and halved its load's length, and bgr_stability fell to 42.0 deg at ss, -20 C (`signoff sim` of bgr_loop on an uncommitted revision), because A1's load pole sat near 1.5 MHz. The tail was kept, and the load was cut to a quarter of its area at the same current density, which moves that pole near 4 MHz. bgr_stability is then 59.9 deg at worst (ss, -20 C) with the crossover at 0.6 to 1.0 MHz (`signoff sim` of bgr_loop at every corner on commit 4ec9171). The untrimmed spread stays inside the trim's reach: -1.71% to +1.03% over 20 seeds at tt, 0.68% one sigma (`signoff sim` of trim at tt on the circuits of commit 4ec9171).
+
+**Reference overshoot at high VIN.** With the faster A1 and the 40 kohm pull-down, VREF peaked at 1.14 to 1.19 V at 1.98 V in the block's start-up from en, because the gates start higher there and fall faster while r3_top lags the core current by the charging of R3 and the ladder. A wider detector NMOS trips earlier (near 60% of the level) and the pull-down is now about 200 kohm. On commit 8261fdd the peak is at most 0.75% over the settled level (ss, 85 C, 1.98 V) and settling takes at most 1.50 us at every corner, both temperature ends and both supply ends (bench bgr_wake, rows bgr_wake and bgr_wake_peak). The first cut's core gave 0.69 to 1.57 us with a peak of 4.5% at ss, -20 C, 1.98 V on the same bench.
+
+**Start-up bench presets did not start dead.** The bench set .ic on the three diode nodes only, so the operating point biased the rest of the core on, and the preset run began with VREF at 0.500 V (tt, 85 C, the bench of commit 38bbcb8 with a measure added at t = 0). The dead starts now preset every node of the state that a brown-out leaves (gates and A1's load at VIN, detector and latch released, diode nodes at 0, 0.3 or 0.55 V), and the run fails if VREF begins above 0.1 V. They begin at 0.9 mV. A brown-out to 0.5 V for 10 us with en high was added. Every start settles at 0.7983 V at tt, 85 C on commit 4ec9171.
+
+**A1 loop bench accepted a latched core.** bgr_loop checked VREF only against a lower bound, and from an operating point apart from its AC runs, so the latched state near 1.6 V would have passed. Each AC run now follows its own operating point, and VREF must lie within 0.7 to 0.9 V at both.
+
 ## 2 Regulator loop
 
 **No-load phase margin of 34 deg.** With Rz = 15 kohm and Cc = 20 pF the nulling zero sat too high, partly because 1/gm of the second stage subtracts from Rz. A wider second stage, Rz of about 20 kohm and Cc = 25 pF brought it above 50 deg at every corner.
