@@ -223,16 +223,4 @@ xm_pd_sense sense en_n gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 xm_pd_ctrl  ctrl  en_n gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm_pd_hold  hold  en_n gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-
-* wire-load estimates
-cw_gate    gate    gnd 40f
-cw_amp_out amp_out gnd 10f
-cw_node_a  node_a  gnd 15f
-cw_node_b  node_b  gnd 15f
-cw_i_out   i_out   gnd 20f
-cw_ibias   ibias   gnd 30f
-
 .ends bgr_core
