@@ -2,13 +2,15 @@
 # Makefile    build, simulate and sign off prompt-rail
 # ------------------------------------------------------------------------------
 
-PYTHON  ?= python3
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-NETLIST := build/rail_ctrl/rail_ctrl.spice
+PYTHON     ?= python3
+KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
+CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+NETLIST    := build/rail_ctrl/rail_ctrl.spice
+LAYOUT     := build/layout/bgr_core.gds
 
-.PHONY: all deps netlist test sim signoff check clean
+.PHONY: all deps netlist layout test sim signoff check clean
 
-all: netlist
+all: netlist layout
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -25,6 +27,14 @@ $(NETLIST): rtl/rail_ctrl.sv synth/rail_ctrl.ys synth/rail_ctrl.sh synth/gates_t
 	bash synth/rail_ctrl.sh
 
 # ------------------------------------------------------------------------------
+# Drawn bandgap core (GDS in build/, plot in doc/plots/)
+# ------------------------------------------------------------------------------
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/bgr_core.py
+	$(KLAYOUT_PY) layout/bgr_core.py
+
+# ------------------------------------------------------------------------------
 # Tests and simulation
 # ------------------------------------------------------------------------------
 test: deps
@@ -35,7 +45,7 @@ sim: deps netlist
 	signoff sim signoff/prompt_rail.toml wake --corner tt
 	$(PYTHON) scripts/plot_wake.py build/signoff/prompt_rail.sim.wake build/plots/wake_tt.png
 
-signoff: netlist
+signoff: netlist layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \

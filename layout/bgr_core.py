@@ -786,6 +786,19 @@ def main():
     layout.write(str(GDS))
     box = top.dbbox()
     print(f"bgr_core: {box.width():.1f} x {box.height():.1f} um, {GDS.relative_to(ROOT)}")
+    plot()
+
+
+def plot():
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    view.load_layout(str(GDS), True)
+    view.load_layer_props(str(PDK / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    PLOT.parent.mkdir(parents=True, exist_ok=True)
+    view.save_image(str(PLOT), 800, 860)
 
 
 if __name__ == "__main__":
