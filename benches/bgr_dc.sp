@@ -87,7 +87,7 @@ reset
 dc temp -20 85 1
 let sweep = v(vref)
 let count = length(sweep)
-if count < 106
+if count <> 106
   echo "error: temperature sweep incomplete"
   quit 1
 end

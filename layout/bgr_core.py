@@ -152,7 +152,7 @@ PORTS = ["vin", "gnd", "en_a", "en_n", "amp_out", "gate", "i_out", "r3_top",
 LAYERS = {
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
     "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44),
-    "met4": (71, 20), "met3_label": (70, 5), "met3_pin": (70, 16),
+    "met4": (71, 20), "met3_label": (70, 5),
 }
 
 ARRAY_PITCH_X  = 3.21     # res_core units side by side
@@ -161,8 +161,8 @@ ARRAY_LANES    = (4.45, 5.55)   # stub heights inside a unit's head
 SIDE_PITCH     = 1.0      # vertical met3 tracks beside the array
 TRACK_PITCH    = 1.0      # horizontal met3 tracks of the channel
 PNP_PITCH      = 8.7
-DEVICE_GAP     = 2.0      # between device cells, for the S and D risers
 RISER_OFFSET   = 0.5      # S and D risers outside a device cell
+RISER_PITCH    = 1.0      # drain riser to the next source riser
 BLOCK_GAP      = 6.0
 
 # ------------------------------------------------------------------------------
@@ -312,7 +312,6 @@ class Resistor:
         self.box = cell.dbbox()
         heads = sorted(boxes(cell, "met1"), key=lambda b: b.center().y)
         self.bottom, self.top = heads[0], heads[-1]
-        self.head_height = self.top.height()
 
 
 # ------------------------------------------------------------------------------
@@ -662,7 +661,7 @@ def draw_row(entries, cells, pmos):
             rect("met1", x - 0.18, y - 0.13, x + 0.18, y + 0.13)
         wire("met2", gx, gy, gx, 0, 0.3)
         pins += [(source_x, 0, second), (gx, 0, gate), (drain_x, 0, first)]
-        x = drain_x + 1.0
+        x = drain_x + RISER_PITCH
 
     # bulk rail along the rings, tied to the channel at its left end
     bulk = "vin" if pmos else "gnd"
