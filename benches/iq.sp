@@ -25,6 +25,7 @@ rtrim3  0        trim3 1k
 rtrim4  hi_drive trim4 1k
 
 .control
+set num_threads=1
 save i(vsupply) v(vout)
 tran 10n 30u 0 20n
 

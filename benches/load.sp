@@ -24,6 +24,7 @@ rtrim3  0        trim3 1k
 rtrim4  vin      trim4 1k
 
 .control
+set num_threads=1
 save v(vout)
 tran 10n 50u 0 20n
 

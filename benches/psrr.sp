@@ -24,6 +24,7 @@ rtrim3  0        trim3 1k
 rtrim4  hi_drive trim4 1k
 
 .control
+set num_threads=1
 save v(vout)
 let psrr_10k_db = 1e9
 foreach load 12k 120

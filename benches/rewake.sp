@@ -27,6 +27,7 @@ rtrim3  0        trim3 1k
 rtrim4  vin      trim4 1k
 
 .control
+set num_threads=1
 save v(vout) v(en) v(vin)
 tran 5n 62u 0 10n
 

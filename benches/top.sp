@@ -25,6 +25,7 @@ rtrim3  0        trim3 1k
 rtrim4  hi_drive trim4 1k
 
 .control
+set num_threads=1
 save v(vout) v(en)
 tran 10n 40u 0 20n
 meas tran vout_avg avg v(vout) from=38u to=40u

@@ -24,6 +24,7 @@ rtrim3  0        trim3 1k
 rtrim4  vin      trim4 1k
 
 .control
+set num_threads=1
 save v(vout) v(en) v(vin) v(xdut.vref) v(xdut.xloop.gate)
 tran 5n 16u 0 10n
 set wr_singlescale
