@@ -46,6 +46,10 @@ cw_fb    fb_d  0 20f
 xdomain vout 0 domain_load
 rload   vout 0 12k
 
+* Test capacitor on the gate of the reference-side input, raised only in the
+* gate case so that no margin rests on how lightly that gate is loaded
+cgate   xloop.xamp.ing 0 1f
+
 * ------------------------------------------------------------------------------
 * Supply, enable and code
 * ------------------------------------------------------------------------------
@@ -65,18 +69,27 @@ set wr_singlescale
 set wr_vecnames
 save v(fb_d) v(fb_l) i(vinj) v(vout) v(vref)
 
-* Domain resistor 1.2 V / I_load; 1e15 ohm stands for no load
+* Domain resistor 1.2 V / I_load; 1e15 ohm stands for no load. The gate case
+* is the heavy load with the gate held by 100 pF.
 let failures = 0
-foreach rdomain 12e3 120 1e15
-  let rvalue = $rdomain
-  set case = noload
-  if rvalue = 12e3
+foreach index 1 2 3 4
+  set case = heavy
+  set rdomain = 120
+  set cgate = 1f
+  if $index = 1
     set case = light
+    set rdomain = 12e3
   end
-  if rvalue = 120
-    set case = heavy
+  if $index = 3
+    set case = noload
+    set rdomain = 1e15
+  end
+  if $index = 4
+    set case = gate
+    set cgate = 100p
   end
   alter rload = $rdomain
+  alter cgate = $cgate
 
   * operating point
   op

@@ -19,22 +19,19 @@ xm5    tail  ibias gnd   gnd sky130_fd_pr__nfet_01v8     w=16 l=2 nf=4
 * Soft start
 * ------------------------------------------------------------------------------
 
-* The input pair only engages once inf reaches about 0.6 V, and a fast
+* The input pair only engages once its gate reaches about 0.6 V, and a fast
 * reference then makes VOUT catch up in one slew and overshoot. Css behind the
-* tap's own 175 kohm plus Rss (about 0.5 us; the tap switch adds up to 275
-* kohm at ss, -20 C, 1.62 V, see vref_trim) slows the last part of the rise
-* so that the loop catches up early and then tracks. Css is held at ground
-* while en is low, because vref floats with every tap open.
-xrss   inn   inf   gnd   sky130_fd_pr__res_high_po w=1 l=120
-xcss   inf   gnd   sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+* tap's 175 kohm and Rss (about 0.13 us, up to 0.19 us with the tap switch at
+* ss, -20 C, 1.62 V) rounds off the last part of the rise. Css also charges
+* through the tap, so it slows vref itself: 2.4 pF held wake-up at 4.45 us at
+* ss, 85 C. Css sits on the gate, so the gate is a low impedance at the loop's
+* crossover and no margin rests on how lightly it is loaded. Css is held at
+* ground while en is low, because vref floats with every tap open.
+xrss   inn   ing   gnd   sky130_fd_pr__res_high_po w=1 l=120
+xcss   ing   gnd   sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 * Minimum-width switch: it only discharges Css while off
-xsinf  inf   en_n  gnd   gnd sky130_fd_pr__nfet_01v8     w=0.42 l=0.5
+xscss  ing   en_n  gnd   gnd sky130_fd_pr__nfet_01v8     w=0.42 l=0.5
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* Rg (175 kohm) isolates the inn gate from Css, as the bare tap did before.
-* With the gate tied straight to Css, pm_heavy fell to 45.7 deg at tt, -20 C
-* (trial run of the loop bench; see the design failure notes).
-xrg    inf   ing   gnd   sky130_fd_pr__res_high_po w=1 l=525
 
 * ------------------------------------------------------------------------------
 * First stage
@@ -75,15 +72,18 @@ xm6    out   nsink gnd   gnd sky130_fd_pr__nfet_01v8     w=24 l=1 nf=6
 * Compensation
 * ------------------------------------------------------------------------------
 
-* Rz about 20 kohm puts the nulling zero near the pass-gate pole: 15 kohm
-* (with 20 pF) left 34 deg at no load, 30 kohm 29 deg at 10 mA
-xrz    out1  zc    gnd   sky130_fd_pr__res_high_po w=1 l=61
-* Cc 25 pF, five 5 pF MIM units
+* Above the zero the first stage gives gm1 Rz, so Rz sets the 10 mA crossover
+* and Rz Cc the zero. Rz 17 kohm keeps pm_heavy above 55 deg with the gate held
+* by Css (20 kohm gave 45.7 deg); Cc 30 pF puts the zero near 310 kHz for
+* pm_noload and still gives gm1 / Cc of 5e6 per second for the undershoot.
+xrz    out1  zc    gnd   sky130_fd_pr__res_high_po w=1 l=52
+* Cc 30 pF, six 5 pF MIM units
 xcc0   zc    out   sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcc1   zc    out   sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcc2   zc    out   sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcc3   zc    out   sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcc4   zc    out   sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcc5   zc    out   sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * ------------------------------------------------------------------------------
 * Sink bias from a replica of the input side
@@ -126,7 +126,9 @@ xspg   pg    en_a  vin   vin sky130_fd_pr__pfet_01v8     w=1  l=0.15
 xsrp   rp    en_a  vin   vin sky130_fd_pr__pfet_01v8     w=1  l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Wire-load estimate, output route to the pass gate
+* Wire-load estimates, output route to the pass gate and the soft-start
+* route from Css to the gates of xm2 and xm1r
 cw_out out gnd 20f
+cw_ing ing gnd 20f
 
 .ends error_amp
