@@ -3,7 +3,7 @@ pass_sweep: pfet_01v8_hvt drive and leakage against width and length
 * pass_sweep.sp    pass device drive and leakage sweep
 * ------------------------------------------------------------------------------
 
-* Run at ss 85 C (1.62 V) for drive and ff 85 C (1.98 V) for leakage. Both
+* Run at ss -20 C (1.62 V) for drive and ff 85 C (1.98 V) for leakage. Both
 * figures print at either corner; each is read at its own one.
 
 .param wp  = 240
@@ -37,7 +37,7 @@ let failures = 0
 
 * lengths in units of 10 nm so that they can name the figures
 foreach lcode 15 18 25 35
-  foreach wval 200 240 280 320 400 480
+  foreach wval 200 240 280 320 360 400 480
     let nfval = $wval / 10
     let lval  = $lcode / 100
     alterparam lp = $&lval

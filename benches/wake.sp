@@ -119,6 +119,8 @@ echo "t_wake_us = $&t_wake_us"
 echo "t_vref_us = $&t_vref_us"
 echo "t_gate_us = $&t_gate_us"
 echo "vout_final_v = $&vout_final_v"
+let gate_final_v = gate_final
+echo "gate_final_v = $&gate_final_v"
 .endc
 
 .end
