@@ -30,6 +30,35 @@ With these the reference settles without overshoot: in the CI run on commit 1762
 
 **Soft-start capacitor without effect.** A 2 pF capacitor on the sink bias did not change the wake peak and was removed.
 
+**Heavy-load margin resting on an unloaded gate.** The soft start's 175 kohm Rg fed the gate of the reference-side input with nothing on that node but the resistor's own end. In `signoff sim` of loop at tt, -20 C, 1.98 V on commit d77e360 (schematic), pm_heavy was 65.1 deg, 61.9 deg with 50 fF added on the gate and 53.4 deg with 200 fF, and the crossover rose from 26.7 to 37.4 MHz, because a floating gate halves the pair's transconductance above the Rg corner. Rg was removed and Css now sits on the gate, with a 20 fF wire-load estimate for its route. Rz and Cc were then set with the gate held: Rz 17 kohm, because Rz sets the 10 mA crossover above the zero, and Cc 30 pF, so that gm1 / Cc stays at 5e6 per second and the zero stays near 310 kHz. Rz 13 kohm with 30 pF left 36.6 deg at no load, and 16.5 kohm with 35 pF took the overshoot to 214 mV at ss, 85 C. The loop bench has a fourth case, 10 mA with 100 pF on the gate, judged by the project row pm_heavy_gate. On commit d77e360 that case gives 44.0 deg at tt, -20 C. On the tree of commit 7f2aa82 it gives 55.7 deg and pm_heavy 60.5 deg there, and with the 360 um pass device of commit d84a358 50.1 and 55.2 deg (`signoff sim` of loop at tt, ss and ff, schematic).
+
+**Soft start slowing the reference.** Css (2.4 pF) charged through the tap's 175 kohm, so the wake bench's t_vref_us measured the soft start and not the core: without the soft start, t_vref_us fell from 2.96 to 1.15 us at tt, -20 C. The soft start was kept at 0.6 pF on the gate. The table below compares the three choices, each with Rz 17 kohm and Cc 30 pF and the 320 um pass device (`signoff sim` of wake, wake_light, rewake, loop and noise at tt, ss and ff on the uncommitted tree before commit 7f2aa82, schematic). Noise is at tt and 1 mA.
+
+| Soft start | Worst wake-up | Worst wake_light | Highest peak | Noise to 100 kHz | Noise to 10 MHz |
+|---|---|---|---|---|---|
+| 2.4 pF on the gate | 4.45 us (ss, 85 C) | 3.76 us | 1.199 V | 242 uV | 447 uV |
+| 0.6 pF on the gate | 3.33 us (ss, 85 C) | 3.04 us | 1.241 V | 246 uV | 602 uV |
+| none | 3.09 us (ss, 85 C) | 2.87 us | 1.250 V | 246 uV | 711 uV |
+
+The 0.6 pF choice meets a wake-up of 3.75 us at every corner with 19 mV of margin to wake_light_peak, where no soft start leaves 10 mV. Removing Rg took out the largest contributor (219 uV to 10 MHz). Below 100 kHz the noise is the reference's own (A1's input pair 112 uV each, Q1 108 uV, with 0.6 pF). Above it, the reference's noise passes the smaller filter (A1's input pair 267 and 256 uV, its load diode 185 uV) and also reaches VOUT through ibias, the error amplifier's sink replica and the 27 uA sink (mn6b 111 uV), which no input filter removes. Filtering that bias line is left open.
+
+**Pass device sized at the wrong corner.** The sizing sweep had been read at ss 85 C, where 320 um drove 12.79 mA. At ss -20 C the same device drives 9.40 mA, and in the wake bench at ss, -20 C, 1.62 V and 10 mA its gate settled at 0.170 V, with the sink at that drain voltage (`signoff sim` of wake on commit d77e360, schematic). The sweep was rerun at ss -20 C. 400 um (11.75 mA) took pm_heavy to 50.3 deg and the gate case to 45.0 deg at tt, -20 C, so 360 um (10.58 mA, 0.63 nA leakage at ff 85 C) was taken. Its gate settles at 0.200 V at that condition, and the project row pass_gate_headroom holds it at 0.18 V or more (`signoff sim` of wake at tt, ss and ff on the tree of commit d84a358, schematic).
+
+**Supply rejection at ss, 85 C.** The psrr bench gave 37.5 dB at 10 mA (`signoff sim` of psrr at tt, ss and ff on commit d77e360, schematic). A throw-away bench with the same blocks put the supply ripple on one part at a time, at ss, 85 C and 10 kHz, on the uncommitted tree before commit d84a358 (Rz 16 kohm, 360 um pass device). The reference is the largest part.
+
+| Ripple on | VOUT at 0.1 mA | VOUT at 10 mA |
+|---|---|---|
+| bgr_core and vref_trim, with en_a following VIN | -41.1 dB | -41.1 dB |
+| error_amp and pass_device, with en_a following VIN | -52.0 dB | -43.7 dB |
+| everything | -39.5 dB | -37.5 dB |
+
+VREF moves by -44.7 dB, and by -54.8 dB when the reference's en_a is held quiet, so the power-down switches on the reference's mirror gates and A1 output carry most of it. The two parts add about 60 deg apart, so even a perfect loop would leave the reference's -41.1 dB. Three attempts were made on the loop side:
+1. Cc back to 25 pF, for more loop gain at 10 kHz: loop part -45.1 dB, total 37.96 dB.
+2. Pass device at 480 um: loop part -46.2 dB, total 38.32 dB.
+3. Both together: loop part -47.6 dB, total 38.66 dB.
+
+None reaches 40 dB. A Cc of 25 pF also costs pm_noload (42.4 deg at ff, 85 C with Rz 16.5 kohm), and a wider pass device costs pm_heavy (50.3 deg at 400 um). A low-pass on VREF below 10 kHz would hold wake-up for tens of microseconds. The row stays unmet at 37.5 dB (ss, 85 C) until the reference's supply rejection improves.
+
 ## 3 Whole circuit
 
 **Light-load wake-up overshoot.** A case from a second reading of the plan predicted that at light load VOUT overshoots at wake-up and only the divider discharges it. The bench wake_light confirmed it at every corner: VOUT peaked at 1.37 to 1.70 V and entered its 2% band for the last time 5.49 to 6.87 us after en (`signoff sim` of wake_light at tt, ss and ff on commit 006aabf, schematic). The reference's own overshoot drives most of it (VREF peaks of 0.90 to 1.15 V, the highest at ff, -20 C, in `signoff sim` of wake at tt, ss and ff on the same commit), and the error amplifier's first stage then winds up on Cc, so VOUT falls as low as 0.95 V (ff, -20 C) before it settles (the same wake_light runs re-run in ngspice with the minimum after 3 us measured). At 10 mA the load removes the overshoot within tens of nanoseconds, which is why the wake bench alone did not show it.
