@@ -24,6 +24,7 @@ rtrim3  0        trim3 1k
 rtrim4  vin      trim4 1k
 
 .control
+set num_threads=1
 save v(vout) v(en) v(vin) v(xdut.vref) v(xdut.xloop.gate)
 tran 5n 16u 0 10n
 set wr_singlescale
@@ -118,6 +119,8 @@ echo "t_wake_us = $&t_wake_us"
 echo "t_vref_us = $&t_vref_us"
 echo "t_gate_us = $&t_gate_us"
 echo "vout_final_v = $&vout_final_v"
+let gate_final_v = gate_final
+echo "gate_final_v = $&gate_final_v"
 .endc
 
 .end
