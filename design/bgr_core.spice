@@ -119,13 +119,17 @@ xr3p  r3_21  gnd   gnd sky130_fd_pr__res_high_po w=1.41 l=8
 * PMOS mirror
 * ------------------------------------------------------------------------------
 
-* 93 um2 a leg, half the first cut's, halves the gate capacitance that A1
-* and the start-up leg must move. Leg mismatch rises to about 0.35% one
-* sigma, and the untrimmed spread stays near 2% three sigma. lvt leaves
-* headroom above i_out at 1.62 V, ss, -20 C.
-xm_a   node_a gate vin vin sky130_fd_pr__pfet_01v8_lvt w=7 l=13.3 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xm_b   node_b gate vin vin sky130_fd_pr__pfet_01v8_lvt w=7 l=13.3 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xm_out i_out  gate vin vin sky130_fd_pr__pfet_01v8_lvt w=7 l=13.3 ad=2.03 as=2.03 pd=14.58 ps=14.58
+* Each leg is two halves, drawn A B C C B A, so that the schematic uses the
+* model bin of the layout. 93 um2 a leg, half the first cut's, halves the
+* gate capacitance that A1 and the start-up leg must move. Leg mismatch rises
+* to about 0.35% one sigma, and the untrimmed spread stays near 2% three
+* sigma. lvt leaves headroom above i_out at 1.62 V, ss, -20 C.
+xm_a_l   node_a gate vin vin sky130_fd_pr__pfet_01v8_lvt w=3.5 l=13.3 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xm_a_r   node_a gate vin vin sky130_fd_pr__pfet_01v8_lvt w=3.5 l=13.3 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xm_b_l   node_b gate vin vin sky130_fd_pr__pfet_01v8_lvt w=3.5 l=13.3 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xm_b_r   node_b gate vin vin sky130_fd_pr__pfet_01v8_lvt w=3.5 l=13.3 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xm_out_l i_out  gate vin vin sky130_fd_pr__pfet_01v8_lvt w=3.5 l=13.3 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xm_out_r i_out  gate vin vin sky130_fd_pr__pfet_01v8_lvt w=3.5 l=13.3 ad=1.015 as=1.015 pd=7.58 ps=7.58
 
 * Bias leg for the error amplifier at the core's current density; matching
 * does not matter here, so it is small to keep the gate capacitance down
@@ -141,15 +145,18 @@ xm_ibias ibias gate vin vin sky130_fd_pr__pfet_01v8_lvt w=2.1 l=4 ad=0.609 as=0.
 * VIN ramp at tt and ff, -20 C). The diode and tail are short so that the
 * tail is up by the time the start-up leg lets go; at L = 4 it lagged by
 * about 0.5 us and A1 could only pull the gates down.
-xr_a1_deg0  vin     a1_deg  gnd sky130_fd_pr__res_high_po w=0.35 l=220
+xr_a1_deg0  vin     a1_deg1 gnd sky130_fd_pr__res_high_po w=0.35 l=110
+xr_a1_deg1  a1_deg1 a1_deg  gnd sky130_fd_pr__res_high_po w=0.35 l=110
 xm_a1_leg   a1_bias gate    a1_deg vin sky130_fd_pr__pfet_01v8_lvt w=1.4 l=4 ad=0.406 as=0.406 pd=3.38 ps=3.38
 xm_a1_diode a1_bias a1_bias gnd gnd sky130_fd_pr__nfet_01v8     w=2   l=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
 xm_a1_tail  a1_tail a1_bias gnd gnd sky130_fd_pr__nfet_01v8     w=4   l=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
 
 * Input pair, lvt for common mode down to 0.59 V at ss, -20 C, and sized for
-* an offset near 0.55 mV one sigma
-xm_a1_inp a1_mirror node_b a1_tail gnd sky130_fd_pr__nfet_01v8_lvt w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xm_a1_inn amp_out   node_a a1_tail gnd sky130_fd_pr__nfet_01v8_lvt w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* an offset near 0.55 mV one sigma; halves drawn A B B A
+xm_a1_inp_l a1_mirror node_b a1_tail gnd sky130_fd_pr__nfet_01v8_lvt w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm_a1_inp_r a1_mirror node_b a1_tail gnd sky130_fd_pr__nfet_01v8_lvt w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm_a1_inn_l amp_out   node_a a1_tail gnd sky130_fd_pr__nfet_01v8_lvt w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm_a1_inn_r amp_out   node_a a1_tail gnd sky130_fd_pr__nfet_01v8_lvt w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * Load at the mirror's current density, so the balanced output sits at the
 * gate voltage that the core needs. At a quarter of the first cut's area its
@@ -172,12 +179,15 @@ xm_su_en  su_pu  en_n  vin   vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 
 xm_su_pu  ctrl   r3_top su_pu vin sky130_fd_pr__pfet_01v8 w=0.42 l=8   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm_su_det ctrl   r3_top gnd   gnd sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* Pull-down on the mirror gates, a switch and about 200 kohm. The resistor
+* Pull-down on the mirror gates, a switch and about 300 kohm. The resistor
 * slows the gates as they near their level, so the lag of r3_top costs only
 * a few millivolts. At 40 kohm the reference overshot at 1.98 V, where the
-* gates start higher and fall faster.
+* gates start higher and fall faster, and at 200 kohm the extracted core
+* still overshot by 3.5% at ss, -20 C, 1.98 V.
 xm_su_pull su_pull ctrl    gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xr_su_pull gate    su_pull gnd     sky130_fd_pr__res_high_po w=0.35 l=215
+xr_su_pull0 gate     su_pull1 gnd    sky130_fd_pr__res_high_po w=0.35 l=107
+xr_su_pull1 su_pull1 su_pull2 gnd    sky130_fd_pr__res_high_po w=0.35 l=107
+xr_su_pull2 su_pull2 su_pull  gnd    sky130_fd_pr__res_high_po w=0.35 l=107
 
 * The A1 load diode is dragged down with the gates. Left alone it floats
 * near VIN while the input pair is off, and A1 can then only pull the gates

@@ -21,14 +21,15 @@ xm5    tail  ibias gnd   gnd sky130_fd_pr__nfet_01v8     w=16 l=2 nf=4
 
 * The input pair only engages once its gate reaches about 0.6 V, and a fast
 * reference then makes VOUT catch up in one slew and overshoot. Css behind the
-* tap's 175 kohm and Rss (about 0.13 us, up to 0.19 us with the tap switch at
+* tap's 175 kohm and Rss (about 0.17 us, up to 0.25 us with the tap switch at
 * ss, -20 C, 1.62 V) rounds off the last part of the rise. Css also charges
 * through the tap, so it slows vref itself: 2.4 pF held wake-up at 4.45 us at
-* ss, 85 C. Css sits on the gate, so the gate is a low impedance at the loop's
+* ss, 85 C. 0.6 pF let VOUT peak at 1.256 V at ff, 85 C, no load, once the
+* reference started faster, so it is 0.8 pF. Css sits on the gate, so the gate is a low impedance at the loop's
 * crossover and no margin rests on how lightly it is loaded. Css is held at
 * ground while en is low, because vref floats with every tap open.
 xrss   inn   ing   gnd   sky130_fd_pr__res_high_po w=1 l=120
-xcss   ing   gnd   sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xcss   ing   gnd   sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * Minimum-width switch: it only discharges Css while off
 xscss  ing   en_n  gnd   gnd sky130_fd_pr__nfet_01v8     w=0.42 l=0.5
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -23,8 +23,8 @@ PDK   = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
 # name         generator                       w      l
 UNITS = {
     "res_core":  ("res_high_po_1p41",            1.41,  8),
-    "res_deg":   ("res_high_po_0p35",            0.35,  220),
-    "res_pull":  ("res_high_po_0p35",            0.35,  215),
+    "res_deg":   ("res_high_po_0p35",            0.35,  110),
+    "res_pull":  ("res_high_po_0p35",            0.35,  107),
     "mirror":    ("pfet_01v8_lvt",               3.5,   13.3),
     "p_ibias":   ("pfet_01v8_lvt",               2.1,   4),
     "p_a1_leg":  ("pfet_01v8_lvt",               1.4,   4),
@@ -133,8 +133,11 @@ BOTTOM = [
     ("xm_ho_in",    "n_latch",   "hold_n",    "hold",    "gnd"),
     ("xm_pd_ctrl",  "n_pd",      "ctrl",      "en_n",    "gnd"),
     ("xm_pd_holdn", "n_pd",      "hold_n",    "en_n",    "gnd"),
-    ("xr_su_pull",  "res_pull",  "gate",      None,      "su_pull"),
-    ("xr_a1_deg0",  "res_deg",   "vin",       None,      "a1_deg"),
+    ("xr_su_pull0", "res_pull",  "gate",      None,      "su_pull1"),
+    ("xr_su_pull1", "res_pull",  "su_pull1",  None,      "su_pull2"),
+    ("xr_su_pull2", "res_pull",  "su_pull2",  None,      "su_pull"),
+    ("xr_a1_deg0",  "res_deg",   "vin",       None,      "a1_deg1"),
+    ("xr_a1_deg1",  "res_deg",   "a1_deg1",   None,      "a1_deg"),
     ("xc_bal",      "cap_bal",   "node_a",    None,      "gnd"),
 ]
 
