@@ -124,12 +124,21 @@ xr3p  r3_21  gnd   gnd sky130_fd_pr__res_high_po w=1.41 l=8
 * gate capacitance that A1 and the start-up leg must move. Leg mismatch rises
 * to about 0.35% one sigma, and the untrimmed spread stays near 2% three
 * sigma. lvt leaves headroom above i_out at 1.62 V, ss, -20 C.
-xm_a_l   node_a gate vin vin sky130_fd_pr__pfet_01v8_lvt w=3.5 l=13.3 ad=1.015 as=1.015 pd=7.58 ps=7.58
-xm_a_r   node_a gate vin vin sky130_fd_pr__pfet_01v8_lvt w=3.5 l=13.3 ad=1.015 as=1.015 pd=7.58 ps=7.58
-xm_b_l   node_b gate vin vin sky130_fd_pr__pfet_01v8_lvt w=3.5 l=13.3 ad=1.015 as=1.015 pd=7.58 ps=7.58
-xm_b_r   node_b gate vin vin sky130_fd_pr__pfet_01v8_lvt w=3.5 l=13.3 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xm_a_l   node_a_d gate vin vin sky130_fd_pr__pfet_01v8_lvt w=3.5 l=13.3 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xm_a_r   node_a_d gate vin vin sky130_fd_pr__pfet_01v8_lvt w=3.5 l=13.3 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xm_b_l   node_b_d gate vin vin sky130_fd_pr__pfet_01v8_lvt w=3.5 l=13.3 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xm_b_r   node_b_d gate vin vin sky130_fd_pr__pfet_01v8_lvt w=3.5 l=13.3 ad=1.015 as=1.015 pd=7.58 ps=7.58
 xm_out_l i_out  gate vin vin sky130_fd_pr__pfet_01v8_lvt w=3.5 l=13.3 ad=1.015 as=1.015 pd=7.58 ps=7.58
 xm_out_r i_out  gate vin vin sky130_fd_pr__pfet_01v8_lvt w=3.5 l=13.3 ad=1.015 as=1.015 pd=7.58 ps=7.58
+
+* The core legs feed the diode nodes through about 33 kohm, so their drains
+* sit within about 0.1 V of i_out (0.83 V) over temperature, and the three
+* legs' currents move alike with VIN. With the drains 0.24 V apart, the
+* output leg's current moved by up to 0.21% from 1.62 to 1.98 V (ss, 85 C,
+* over seeds). More resistance overcorrects at -20 C, where the core legs
+* near triode at 1.62 V.
+xr_eq_a node_a_d node_a gnd sky130_fd_pr__res_high_po w=0.35 l=35
+xr_eq_b node_b_d node_b gnd sky130_fd_pr__res_high_po w=0.35 l=35
 
 * Bias leg for the error amplifier at the core's current density; matching
 * does not matter here, so it is small to keep the gate capacitance down
