@@ -40,7 +40,7 @@ $(LAYOUT): layout/bgr_core.py
 test: deps
 	$(PYTHON) -m pytest -q
 
-sim: deps netlist
+sim: deps netlist layout
 	signoff sim signoff/prompt_rail.toml top --corner tt
 	signoff sim signoff/prompt_rail.toml wake --corner tt
 	$(PYTHON) scripts/plot_wake.py build/signoff/prompt_rail.sim.wake build/plots/wake_tt.png

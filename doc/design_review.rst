@@ -126,9 +126,124 @@ row or test that covers it.
      - The drawn core is extracted with wire and contact resistance on the
        R1, R2, emitter, ground and mirror-source nets, and simulated for
        level and slope
-     - bgr_core layout not built yet; listed in signoff/pending
+     - signoff/bgr_core.toml, "rc" extraction; rows bgr_level and
+       bgr_slope, met on the extracted core
 
-2 Not a fault
+2 Review of the first cut
+-------------------------
+
+The first cut of every block was read again with its waveforms and figures,
+and each fault below was shown in a run before it was mended. Runs are named
+by the commit that they simulated; "extracted" marks runs on the drawn core.
+The table gives each case with its fix and the row or test that keeps it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The trim bench printed the error before trim, but no report showed it
+     - minor
+     - The results give error before and after trim per corner and over the
+       seeds (mean, sigma, three sigma, worst) against the trim's reach
+     - bench trim (untrimmed_err_pct); results table of the README
+   * - C2
+     - Wake-up 4.31 us at ss, 85 C against 5 us, and 4.93 us at ff
+       transistors with high resistors and capacitors (commit 38bbcb8)
+     - serious
+     - Reference start-up reworked (C7), soft start cut to 0.8 pF (C3).
+       Wake-up is at most 3.75 us at every corner and at ff_rc_high. Three
+       attempts at the 2 us stretch row reached 3.09 us at best
+     - rows wake_up, bgr_wake; stretch row wake_up_fast listed in
+       signoff/pending
+   * - C3
+     - Output noise 508 uV rms over 10 Hz to 10 MHz at tt, 1 mA, with the soft
+       start's 175 kohm Rg the largest part (commit d77e360)
+     - serious
+     - Rg removed; soft start kept as a capacitor on the input gate, chosen
+       with wake-up, the light-load peak and noise in view (design failure
+       notes, section 2)
+     - bench noise (no row yet, listed in signoff/pending)
+   * - C4
+     - Supply rejection 37.5 dB at ss, 85 C against the 40 dB stretch row,
+       with no path named (commit d77e360)
+     - minor
+     - Path found by putting the ripple on one block at a time: the reference
+       gives -41.1 dB at VOUT. Three attempts on the loop reached 38.7 dB
+     - stretch row psrr_10k, listed in signoff/pending
+   * - C5
+     - The drawn core's level and slope had no rows
+     - serious
+     - Locked rows bgr_level and bgr_slope on the extracted core with wire
+       resistance
+     - signoff/bgr_core.toml
+   * - C6
+     - The tracking release sat on its trip point at ss, 85 C, 1.98 V; over 20
+       seeds VREF moved by -1.74% to +0.93% from 1.62 to 1.98 V (bench
+       bgr_line on the circuits of commit 38bbcb8)
+     - serious
+     - The release latches once node_b trips it and is reset by en low:
+       +0.07% to +0.12% (commit 4ec9171)
+     - row bgr_line_mismatch (ss, 85 C, 20 seeds)
+   * - C7
+     - At ff transistors with high resistors and capacitors, -20 C, 1.62 V,
+       wake-up took 4.70 to 6.70 us over 20 seeds, because the start-up leg
+       let go at 56% of the core current (commit 38bbcb8)
+     - serious
+     - The detector watches r3_top, the output leg's current in R3 main; A1
+       made faster with a quarter-area load and a half-area mirror
+     - project corner ff_rc_high; rows bgr_wake and bgr_wake_peak at both
+       supply ends
+   * - C8
+     - The start-up bench's preset runs began with VREF at 0.500 V (tt, 85 C,
+       commit 38bbcb8), so they never started dead
+     - serious
+     - Dead starts preset every node of the state a brown-out leaves, the run
+       fails if VREF begins above 0.1 V, and a brown-out with en high was
+       added
+     - bench startup; rows bgr_startup and bgr_startup_mismatch
+   * - C9
+     - pm_heavy fell from 65.1 to 53.4 deg with 200 fF on the unloaded input
+       gate behind Rg (tt, -20 C, 1.98 V, commit d77e360)
+     - serious
+     - Rg removed, Css on the gate with a wire-load estimate, Rz 17 kohm and
+       Cc 30 pF
+     - loop bench's gate case; row pm_heavy_gate
+   * - C10
+     - The pass device was sized at ss, 85 C, but drives only 9.40 mA at ss,
+       -20 C, and its gate settled at 0.170 V (commit d77e360)
+     - serious
+     - Sweep rerun at ss, -20 C; 360 um
+     - benches/pass_sweep.sp; row pass_gate_headroom
+   * - C11
+     - Smaller: nine decks ran on several threads; bgr_loop accepted a
+       latched core; the 10 to 1 mA release overshoot (151 mV at ss, 85 C)
+       had no row
+     - minor
+     - One thread in every deck; VREF within 0.7 to 0.9 V at both AC runs of
+       bgr_loop; a project row of 200 mV
+     - benches; row bgr_stability; row overshoot
+   * - E1
+     - On the extracted core the reference peaked 3.48% over its level at ss,
+       -20 C, 1.98 V (commit a929b28)
+     - minor
+     - Pull-down raised from 200 to 300 kohm
+     - row bgr_wake_peak
+   * - E2
+     - On the extracted core bgr_line_mismatch read 0.207% at ss, 85 C
+       (fresh-clone CI run of commit 2801e92), because the legs' drains sat
+       0.24 V apart
+     - serious
+     - Core legs' drains raised through 33 kohm: 0.073% to 0.123% (commit
+       b685f0e)
+     - row bgr_line_mismatch
+
+3 Not a fault
 -------------
 
 The claim that the 20-seed rows run at every corner was checked against the

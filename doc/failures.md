@@ -30,6 +30,22 @@ With these the reference settles without overshoot: in the CI run on commit 1762
 
 **A1 loop bench accepted a latched core.** bgr_loop checked VREF only against a lower bound, and from an operating point apart from its AC runs, so the latched state near 1.6 V would have passed. Each AC run now follows its own operating point, and VREF must lie within 0.7 to 0.9 V at both.
 
+**Reference overshoot again on the extracted core.** The whole-circuit sign-off on the extracted core (`signoff run signoff/prompt_rail.toml` on commit a929b28) gave a reference peak of 3.48% at ss, -20 C, 1.98 V, against 0.75% on the schematic. The drawn wiring loads r3_top and the gates more than the estimates did, so the detector's lag grew. The pull-down went from 200 to 300 kohm, drawn as three segments. On the extracted core the peak is then at most 0.50% and settling at most 1.53 us (`signoff sim` of bgr_wake at every corner, both temperature and supply ends, commit b685f0e).
+
+**Line sensitivity of the output leg.** The CI run of commit 2801e92 on a fresh clone failed bgr_line_mismatch with 0.207% at ss, 85 C (seed 13). The A1 loop holds the core legs' currents, so VIN reaches VREF through the difference in channel-length modulation between the output leg, whose drain sits at 0.83 V, and the core legs at 0.59 V. The extracted core read 0.173% at ss, 85 C without mismatch where the schematic read 0.096%, because the layout draws each leg as two 3.5 um halves, which fall in another model bin than one 7 um device. The schematic now lists the halves. Three changes were tried, each by `signoff sim` of bgr_line at ss, 85 C over 20 seeds and of trim at tt over 20 seeds, on uncommitted trees:
+
+| Change | line_pct over seeds | Untrimmed error, one sigma |
+|---|---|---|
+| Output leg at W/L 5/19 a half, core legs 3.5/13.3 | 0.053 to 0.102% | 1.20% |
+| Every leg at 5/19 a half | 0.127 to 0.174% | 1.04% |
+| Core legs' drains raised through 33 kohm | 0.073 to 0.123% | 0.86% |
+
+The longer devices fall in a bin with larger mismatch, so the third was taken (commit b685f0e). More resistance overcorrects at -20 C, where the core legs near triode at 1.62 V (-0.25% at ff, -20 C with 38 kohm).
+
+**Resistor model of the extracted core.** Magic extracts the core's units as sky130_fd_pr__res_high_po_1p41 and _0p35, the kit's width-specific models, where the schematic names the generic res_high_po with w and l. The two differ in sheet and contact resistance and in temperature coefficient. The drawn core still meets bgr_level and bgr_slope at every corner, and every whole-circuit row runs on the extracted core, so no figure of the signed-off results depends on the generic model.
+
+**Resistance extraction failed beside the PNP array.** With the PNP array in the band of the NMOS row, Magic's resistance extraction changed the circuit (three PNPs in the layout against two after merging, and one more net): one collector became a node with no resistor. The array was moved into a band of its own above the PMOS row, and "rc" extraction then matched.
+
 ## 2 Regulator loop
 
 **No-load phase margin of 34 deg.** With Rz = 15 kohm and Cc = 20 pF the nulling zero sat too high, partly because 1/gm of the second stage subtracts from Rz. A wider second stage, Rz of about 20 kohm and Cc = 25 pF brought it above 50 deg at every corner.
@@ -69,14 +85,23 @@ VREF moves by -44.7 dB, and by -54.8 dB when the reference's en_a is held quiet,
 2. Pass device at 480 um: loop part -46.2 dB, total 38.32 dB.
 3. Both together: loop part -47.6 dB, total 38.66 dB.
 
-None reaches 40 dB. A Cc of 25 pF also costs pm_noload (42.4 deg at ff, 85 C with Rz 16.5 kohm), and a wider pass device costs pm_heavy (50.3 deg at 400 um). A low-pass on VREF below 10 kHz would hold wake-up for tens of microseconds. The row stays unmet at 37.5 dB (ss, 85 C) until the reference's supply rejection improves.
+None reaches 40 dB. A Cc of 25 pF also costs pm_noload (42.4 deg at ff, 85 C with Rz 16.5 kohm), and a wider pass device costs pm_heavy (50.3 deg at 400 um). A low-pass on VREF below 10 kHz would hold wake-up for tens of microseconds. The row stays unmet at 37.5 dB (ss, 85 C) until the reference's supply rejection improves. With the extracted core and the project corner, the CI run of commit b685f0e on a fresh clone gives 35.0 dB at ff_rc_high, 85 C, and the crossings give 33.1 dB at ff, 85 C, 1.62 V. The path at those two conditions was not analysed.
 
 ## 3 Whole circuit
+
+**Light-load peak on the extracted core.** With the 0.6 pF soft start and the faster reference, wake_light_peak reached 1.2656 V at ff, 85 C against 1.26 V (`signoff run signoff/prompt_rail.toml` on commit a929b28). Css went to 0.8 pF, which gave 1.2496 V there with wake-up at most 3.55 us at ss and at the crossing ff_rc_high (`signoff sim` of wake_light and wake on an uncommitted tree before commit 66e3ef3).
 
 **Light-load wake-up overshoot.** A case from a second reading of the plan predicted that at light load VOUT overshoots at wake-up and only the divider discharges it. The bench wake_light confirmed it at every corner: VOUT peaked at 1.37 to 1.70 V and entered its 2% band for the last time 5.49 to 6.87 us after en (`signoff sim` of wake_light at tt, ss and ff on commit 006aabf, schematic). The reference's own overshoot drives most of it (VREF peaks of 0.90 to 1.15 V, the highest at ff, -20 C, in `signoff sim` of wake at tt, ss and ff on the same commit), and the error amplifier's first stage then winds up on Cc, so VOUT falls as low as 0.95 V (ff, -20 C) before it settles (the same wake_light runs re-run in ngspice with the minimum after 3 us measured). At 10 mA the load removes the overshoot within tens of nanoseconds, which is why the wake bench alone did not show it.
 
 The fix was taken in two parts. First, a soft start on the error amplifier's reference input: a 40 kohm res_high_po in series, a 35 x 35 um MIM capacitor to ground that a switch on en_n discharges while the macro is off, and 175 kohm (Rg) from the capacitor to the input pair's gate. With the gate tied straight to the capacitor, the heavy-load phase margin fell to 45.7 deg at tt, -20 C (a trial `signoff sim` of loop at tt on the tree of commit 1762ce2 with Rg removed); Rg restores 68.1 deg. The soft start alone met both rows at every corner (`signoff sim` of wake and wake_light at tt, ss and ff on commit b9a64f0, schematic: last entry at most 3.43 us, peak at most 1.223 V, wake-up at most 4.02 us). Second, the reference-overshoot fix of section 1 removed the cause. In the CI run on commit 1762ce2 (schematic), the rows wake_light and wake_light_peak were met at every corner point: last entry at most 3.84 us (ss, -20 C) and peak at most 1.1985 V (ss, 85 C).
 
 With the cause removed, the soft start may no longer be needed, and it costs wake-up time. A trial with bgr_core of commit 1762ce2 and the error amplifier without soft start (that of commit 006aabf; `signoff sim` of wake, wake_light, rewake and loop at tt, ss and ff, schematic) met every one of those rows: wake-up at most 2.76 us, re-wake at most 2.20 us, last entry at most 2.61 us, but peak up to 1.236 V and pm_heavy down to 51.6 deg at tt, -20 C. The soft start stays until that trade is decided; it is an open design choice, not a failing row.
+
+**Wake-up stretch row of 2 us.** Three attempts were recorded, each by `signoff sim` of wake at tt, ss, ff and ff_rc_high at both temperature ends, schematic or extracted as named:
+1. The reference reworked (section 1), with the 0.6 pF soft start: 3.32 us worst at ff_rc_high, 85 C (`signoff run signoff/prompt_rail.toml` on commit a929b28, extracted core).
+2. No soft start, with the first-cut reference: 3.09 us worst at ss, 85 C (uncommitted tree before commit 7f2aa82, schematic).
+3. No soft start, with the reworked reference: 3.47 us worst at ff_rc_high, 85 C and 3.34 us at ss, 85 C (tree of commit 2fd47c0 with Css cut to 2 by 2 um, extracted core).
+
+In the third, the reference settles in 1.4 us and the pass gate takes another 0.7 to 1 us (t_gate_us 2.1 to 2.4 us), because the first stage's 18 uA tail slews it through Cc (30 pF) at about 0.6 V/us. A 2 us wake-up needs a slew boost or a precharge of the pass gate, which was not tried. The row stays unmet and listed.
 
 **Sign-off of several benches at once failed on the logic netlist.** signoff's multi-bench run could not find rail_ctrl's cells until rail_ctrl's cell entry in the configuration named the generated netlist build/rail_ctrl/rail_ctrl.spice as its schematic. `make netlist` writes it before any run.
