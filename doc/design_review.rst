@@ -167,7 +167,10 @@ The table gives each case with its fix and the row or test that keeps it.
      - serious
      - Rg removed; soft start kept as a capacitor on the input gate, chosen
        with wake-up, the light-load peak and noise in view (design failure
-       notes, section 2)
+       notes, section 2). Noise below 100 kHz is unchanged (246 uV at tt);
+       to 10 MHz it rose to 597 uV, because the smaller capacitor filters
+       less of the reference's noise (`signoff sim` of noise at tt on commit
+       4834aca, extracted core)
      - bench noise (no row yet, listed in signoff/pending)
    * - C4
      - Supply rejection 37.5 dB at ss, 85 C against the 40 dB stretch row,
@@ -175,6 +178,8 @@ The table gives each case with its fix and the row or test that keeps it.
      - minor
      - Path found by putting the ripple on one block at a time: the reference
        gives -41.1 dB at VOUT. Three attempts on the loop reached 38.7 dB
+       (runs on uncommitted trees before commit d84a358). With the extracted
+       core the worst is 35.0 dB at ff_rc_high, 85 C (CI run of b685f0e)
      - stretch row psrr_10k, listed in signoff/pending
    * - C5
      - The drawn core's level and slope had no rows
@@ -212,13 +217,15 @@ The table gives each case with its fix and the row or test that keeps it.
        gate behind Rg (tt, -20 C, 1.98 V, commit d77e360)
      - serious
      - Rg removed, Css on the gate with a wire-load estimate, Rz 17 kohm and
-       Cc 30 pF
+       Cc 30 pF. The gate case gave 44.0 deg at tt, -20 C on commit d77e360
+       and 50.1 deg in the CI run of b685f0e
      - loop bench's gate case; row pm_heavy_gate
    * - C10
      - The pass device was sized at ss, 85 C, but drives only 9.40 mA at ss,
        -20 C, and its gate settled at 0.170 V (commit d77e360)
      - serious
-     - Sweep rerun at ss, -20 C; 360 um
+     - Sweep rerun at ss, -20 C; 360 um, whose gate settles at 0.198 V
+       there (CI run of b685f0e)
      - benches/pass_sweep.sp; row pass_gate_headroom
    * - C11
      - Smaller: nine decks ran on several threads; bgr_loop accepted a
