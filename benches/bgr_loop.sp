@@ -22,20 +22,12 @@ vvin vin 0 {vdd}
 ren_a  vin en_a 1k
 ren_n  en_n 0   1k
 
-xcode vin
-+ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
-+ sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31
-+ code16
-
 * ------------------------------------------------------------------------------
 * Reference with the loop broken at amp_out
 * ------------------------------------------------------------------------------
 
 xbgr vin 0 en_a en_n amp_out gate i_out r3_top ibias bgr_core
-xtrim i_out r3_top
-+ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
-+ sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31
-+ vref 0 vin vref_trim
+xtrim i_out r3_top vref vin vref_trim16
 
 * Driver amp_out, load gate
 vinj gate amp_out dc 0 ac {vac}

@@ -18,20 +18,12 @@ ven_n en_n_drive 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 ren_a en_a_drive en_a 1k
 ren_n en_n_drive en_n 1k
 
-xcode vin
-+ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
-+ sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31
-+ code16
-
 * ------------------------------------------------------------------------------
 * Reference and its next stage
 * ------------------------------------------------------------------------------
 
 xbgr vin 0 en_a en_n gate gate i_out r3_top ibias bgr_core
-xtrim i_out r3_top
-+ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
-+ sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31
-+ vref 0 vin vref_trim
+xtrim i_out r3_top vref vin vref_trim16
 
 xload_vref 0 vref 0 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xload_ibias ibias ibias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -20,10 +20,7 @@ Regulator loop gain by double injection
 * ------------------------------------------------------------------------------
 
 xbgr vin 0 en_a en_n bgr_gate bgr_gate i_out r3_top ibias bgr_core
-xtrim i_out r3_top
-+ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
-+ sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31
-+ vref 0 vin vref_trim
+xtrim i_out r3_top vref vin vref_trim16
 
 * ------------------------------------------------------------------------------
 * Loop, broken between fb_sense and fb_amp
@@ -57,11 +54,6 @@ cgate   xloop.xamp.ing 0 1f
 vsupply vin 0 {vdd}
 ren_a vin  en_a 1k
 ren_n en_n 0    1k
-
-xcode vin
-+ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
-+ sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31
-+ code16
 
 .control
 set num_threads=1

@@ -121,9 +121,9 @@ xr3p  r3_21  gnd   gnd sky130_fd_pr__res_high_po w=1.41 l=8
 
 * Each leg is two halves, drawn A B C C B A, so that the schematic uses the
 * model bin of the layout. 93 um2 a leg, half the first cut's, halves the
-* gate capacitance that A1 and the start-up leg must move. Leg mismatch rises
-* to about 0.35% one sigma, and the untrimmed spread stays near 2% three
-* sigma. lvt leaves headroom above i_out at 1.62 V, ss, -20 C.
+* gate capacitance that A1 and the start-up leg must move, and the untrimmed
+* spread stays near 2.6% three sigma. lvt leaves headroom above i_out at
+* 1.62 V, ss, -20 C.
 xm_a_l   node_a_d gate vin vin sky130_fd_pr__pfet_01v8_lvt w=3.5 l=13.3 ad=1.015 as=1.015 pd=7.58 ps=7.58
 xm_a_r   node_a_d gate vin vin sky130_fd_pr__pfet_01v8_lvt w=3.5 l=13.3 ad=1.015 as=1.015 pd=7.58 ps=7.58
 xm_b_l   node_b_d gate vin vin sky130_fd_pr__pfet_01v8_lvt w=3.5 l=13.3 ad=1.015 as=1.015 pd=7.58 ps=7.58
@@ -188,11 +188,12 @@ xm_su_en  su_pu  en_n  vin   vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 
 xm_su_pu  ctrl   r3_top su_pu vin sky130_fd_pr__pfet_01v8 w=0.42 l=8   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm_su_det ctrl   r3_top gnd   gnd sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* Pull-down on the mirror gates, a switch and about 300 kohm. The resistor
-* slows the gates as they near their level, so the lag of r3_top costs only
-* a few millivolts. At 40 kohm the reference overshot at 1.98 V, where the
-* gates start higher and fall faster, and at 200 kohm the extracted core
-* still overshot by 3.5% at ss, -20 C, 1.98 V.
+* Pull-down on the mirror gates, a small switch and about 300 kohm, which
+* alone sets the pull current. The resistor slows the gates as they near
+* their level, so the lag of r3_top costs only a few millivolts. At 40 kohm
+* the reference overshot at 1.98 V, where the gates start higher and fall
+* faster, and at 200 kohm the extracted core still overshot by 3.5% at ss,
+* -20 C, 1.98 V. Three segments keep the drawn resistor short.
 xm_su_pull su_pull ctrl    gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xr_su_pull0 gate     su_pull1 gnd    sky130_fd_pr__res_high_po w=0.35 l=107
 xr_su_pull1 su_pull1 su_pull2 gnd    sky130_fd_pr__res_high_po w=0.35 l=107
@@ -212,6 +213,8 @@ xm_su_track a1_mirror hold gate gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12
 xm_ho_en  ho_pu  hold_n vin   vin sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm_ho_pu  hold   node_b ho_pu vin sky130_fd_pr__pfet_01v8     w=0.42 l=8   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm_ho_det hold   node_b gnd   gnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Latch hold-down, minimum width: once the pull-up is cut it only holds hold
+* against leakage
 xm_ho_lat hold   hold_n gnd   gnd sky130_fd_pr__nfet_01v8     w=0.42 l=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Latch inverter, long so the power-down reset wins over it

@@ -25,9 +25,10 @@ xm5    tail  ibias gnd   gnd sky130_fd_pr__nfet_01v8     w=16 l=2 nf=4
 * ss, -20 C, 1.62 V) rounds off the last part of the rise. Css also charges
 * through the tap, so it slows vref itself: 2.4 pF held wake-up at 4.45 us at
 * ss, 85 C. 0.6 pF let VOUT peak at 1.256 V at ff, 85 C, no load, once the
-* reference started faster, so it is 0.8 pF. Css sits on the gate, so the gate is a low impedance at the loop's
-* crossover and no margin rests on how lightly it is loaded. Css is held at
-* ground while en is low, because vref floats with every tap open.
+* reference started faster, so it is 0.8 pF. Css sits on the gate, so the
+* gate is a low impedance at the loop's crossover and no margin rests on how
+* lightly it is loaded. Css is held at ground while en is low, because vref
+* floats with every tap open.
 xrss   inn   ing   gnd   sky130_fd_pr__res_high_po w=1 l=120
 xcss   ing   gnd   sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * Minimum-width switch: it only discharges Css while off

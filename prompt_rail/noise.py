@@ -8,6 +8,8 @@ import re
 import sys
 from pathlib import Path
 
+from prompt_rail.files import read_text
+
 TOTAL  = "onoise_total"
 LISTED = 8
 
@@ -28,12 +30,7 @@ def read_totals(path):
     """Return the output total and a dict of contributions by instance path,
     both in V rms."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise NoiseError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise NoiseError(f"{path}: cannot be read ({error})") from None
+    text = read_text(path, NoiseError)
 
     total = None
     entries = {}

@@ -10,6 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
+from prompt_rail.files import read_text
+
 # ------------------------------------------------------------------------------
 # Loop file format
 # ------------------------------------------------------------------------------
@@ -35,12 +37,7 @@ class LoopError(Exception):
 
 def read_loop(path):
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise LoopError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise LoopError(f"{path}: cannot be read ({error})") from None
+    text = read_text(path, LoopError)
 
     lines = [(number, line) for number, line in enumerate(text.splitlines(), start=1)
              if line.strip()]

@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------------
-* code16.spice    vref_trim select lines held at code 16
+* code16.spice    vref_trim held at code 16 for block benches
 * ------------------------------------------------------------------------------
 
 * For the block benches that drive vref_trim without rail_ctrl: sel16 is
@@ -41,3 +41,16 @@ rsel29 sel29 0 1k
 rsel30 sel30 0 1k
 rsel31 sel31 0 1k
 .ends code16
+
+* The tap ladder with its select lines tied to code 16, as every block bench
+* without rail_ctrl uses it
+.subckt vref_trim16 i_out r3_top vref vin
+xcode vin
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
++ sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31
++ code16
+xtrim i_out r3_top
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
++ sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31
++ vref 0 vin vref_trim
+.ends vref_trim16
