@@ -58,7 +58,7 @@ The table below gives the rows of the drawn core, each from its extraction with 
 | bgr_slope (span over -20 to 85 C) | at most 1.0% | 0.22% | 0.16% | 0.57% | met, extracted |
 | drc, lvs, pex | clean, matched | | | | passed |
 
-The core measures 227 by 303 um (68,809 um2, the figure bgr_core.area_um2 of a `signoff run` on the same tree). The PNP array is at the top, the interleaved resistor array with its ring of dummy units at the left, the PMOS row with the mirror drawn A B C C B A above the routing channel, and the NMOS row with A1's pair drawn A B B A below it.
+The core measures 227 by 303 um (the size that `make layout` printed in the same CI run) and 68,809 um2 (the figure bgr_core.area_um2 of that run). The PNP array is at the top, the interleaved resistor array with its ring of dummy units at the left, the PMOS row with the mirror drawn A B C C B A above the routing channel, and the NMOS row with A1's pair drawn A B B A below it.
 
 ![Layout of bgr_core](doc/plots/bgr_core_layout.png)
 
@@ -107,7 +107,7 @@ Several margins are thin: wake_light_peak (10 mV), pm_noload (1.8 deg), overshoo
 
 ### 3.3 Error before and after trim
 
-The trim bench measures VOUT at 27 C, 1.8 V and 1 mA at code 16, searches the code, and sweeps the trimmed part over -20 to 85 C and 1.62 to 1.98 V. The table gives the error from 1.2 V before trim (at code 16) and after trim (at 27 C, 1.8 V), from the same CI run. The code reaches -4.3% to +5.0% of untrimmed error.
+The trim bench measures VOUT at 27 C, 1.8 V and 1 mA at code 16, searches the code, and sweeps the trimmed part over -20 to 85 C and 1.62 to 1.98 V. The table gives the error from 1.2 V before trim (at code 16) and after trim (at 27 C, 1.8 V), from the same CI run, with bgr_core extracted and the other blocks as schematics. The code reaches -4.3% to +5.0% of untrimmed error.
 
 | Case | Before trim | After trim | Code |
 |---|---|---|---|
@@ -124,13 +124,13 @@ The worst untrimmed seed sits 2.2 points inside the trim's reach.
 
 ![Wake-up from EN at 10 mA, tt](doc/plots/wake_tt.png)
 
-The plot above shows EN and VOUT at wake-up with 10 mA, code 16, at tt, -20 and 85 C. It was written by `make sim` (scripts/plot_wake.py on the wake bench) on a fresh clone of commit b685f0e and copied into doc/plots/.
+The plot above shows EN and VOUT at wake-up with 10 mA, code 16, at tt, -20 and 85 C. It was written by `make sim` (scripts/plot_wake.py on the wake bench, bgr_core extracted, the other blocks as schematics) on a fresh clone of commit b685f0e and copied into doc/plots/.
 
 ### 3.4 Crossings
 
 Each block's shortest benches were also run once outside CI at the crossings of the specification's ranges, on commit b685f0e with the extracted core (`signoff sim` of startup, bgr_wake, bgr_loop, top, loop, step, wake, wake_light, rewake, load and psrr): ss at -20 C and 1.62 and 1.98 V, ff at 85 C and 1.62 V, ss transistors with low resistors and capacitors at both temperature and supply ends, and ff_rc_high at 1.98 V. Every locked and project row was met there. The thinnest were pm_heavy_gate at 45.3 deg (ss, -20 C, 1.98 V), wake_light_peak at 1.2572 V (ss transistors with low resistors and capacitors, 85 C, 1.98 V) and wake-up at 3.32 us (ss, -20 C, 1.62 V). Supply rejection fell to 33.1 dB at ff, 85 C, 1.62 V, and to 34.9 and 35.3 dB with slow transistors and low passives at 1.62 V. The crossing of fast transistors with slow passives, where the first cut's start-up failed, is kept as the project corner ff_rc_high.
 
-The reference's line shift from 1.62 to 1.98 V (bench bgr_line, no mismatch, same commit) is -0.11% and +0.13% at tt, -0.07% and +0.10% at ss, and -0.18% and +0.17% at ff, each at -20 and 85 C.
+The reference's line shift from 1.62 to 1.98 V (`signoff sim` of bgr_line without mismatch, same commit, bgr_core extracted) is -0.11% and +0.13% at tt, -0.07% and +0.10% at ss, and -0.18% and +0.17% at ff, each at -20 and 85 C.
 
 ### 3.5 Run time
 
@@ -168,7 +168,7 @@ Each configuration includes the project's copy of its locked limits (signoff/NAM
 | layout/ | the klayout.db script that draws bgr_core |
 | rtl/, synth/ | rail_ctrl and its synthesis to gate and SPICE netlists |
 | benches/ | ngspice decks of the sign-off benches, the trim command bench and the load model |
-| prompt_rail/ | product code: the trim routine (trim.py), the phase-margin arithmetic (stability.py) and the noise contributor listing (noise.py) |
+| prompt_rail/ | product code: the trim routine (trim.py), the phase-margin arithmetic (stability.py), the noise contributor listing (noise.py) and their bench-file reader (files.py) |
 | tests/ | pytest cases, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | doc/ | design review table, design failure notes and plots |
