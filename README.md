@@ -46,7 +46,7 @@ The macro has the pins below. Digital inputs swing between ground and VIN.
 
 ## 3 Results
 
-All figures below are from one CI run, `.ci/run` on a fresh clone of commit b685f0e on 2026-12-25 with an empty HOME (`make check`, which runs `signoff run` on signoff/bgr_core.toml and signoff/prompt_rail.toml on 8 cores). bgr_core is simulated from its drawn layout: extracted with wire resistance ("rc") in signoff/bgr_core.toml, and with capacitance only in every whole-circuit bench. vref_trim, error_amp, pass_device and fb_divider are simulated from their SPICE netlists with junction areas and estimated wire loads, and rail_ctrl from its synthesised gate netlist on the kit's cell netlists. signoff/bgr_core.toml ended SIGNOFF PASS and signoff/prompt_rail.toml SIGNOFF OPEN: every locked and project row that is measured is met, the two stretch rows are missed (they gate nothing and stand in signoff/pending with their best figures), and the six locked rows whose bench is not built yet stand in signoff/pending.
+All figures below are from one CI run, `.ci/run` on a fresh clone of commit b685f0e on 2026-12-25 with an empty HOME (`make check`, which runs `signoff run` on signoff/bgr_core.toml and signoff/prompt_rail.toml on 8 cores). bgr_core is simulated from its drawn layout: extracted with wire resistance ("rc") in signoff/bgr_core.toml, and with capacitance only in every whole-circuit bench. vref_trim, error_amp, pass_device and fb_divider are simulated from their SPICE netlists with junction areas and estimated wire loads, and rail_ctrl from its synthesised gate netlist on the kit's cell netlists. signoff/bgr_core.toml ended SIGNOFF PASS and signoff/prompt_rail.toml SIGNOFF OPEN: every locked and project row that is measured is met, the two stretch rows are missed (they gate nothing and stand in signoff/pending with their best figures), and the six locked rows whose bench is not built yet stand in signoff/pending. The same CI run on a fresh clone of commit 15b7143, which changes only benches' structure, code organisation, comments and documents, gave the same figures in 538 s.
 
 ### 3.1 Drawn bandgap core
 
@@ -61,6 +61,8 @@ The table below gives the rows of the drawn core, each from its extraction with 
 The core measures 227 by 303 um (the size that `make layout` printed in the same CI run) and 68,809 um2 (the figure bgr_core.area_um2 of that run). The PNP array is at the top, the interleaved resistor array with its ring of dummy units at the left, the PMOS row with the mirror drawn A B C C B A above the routing channel, and the NMOS row with A1's pair drawn A B B A below it.
 
 ![Layout of bgr_core](doc/plots/bgr_core_layout.png)
+
+The plot is written by layout/bgr_core.py (`make layout`) with the GDS, and committed as generated.
 
 ### 3.2 Whole regulator
 
