@@ -46,6 +46,9 @@ def environment():
             raise SystemExit(f"error: {kit / name} not found")
     env["PROJECT_ROOT"] = str(ROOT)
 
+    # abc hangs when TMPDIR is long
+    env["TMPDIR"] = "/tmp"
+
     # A make above this one would hand its job server and flags to the flow.
     for name in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL"):
         env.pop(name, None)
