@@ -8,7 +8,7 @@ CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 NETLIST    := build/rail_ctrl/rail_ctrl.spice
 LAYOUT     := build/layout/bgr_core.gds
 
-.PHONY: all deps netlist layout test sim signoff check clean
+.PHONY: all deps netlist layout test sim logic flow signoff check clean
 
 all: netlist layout
 
@@ -39,6 +39,12 @@ $(LAYOUT): layout/bgr_core.py
 # ------------------------------------------------------------------------------
 test: deps
 	$(PYTHON) -m pytest -q
+
+logic: netlist
+	$(PYTHON) benches/logic.py
+
+flow:
+	$(PYTHON) benches/flow.py
 
 sim: deps netlist layout
 	signoff sim signoff/prompt_rail.toml top --corner tt
