@@ -150,6 +150,16 @@ def phase_margin(freq, gain):
     return worst
 
 
+def loop_curve(path):
+    """Frequency, loop gain in dB and phase in degrees from a .loop file,
+    with the phase unwrapped from 0 at the low end of the sweep."""
+    freq, vd, vl, iv = read_loop(path)
+    gain = loop_gain(vd, vl, iv)
+    if gain[0].real <= 0:
+        raise LoopError(f"{path}: loop gain at {freq[0]:g} Hz is {gain[0]:.4g}, not positive")
+    return freq, 20 * np.log10(np.abs(gain)), np.degrees(np.unwrap(np.angle(gain)))
+
+
 # ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------

@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from prompt_rail import stability
-from prompt_rail.stability import LoopError, loop_gain, phase_margin, read_loop
+from prompt_rail.stability import LoopError, loop_curve, loop_gain, phase_margin, read_loop
 
 CASES = ROOT / "tests" / "cases"
 FREQ  = np.logspace(1, 9, 161)
@@ -154,6 +154,31 @@ def test_ngspice_two_pole_deck(tmp_path):
 
     freq, vd, vl, iv = read_loop(tmp_path / "two_pole.loop")
     assert loop_gain(vd, vl, iv)[0].real == pytest.approx(1000, rel=1e-3)
+
+
+def test_loop_curve_two_pole(tmp_path):
+    (vd, vl, iv), _, _ = analytic_case()
+    path = tmp_path / "light.loop"
+    write_loop(path, FREQ, vd, vl, iv)
+
+    parallel = SOURCE_R * LOAD_R / (SOURCE_R + LOAD_R)
+    node_pole = 1 / (2 * math.pi * parallel * (SOURCE_C + LOAD_C))
+    expected_db = 20 * np.log10(CHAIN_GM * parallel) \
+        - 10 * np.log10(1 + (FREQ / CHAIN_POLE) ** 2) \
+        - 10 * np.log10(1 + (FREQ / node_pole) ** 2)
+    expected_deg = -np.degrees(np.arctan(FREQ / CHAIN_POLE) + np.arctan(FREQ / node_pole))
+
+    freq, gain_db, phase_deg = loop_curve(path)
+    np.testing.assert_allclose(freq, FREQ, rtol=1e-7)
+    np.testing.assert_allclose(gain_db, expected_db, atol=0.02)
+    np.testing.assert_allclose(phase_deg, expected_deg, atol=0.05)
+    assert gain_db[0] == pytest.approx(67.96, abs=0.01)
+    assert phase_deg[-1] == pytest.approx(-180, abs=0.5)
+
+
+def test_loop_curve_missing_file_fails(tmp_path):
+    with pytest.raises(LoopError, match="no such file"):
+        loop_curve(tmp_path / "heavy.loop")
 
 
 # ------------------------------------------------------------------------------
