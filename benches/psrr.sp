@@ -26,6 +26,8 @@ rtrim4  hi_drive trim4 1k
 .control
 set num_threads=1
 save v(vout)
+set wr_singlescale
+set wr_vecnames
 let psrr_10k_db = 1e9
 foreach load 12k 120
   alter rdomain $load
@@ -36,6 +38,7 @@ foreach load 12k 120
     quit 1
   end
   ac dec 20 100 10meg
+  wrdata psrr_{$load}.txt v(vout)
   let gain_10k = -999
   meas ac gain_10k find vdb(vout) at=10k
   if gain_10k = -999
