@@ -25,8 +25,11 @@ rtrim4  vin      trim4 1k
 
 .control
 set num_threads=1
-save v(vout)
+save v(vout) @iload[current]
 tran 5n 60u 0 10n
+set wr_singlescale
+set wr_vecnames
+wrdata step_waveform.txt v(vout) @iload[current]
 
 let vout_settled = -999
 let vout_min = -999
