@@ -2,13 +2,17 @@
 # Makefile    build, simulate and sign off prompt-rail
 # ------------------------------------------------------------------------------
 
-PYTHON     ?= python3
-KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
-CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-NETLIST    := build/rail_ctrl/rail_ctrl.spice
-LAYOUT     := build/layout/bgr_core.gds
+PYTHON      ?= python3
+KLAYOUT_PY  ?= $(or $(PYTHON_EXE),python3)
+CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+NETLIST     := build/rail_ctrl/rail_ctrl.spice
+LAYOUT      := build/layout/bgr_core.gds
+RUNS        := build/plots_runs
+PLOT_RUNS   := $(addprefix run-,step loop trim wake psrr)
+CURVES      := vout_temperature wake_up load_step loop_gain supply_rejection vout_code
+MODEL_CODES ?=
 
-.PHONY: all deps netlist layout test sim signoff check clean
+.PHONY: all deps netlist layout test sim plots $(PLOT_RUNS) signoff check clean
 
 all: netlist layout
 
@@ -44,6 +48,24 @@ sim: deps netlist layout
 	signoff sim signoff/prompt_rail.toml top --corner tt
 	signoff sim signoff/prompt_rail.toml wake --corner tt
 	$(PYTHON) scripts/plot_wake.py build/signoff/prompt_rail.sim.wake build/plots/wake_tt.png
+
+# ------------------------------------------------------------------------------
+# Datasheet curves (build/plots/, copied into doc/plots/ by hand)
+# ------------------------------------------------------------------------------
+# The commit is recorded before the runs start, so that every caption names
+# the tree that the runs were made on. MODEL_CODES adds the trim-code plot.
+plots: deps netlist layout
+	@mkdir -p $(RUNS)
+	@commit=$$(git rev-parse --short HEAD) || exit 1; \
+	git diff --quiet HEAD -- || commit="$$commit with uncommitted changes"; \
+	echo "$$commit" > $(RUNS)/commit.txt
+	$(MAKE) --no-print-directory -j 2 $(PLOT_RUNS)
+	rm -f $(foreach curve,$(CURVES),build/plots/$(curve).png build/plots/$(curve).txt)
+	$(PYTHON) scripts/plot_datasheet.py build/plots --runs $(RUNS) \
+	  $(if $(MODEL_CODES),--model-codes $(MODEL_CODES))
+
+$(PLOT_RUNS): run-%:
+	signoff sim signoff/prompt_rail.toml $* --corner tt -j 1 --samples 0 --out $(RUNS)/$*_tt
 
 signoff: netlist layout
 	@for config in $(CONFIGS); do \

@@ -145,6 +145,7 @@ Two commands do all the set-up on a fresh machine with the kit and the tools ins
 | Command | What it does |
 |---|---|
 | `make sim` | synthesises rail_ctrl, draws bgr_core, runs the whole regulator at the typical corner (benches top and wake), prints their figures and writes build/plots/wake_tt.png (VOUT and EN at wake-up) |
+| `make plots` | runs the trim, wake, step, loop and psrr benches at the typical corner, two at a time, each into its own folder under build/plots_runs/, then draws the datasheet curves into build/plots/ with scripts/plot_datasheet.py; each PNG gets a caption file naming its bench, corner, temperatures, commit and netlists, and `MODEL_CODES=FILE` adds the trim-code plot |
 | `make check` | what CI runs: installs numpy, scipy, matplotlib and pytest, synthesises rail_ctrl, runs pytest, prints signoff/pending and runs `signoff run` on each configuration in signoff/ |
 
 Other targets are `make netlist` (the gate and SPICE netlists of rail_ctrl in build/rail_ctrl/), `make layout` (the GDS of bgr_core in build/layout/ and its plot in doc/plots/), `make test` and `make signoff`.
