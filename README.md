@@ -140,7 +140,7 @@ The CI run took 582 s of wall time on 8 cores (aim 30 minutes). Its slowest benc
 
 ## 4 Use
 
-Two commands do all the set-up on a fresh machine with the kit and the tools installed.
+The commands below do all the set-up on a fresh machine with the kit and the tools installed.
 
 | Command | What it does |
 |---|---|
