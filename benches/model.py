@@ -1,0 +1,367 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# model.py    block runs, model fit, and model against transistors
+# ------------------------------------------------------------------------------
+"""Figures go to stdout as 'name = value', each named model_ (from the
+fitted model) or tran_ (read from a transistor run). The fitted parameters go
+to model_params.json and the 32-code comparison to model_codes.csv in the
+bench's folder."""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from prompt_rail import model  # noqa: E402
+from prompt_rail.ngspice import Runner, SpiceError, columns, figures  # noqa: E402
+
+# ------------------------------------------------------------------------------
+# Conditions
+# ------------------------------------------------------------------------------
+LOAD_A      = 1e-3
+TRIM_TEMP_C = 27.0
+TRIM_VIN_V  = 1.8
+SUPPLIES_V  = (1.62, 1.8, 1.98)
+TEMPS_C     = (-20.0, 85.0, 5.0)         # start, stop, step of .dc temp
+REPORT_TEMP_C = 25.0                     # a grid point for block figures
+PNP_UA      = (0.125, 0.25, 0.5, 1.0, 2.0, 4.0)   # a Q2 unit to twice Q1
+UNIT_UA     = 5.0                        # about the output leg's current
+LADDER_UA   = 5.0
+LADDER_TOP  = 0.8
+SEEDS       = 20                         # instances in the mismatch run
+
+# Unit counts of the schematic (design/bgr_core.spice, design/vref_trim.spice):
+# R1 13 units, R2a and R2b 130 each, R3 main 79 6/7, a ladder step four units
+# in parallel, Q2 eight PNP units
+DESIGN = model.Design(r1_units=13.0, r2_units=130.0, r3_units=79.0 + 6.0 / 7.0,
+                      q2_units=8.0, step_units=0.25)
+
+SEL = " ".join(f"sel{index}" for index in range(32))
+
+HEAD = """\
+* model {tag} deck
+.include {header}
+.include {netlist}
+.include {root}/design/ldo_loop.spice
+.include {root}/design/prompt_rail.spice
+.include {root}/benches/lib/code16.spice
+.include {root}/benches/lib/domain_load.spice
+"""
+
+# Core and its next stage, at code 16 without rail_ctrl
+CORE = """\
+ren_a{n}  vin en_a{n} 1k
+ren_n{n}  0   en_n{n} 1k
+xbgr{n}   vin 0 en_a{n} en_n{n} gate{n} gate{n} i_out{n} r3_top{n} ibias{n} bgr_core
+xtrim{n}  i_out{n} r3_top{n} vref{n} vin vref_trim16
+xloop{n}  vin 0 en_a{n} en_n{n} vref{n} ibias{n} vout{n} fb{n} fb{n} ldo_loop
+iload{n}  vout{n} 0 {load}
+"""
+
+BLOCKS = """\
+vsupply vin 0 {vin}
+
+* PNP units over the emitter currents of Q1 and a Q2 unit
+{pnp_units}
+
+* Core resistor unit
+xunit  unit 0 0 sky130_fd_pr__res_high_po w=1.41 l=8
+iunit  0 unit {unit_ua}u
+
+* Divider from a held output
+vdiv   div_out 0 1.2
+xdiv   div_out div_fb 0 fb_divider
+
+* Core with the loop as its load
+{core}
+.control
+set num_threads=1
+{commands}
+.endc
+
+.end
+"""
+
+# Tap ladder from the output leg's current onto a held r3_top
+LADDER = """\
+vsupply vin      0 {vin}
+vpins   hi_drive 0 {vin}
+rctl_en hi_drive ctl_en 1k
+{trim_pins}
+xctrl  ctl_en trim0 trim1 trim2 trim3 trim4 ctl_en_a ctl_en_n {sel} vin 0 rail_ctrl
+ilad   0 lad_top {ladder_ua}u
+vlad   lad_bottom 0 {ladder_top}
+xlad   lad_top lad_bottom {sel} lad_vref 0 vin vref_trim
+
+.control
+set num_threads=1
+{commands}
+.endc
+
+.end
+"""
+
+REGULATOR = """\
+xdut   vin en trim0 trim1 trim2 trim3 trim4 vout 0 prompt_rail
+xload  vout 0 domain_load
+iload  vout 0 {load}
+
+vsupply vin      0 {vin}
+vpins   hi_drive 0 {vin}
+ren     hi_drive en 1k
+{trim_pins}
+
+.control
+set num_threads=1
+{commands}
+.endc
+
+.end
+"""
+
+
+def trim_pins():
+    return "\n".join(f"vtrim{bit} trim{bit}_drive 0 0\nrtrim{bit} trim{bit}_drive trim{bit} 1k"
+                     for bit in range(5))
+
+
+def set_code(code, vin):
+    return "\n".join(f"alter vtrim{bit} dc={vin if (code >> bit) & 1 else 0}"
+                     for bit in range(5))
+
+
+def pnp_units():
+    return "\n".join(f"xq{index} 0 0 emitter{index} sky130_fd_pr__pnp_05v5_W3p40L3p40\n"
+                     f"ie{index} 0 emitter{index} {current}u"
+                     for index, current in enumerate(PNP_UA))
+
+
+def sweep_points():
+    start, stop, step = TEMPS_C
+    return np.arange(start, stop + step / 2, step)
+
+
+# ------------------------------------------------------------------------------
+# Block runs
+# ------------------------------------------------------------------------------
+
+PNP_VECTORS = [f"v(emitter{index})" for index in range(len(PNP_UA))]
+BLOCK_VECTORS = PNP_VECTORS + ["v(unit)", "v(div_fb)",
+                 "v(xbgr.node_a)", "v(xbgr.node_b)", "v(xbgr.node_q2)", "v(r3_top)",
+                 "v(vref)", "v(fb)", "v(vout)"]
+
+
+def run_ladder(runner, root):
+    commands = [f"option temp={TRIM_TEMP_C}"]
+    for code in range(model.CODES):
+        commands += [set_code(code, TRIM_VIN_V), "op",
+                     "let ladder = v(lad_vref) - v(lad_bottom)",
+                     f'echo "ladder_{code} = $&ladder"']
+    text = HEAD.format(tag="ladder", header=runner.header, netlist=runner.netlist, root=root)
+    text += LADDER.format(vin=TRIM_VIN_V, trim_pins=trim_pins(), sel=SEL, ladder_ua=LADDER_UA,
+                          ladder_top=LADDER_TOP, commands="\n".join(commands))
+    values = figures(runner.run("ladder", text), [f"ladder_{code}" for code in range(model.CODES)])
+    return np.array([values[f"ladder_{code}"] for code in range(model.CODES)])
+
+
+def run_blocks(runner, root):
+    commands = []
+    start, stop, step = TEMPS_C
+    for index, vin in enumerate(SUPPLIES_V):
+        commands += [f"alter vsupply dc={vin}",
+                     f"dc temp {start} {stop} {step}",
+                     f"wrdata blocks_{index}.txt " + " ".join(BLOCK_VECTORS)]
+    text = HEAD.format(tag="blocks", header=runner.header, netlist=runner.netlist, root=root)
+    text += BLOCKS.format(
+        vin=TRIM_VIN_V, pnp_units=pnp_units(),
+        unit_ua=UNIT_UA, core=CORE.format(n="", load=LOAD_A),
+        commands="\n".join(commands))
+    runner.run("blocks", text)
+
+    temps = sweep_points()
+    sweeps = []
+    for index in range(len(SUPPLIES_V)):
+        rows = columns(runner.folder / f"blocks_{index}.txt", 2 * len(BLOCK_VECTORS),
+                       rows=len(temps))
+        data = np.asarray(rows)
+        if np.max(np.abs(data[:, 0] - temps)) > 1e-6:
+            raise SpiceError(f"blocks_{index}.txt is not on the temperature grid")
+        sweeps.append({name: data[:, 2 * position + 1]
+                       for position, name in enumerate(BLOCK_VECTORS)})
+    return temps, sweeps
+
+
+def run_seeds(runner, root):
+    """The core and loop drawn again for each seed. mc_source re-reads the
+    deck, so the header loses its own seed option, which would reset every
+    draw to the same one."""
+    header = Path(runner.header).read_text()
+    if ".param MC_MM_SWITCH=0" not in header or not re.search(r"\.option seed=\d+ ", header):
+        raise SpiceError("the corner's header has no MC_MM_SWITCH=0 or seed option to replace")
+    header = header.replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1")
+    header = re.sub(r"\.option seed=\d+ ", ".option ", header)
+    mismatch_header = runner.folder / "header_mismatch.spice"
+    mismatch_header.write_text(header)
+
+    nodes = {"node_a": "xbgr.node_a", "node_b": "xbgr.node_b", "node_q2": "xbgr.node_q2",
+             "r3_top": "r3_top", "vref": "vref", "fb": "fb"}
+    commands = [f"option temp={TRIM_TEMP_C}"]
+    for seed in range(1, SEEDS + 1):
+        commands += [f"setseed {seed}", "mc_source", f"option temp={TRIM_TEMP_C}", "op"]
+        for name, node in nodes.items():
+            commands += [f"let {name}_{seed} = v({node})", f'echo "{name}_{seed} = $&{name}_{seed}"']
+    text = HEAD.format(tag="seeds", header=mismatch_header, netlist=runner.netlist, root=root)
+    text += f"vsupply vin 0 {TRIM_VIN_V}\n{CORE.format(n='', load=LOAD_A)}\n.control\n" \
+            "set num_threads=1\n" + "\n".join(commands) + "\n.endc\n\n.end\n"
+    output = runner.run("seeds", text)
+    values = figures(output, [f"{name}_{seed}" for seed in range(1, SEEDS + 1) for name in nodes])
+    return [{name: values[f"{name}_{seed}"] for name in nodes} for seed in range(1, SEEDS + 1)]
+
+
+def run_regulator(runner, root, temp_c, vin):
+    commands = [f"option temp={temp_c}"]
+    for code in range(model.CODES):
+        commands += [set_code(code, vin), "op", "let reading = v(vout)",
+                     f'echo "vout_{code} = $&reading"']
+    text = HEAD.format(tag="regulator", header=runner.header, netlist=runner.netlist, root=root)
+    text += REGULATOR.format(load=LOAD_A, vin=vin, trim_pins=trim_pins(),
+                             commands="\n".join(commands))
+    output = runner.run("regulator", text)
+    values = figures(output, [f"vout_{code}" for code in range(model.CODES)])
+    return np.array([values[f"vout_{code}"] for code in range(model.CODES)])
+
+
+# ------------------------------------------------------------------------------
+# Fit
+# ------------------------------------------------------------------------------
+
+def fit(ladder, temps, sweeps, seeds):
+    nominal = sweeps[SUPPLIES_V.index(TRIM_VIN_V)]
+
+    currents = np.concatenate([np.full(len(temps), ua * 1e-6) for ua in PNP_UA])
+    vbes = np.concatenate([nominal[name] for name in PNP_VECTORS])
+    pnp, pnp_residual = model.Pnp.fit(currents, np.tile(temps, len(PNP_UA)), vbes)
+
+    unit, unit_residual = model.Resistor.fit(temps, nominal["v(unit)"] / (UNIT_UA * 1e-6))
+
+    # ladder step against the unit, from a straight line through the 32 taps
+    slope, intercept = np.polyfit(np.arange(model.CODES), ladder, 1)
+    step_units = slope / (LADDER_UA * 1e-6) / float(unit.at(TRIM_TEMP_C))
+    ladder_residual = float(np.max(np.abs(np.polyval([slope, intercept],
+                                                     np.arange(model.CODES)) - ladder)))
+    design = model.Design(**{**DESIGN.__dict__, "step_units": float(step_units)})
+
+    gain_values = nominal["v(div_fb)"]
+    gain = model.Table(vins=(TRIM_VIN_V,), temps=tuple(temps),
+                       values=(tuple(1.2 / gain_values),))
+
+    tables = {name: [] for name in ("m12", "m13", "vos_a1", "vos_ea")}
+    for sweep in sweeps:
+        rows = {name: [] for name in tables}
+        for index, temp in enumerate(temps):
+            legs = model.legs_from_nodes(pnp, unit, design, temp,
+                                         sweep["v(xbgr.node_a)"][index],
+                                         sweep["v(xbgr.node_b)"][index],
+                                         sweep["v(xbgr.node_q2)"][index],
+                                         sweep["v(r3_top)"][index])
+            for name in ("m12", "m13", "vos_a1"):
+                rows[name].append(legs[name])
+            rows["vos_ea"].append(sweep["v(fb)"][index] - sweep["v(vref)"][index])
+        for name in tables:
+            tables[name].append(tuple(rows[name]))
+    tables = {name: model.Table(vins=SUPPLIES_V, temps=tuple(temps), values=tuple(rows))
+              for name, rows in tables.items()}
+
+    # mismatch: every instance's leg parameters about the instances' mean
+    samples = []
+    for seed in seeds:
+        legs = model.legs_from_nodes(pnp, unit, design, TRIM_TEMP_C, seed["node_a"],
+                                     seed["node_b"], seed["node_q2"], seed["r3_top"])
+        samples.append([legs["vos_a1"], legs["m12"], legs["m13"], seed["fb"] - seed["vref"]])
+    covariance = np.cov(np.asarray(samples), rowvar=False)
+    mismatch = model.Mismatch(covariance=tuple(tuple(float(v) for v in row)
+                                               for row in covariance))
+
+    params = model.Parameters(pnp=pnp, unit=unit, design=design, gain=gain,
+                              mismatch=mismatch, **tables)
+    residuals = {"pnp_fit_mv": 1e3 * pnp_residual, "unit_fit_pct": 100 * unit_residual,
+                 "ladder_fit_mv": 1e3 * ladder_residual}
+    return params, residuals, np.asarray(samples)
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+def main():
+    runner = Runner()
+    temp_c = float(os.environ.get("SIGNOFF_TEMP", "nan"))
+    vin = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not (np.isfinite(temp_c) and np.isfinite(vin)):
+        raise SpiceError("SIGNOFF_TEMP and SIGNOFF_VDD must be set")
+
+    ladder = run_ladder(runner, ROOT)
+    temps, sweeps = run_blocks(runner, ROOT)
+    seeds = run_seeds(runner, ROOT)
+    params, residuals, samples = fit(ladder, temps, sweeps, seeds)
+    params.save(runner.folder / "model_params.json")
+
+    transistors = run_regulator(runner, ROOT, temp_c, vin)
+    predicted = model.vout_codes(params, temp_c, vin)
+    worst, code = model.worst_difference(predicted, transistors)
+
+    with open(runner.folder / "model_codes.csv", "w") as handle:
+        handle.write("code,vout_transistors_v,vout_model_v\n")
+        for index in range(model.CODES):
+            handle.write(f"{index},{transistors[index]:.6f},{predicted[index]:.6f}\n")
+
+    for index in range(model.CODES):
+        print(f"  code {index:2d}  transistors {transistors[index]:.5f} V  "
+              f"model {predicted[index]:.5f} V", file=sys.stderr)
+
+    nominal = sweeps[SUPPLIES_V.index(TRIM_VIN_V)]
+    at_report = int(np.argmin(np.abs(temps - REPORT_TEMP_C)))
+    sigma = params.mismatch.sigma()
+    report = {
+        "vout_err_mv":            1e3 * worst,
+        "vout_err_code":          code,
+        "tran_vout_code16_v":     transistors[16],
+        "model_vout_code16_v":    predicted[16],
+        "tran_vbe_2ua_25c_v":     nominal[PNP_VECTORS[PNP_UA.index(2.0)]][at_report],
+        "model_vbe_2ua_25c_v":    float(params.pnp.vbe(2e-6, REPORT_TEMP_C)),
+        "model_pnp_n":            params.pnp.n,
+        "model_pnp_xti":          params.pnp.xti,
+        "model_pnp_eg_v":         params.pnp.eg,
+        "model_pnp_fit_mv":       residuals["pnp_fit_mv"],
+        "tran_unit_25c_kohm":     nominal["v(unit)"][at_report] / (UNIT_UA * 1e-6) / 1e3,
+        "model_unit_25c_kohm":    float(params.unit.at(REPORT_TEMP_C)) / 1e3,
+        "model_unit_tc1_ppm":     1e6 * params.unit.tc1,
+        "model_unit_tc2_ppm":     1e6 * params.unit.tc2,
+        "model_step_units":       params.design.step_units,
+        "model_ladder_fit_mv":    residuals["ladder_fit_mv"],
+        "tran_divider_gain":      1.2 / nominal["v(div_fb)"][at_report],
+        "model_m12":              params.m12(vin, temp_c),
+        "model_m13":              params.m13(vin, temp_c),
+        "model_vos_a1_mv":        1e3 * params.vos_a1(vin, temp_c),
+        "model_vos_ea_mv":        1e3 * params.vos_ea(vin, temp_c),
+        "model_sigma_vos_a1_mv":  1e3 * sigma["vos_a1"],
+        "model_sigma_m12_pct":    100 * sigma["m12"],
+        "model_sigma_m13_pct":    100 * sigma["m13"],
+        "model_sigma_vos_ea_mv":  1e3 * sigma["vos_ea"],
+        "tran_seed_vref_sigma_pct": 100 * float(np.std([s["vref"] for s in seeds], ddof=1)
+                                                / np.mean([s["vref"] for s in seeds])),
+    }
+    for name, value in report.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SpiceError, model.ModelError) as error:
+        raise SystemExit(f"error: {error}")
