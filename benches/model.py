@@ -19,6 +19,7 @@ sys.path.insert(0, str(ROOT))
 
 from prompt_rail import model  # noqa: E402
 from prompt_rail.ngspice import Runner, SpiceError, columns, figures  # noqa: E402
+from prompt_rail.noise import NoiseError, read_totals  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Conditions
@@ -33,7 +34,9 @@ PNP_UA      = (0.125, 0.25, 0.5, 1.0, 2.0, 4.0)   # a Q2 unit to twice Q1
 UNIT_UA     = 5.0                        # about the output leg's current
 LADDER_UA   = 5.0
 LADDER_TOP  = 0.8
-SEEDS       = 20                         # instances in the mismatch run
+SEEDS       = 20                         # draws in the mismatch run
+NOISE_HZ    = (10.0, 100e3, 10e6)         # low edge, the two band tops
+NOISE_POINTS = 20                        # a decade
 
 # Unit counts of the schematic (design/bgr_core.spice, design/vref_trim.spice):
 # R1 13 units, R2a and R2b 130 each, R3 main 79 6/7, a ladder step four units
@@ -101,6 +104,61 @@ xlad   lad_top lad_bottom {sel} lad_vref 0 vin vref_trim
 .control
 set num_threads=1
 {commands}
+.endc
+
+.end
+"""
+
+# Reference in place, loaded by the loop as in the regulator at code 16
+NOISE_REFERENCE = """\
+vsupply vin 0 dc {vin} ac 1
+ren_a   vin en_a 1k
+ren_n   0   en_n 1k
+xbgr    vin 0 en_a en_n gate gate i_out r3_top ibias bgr_core
+xtrim   i_out r3_top vref vin vref_trim16
+xloop   vin 0 en_a en_n vref ibias vout fb fb ldo_loop
+xload   vout 0 domain_load
+rdomain vout 0 1.2k
+
+.control
+set num_threads=1
+option temp={temp}
+op
+noise v(vref) vsupply dec {points} {low} {high} 1
+print all > reference_10m.txt
+setplot noise1
+wrdata reference_density.txt onoise_spectrum
+noise v(vref) vsupply dec {points} {low} {middle} 1
+print all > reference_100k.txt
+.endc
+
+.end
+"""
+
+# Loop from a quiet reference source, the core supplying its bias
+NOISE_LOOP = """\
+vsupply vin 0 {vin}
+ren_a   vin en_a 1k
+ren_n   0   en_n 1k
+xbgr    vin 0 en_a en_n gate gate i_out r3_top ibias bgr_core
+xtrim   i_out r3_top vref_core vin vref_trim16
+vquiet  vref 0 dc {level} ac 1
+xloop   vin 0 en_a en_n vref ibias vout fb fb ldo_loop
+xload   vout 0 domain_load
+rdomain vout 0 1.2k
+
+.control
+set num_threads=1
+option temp={temp}
+op
+ac dec {points} {low} {high}
+wrdata loop_transfer.txt vm(vout)
+noise v(vout) vquiet dec {points} {low} {high} 1
+print all > loop_10m.txt
+setplot noise1
+wrdata loop_density.txt onoise_spectrum
+noise v(vout) vquiet dec {points} {low} {middle} 1
+print all > loop_100k.txt
 .endc
 
 .end
@@ -223,6 +281,77 @@ def run_seeds(runner, root):
     return [{name: values[f"{name}_{seed}"] for name in nodes} for seed in range(1, SEEDS + 1)]
 
 
+def run_noise(runner, root, temp_c, vin, level):
+    low, middle, high = NOISE_HZ
+    settings = dict(vin=vin, temp=temp_c, points=NOISE_POINTS, low=low, middle=middle,
+                    high=high, level=level)
+    for tag, body in (("noise_reference", NOISE_REFERENCE), ("noise_loop", NOISE_LOOP)):
+        text = HEAD.format(tag=tag, header=runner.header, netlist=runner.netlist, root=root)
+        runner.run(tag, text + body.format(**settings))
+
+    count = int(round(NOISE_POINTS * np.log10(high / low))) + 1
+    spectra = {name: np.asarray(columns(runner.folder / f"{name}.txt", 2, rows=count))
+               for name in ("reference_density", "loop_density", "loop_transfer")}
+    freqs = spectra["loop_density"][:, 0]
+    for name, data in spectra.items():
+        if np.max(np.abs(data[:, 0] / freqs - 1)) > 1e-6:
+            raise SpiceError(f"{name}.txt is not on the noise analysis grid")
+    totals = {}
+    for name in ("reference_100k", "reference_10m", "loop_100k", "loop_10m"):
+        try:
+            totals[name] = read_totals(runner.folder / f"{name}.txt")
+        except NoiseError as error:
+            raise SpiceError(str(error)) from None
+    return (freqs, spectra["reference_density"][:, 1], spectra["loop_transfer"][:, 1],
+            spectra["loop_density"][:, 1], totals)
+
+
+def devices(netlist):
+    """Kit device of every instance of bgr_core, by its name in the
+    reference deck, so that extracted names (xbgr.x178) can be read."""
+    found = {}
+    inside = False
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == "bgr_core"
+            continue
+        if words[0].lower() == ".ends":
+            inside = False
+            continue
+        if inside and words[0][0] in "xX":
+            kit = next((index for index, word in enumerate(words)
+                        if word.startswith("sky130_fd_pr__")), None)
+            if kit is None:
+                continue
+            sizes = " ".join(word for word in words[kit + 1:] if word.split("=")[0] in ("w", "l"))
+            found[f"xbgr.{words[0].lower()}"] = " ".join(
+                part for part in [words[kit].replace("sky130_fd_pr__", ""), sizes, "on",
+                                  *words[1:kit]] if part)
+    return found
+
+
+def estimate_noise(freqs, reference, transfer, loop, totals):
+    """Both bands of the estimate and their five largest contributors."""
+    low, middle, high = NOISE_HZ
+    density = model.output_noise(freqs, reference, transfer, loop)
+    result = {}
+    for band, top in (("100k", middle), ("10m", high)):
+        at_vout = model.band_rms(freqs, transfer * reference, low, top)
+        at_vref = model.band_rms(freqs, reference, low, top)
+        _, reference_parts = totals[f"reference_{band}"]
+        _, loop_parts = totals[f"loop_{band}"]
+        result[band] = {
+            "total": model.band_rms(freqs, density, low, top),
+            "reference": at_vout,
+            "loop": model.band_rms(freqs, loop, low, top),
+            "largest": model.largest_contributors(reference_parts, at_vout / at_vref, loop_parts),
+        }
+    return result
+
+
 def run_regulator(runner, root, temp_c, vin):
     commands = [f"option temp={temp_c}"]
     for code in range(model.CODES):
@@ -312,6 +441,11 @@ def main():
     params.save(runner.folder / "model_params.json")
 
     transistors = run_regulator(runner, ROOT, temp_c, vin)
+
+    # the quiet source stands at the reference's own level at this condition
+    level = model.Table(vins=SUPPLIES_V, temps=tuple(temps),
+                        values=tuple(tuple(sweep["v(vref)"]) for sweep in sweeps))(vin, temp_c)
+    noise = estimate_noise(*run_noise(runner, ROOT, temp_c, vin, level))
     predicted = model.vout_codes(params, temp_c, vin)
     worst, code = model.worst_difference(predicted, transistors)
 
@@ -319,6 +453,22 @@ def main():
         handle.write("code,vout_transistors_v,vout_model_v\n")
         for index in range(model.CODES):
             handle.write(f"{index},{transistors[index]:.6f},{predicted[index]:.6f}\n")
+
+    kit_devices = devices(runner.netlist)
+    for band, figures_of in noise.items():
+        print(f"  noise 10 Hz to {band}: estimate {1e6 * figures_of['total']:.1f} uV rms "
+              f"(reference {1e6 * figures_of['reference']:.1f}, loop "
+              f"{1e6 * figures_of['loop']:.1f}), largest contributors at VOUT:", file=sys.stderr)
+        for name, value in figures_of["largest"]:
+            print(f"    {name:24s} {1e6 * value:8.1f} uV  {kit_devices.get(name.split()[-1], '')}",
+                  file=sys.stderr)
+    with open(runner.folder / "model_noise.csv", "w") as handle:
+        handle.write("band,contributor,uv_rms\n")
+        for band, figures_of in noise.items():
+            handle.write(f"{band},total estimate,{1e6 * figures_of['total']:.2f}\n")
+            for name, value in figures_of["largest"]:
+                device = kit_devices.get(name.split()[-1], "")
+                handle.write(f"{band},{name} {device},{1e6 * value:.2f}\n".replace(" ,", ","))
 
     for index in range(model.CODES):
         print(f"  code {index:2d}  transistors {transistors[index]:.5f} V  "
@@ -353,6 +503,10 @@ def main():
         "model_sigma_m12_pct":    100 * sigma["m12"],
         "model_sigma_m13_pct":    100 * sigma["m13"],
         "model_sigma_vos_ea_mv":  1e3 * sigma["vos_ea"],
+        "model_noise_100k_uv":    1e6 * noise["100k"]["total"],
+        "model_noise_10m_uv":     1e6 * noise["10m"]["total"],
+        "model_noise_ref_10m_uv": 1e6 * noise["10m"]["reference"],
+        "model_noise_loop_10m_uv": 1e6 * noise["10m"]["loop"],
         "tran_seed_vref_sigma_pct": 100 * float(np.std([s["vref"] for s in seeds], ddof=1)
                                                 / np.mean([s["vref"] for s in seeds])),
     }

@@ -9,15 +9,13 @@ Every ngspice run uses the same deck text and the same seed, so each reading
 sees the same mismatch sample as the sweep. Figures go to stdout as
 'name = value'; everything else goes to stderr."""
 
-import math
-import os
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from prompt_rail.ngspice import Runner, SpiceError, columns, figures  # noqa: E402
 from prompt_rail.trim import TrimError, trim  # noqa: E402
 
 # ------------------------------------------------------------------------------
@@ -77,28 +75,10 @@ def set_supply(vin):
 # ------------------------------------------------------------------------------
 # ngspice runs
 # ------------------------------------------------------------------------------
-class Bench:
-    def __init__(self):
-        try:
-            self.header = os.environ["SIGNOFF_HEADER"]
-            self.netlist = os.environ["SIGNOFF_NETLIST"]
-            self.folder = Path(os.environ["SIGNOFF_DIR"])
-        except KeyError as missing:
-            raise SystemExit(f"error: {missing} is not set; run this bench through signoff")
-        self.runs = 0
-
-    def run(self, commands, tag):
-        self.runs += 1
-        deck = self.folder / f"{tag}.sp"
-        deck.write_text(DECK.format(
-            header=self.header, netlist=self.netlist, root=ROOT,
-            load=LOAD_A, vin=TRIM_VIN_V, trim_pins=trim_pins(), commands=commands))
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.folder,
-                                capture_output=True, text=True)
-        (self.folder / f"{tag}.log").write_text(result.stdout + result.stderr)
-        if result.returncode != 0:
-            raise SystemExit(f"error: ngspice failed on {tag} (exit {result.returncode})")
-        return result.stdout
+class Bench(Runner):
+    def deck(self, commands):
+        return DECK.format(header=self.header, netlist=self.netlist, root=ROOT, load=LOAD_A,
+                           vin=TRIM_VIN_V, trim_pins=trim_pins(), commands=commands)
 
     def reading(self, code):
         """VOUT at the trim condition for one code."""
@@ -111,7 +91,7 @@ class Bench:
             "let reading = v(vout)",
             'echo "reading = $&reading"',
         ])
-        return parse(self.run(commands, f"read_{code:02d}"), ["reading"])["reading"]
+        return figures(self.run(f"read_{code:02d}", self.deck(commands)), ["reading"])["reading"]
 
     def sweep(self, code):
         """VOUT over temperature at each supply, as rows of (vin, temp, vout)."""
@@ -124,49 +104,13 @@ class Bench:
                 f"dc temp {start} {stop} {step}",
                 f"wrdata sweep_{index}.txt v(vout)",
             ]
-        self.run("\n".join(commands), "sweep")
+        self.run("sweep", self.deck("\n".join(commands)))
+        expected = int(round((stop - start) / step)) + 1
         rows = []
         for index, vin in enumerate(SWEEP_VIN_V):
-            path = self.folder / f"sweep_{index}.txt"
-            if not path.exists():
-                raise SystemExit(f"error: {path.name} was not written")
-            values = read_columns(path)
-            expected = int(round((stop - start) / step)) + 1
-            if len(values) != expected:
-                raise SystemExit(f"error: {path.name} holds {len(values)} points, not {expected}")
+            values = columns(self.folder / f"sweep_{index}.txt", 2, rows=expected)
             rows += [(vin, temp, vout) for temp, vout in values]
         return rows
-
-
-def parse(text, names):
-    found = {}
-    for line in text.splitlines():
-        parts = line.split("=")
-        if len(parts) == 2 and parts[0].strip() in names:
-            try:
-                found[parts[0].strip()] = float(parts[1])
-            except ValueError:
-                raise SystemExit(f"error: unreadable figure line '{line}'")
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise SystemExit(f"error: ngspice printed no {', '.join(missing)}")
-    return found
-
-
-def read_columns(path):
-    values = []
-    for line in path.read_text().splitlines():
-        fields = line.split()
-        if not fields:
-            continue
-        try:
-            temp, vout = float(fields[0]), float(fields[1])
-        except (ValueError, IndexError):
-            raise SystemExit(f"error: unreadable line in {path.name}: '{line}'")
-        if not (math.isfinite(temp) and math.isfinite(vout)):
-            raise SystemExit(f"error: non-finite value in {path.name}")
-        values.append((temp, vout))
-    return values
 
 
 # ------------------------------------------------------------------------------
@@ -208,4 +152,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except SpiceError as error:
+        raise SystemExit(f"error: {error}")

@@ -146,6 +146,7 @@ BOTTOM = [
 
 PORTS = ["vin", "gnd", "en_a", "en_n", "amp_out", "gate", "i_out", "r3_top",
          "ibias"]
+PROBED = ["node_a", "node_b", "node_q2"]
 
 # ------------------------------------------------------------------------------
 # Layers and rules
@@ -728,8 +729,9 @@ def route_channel(top_pins, bottom_pins):
         wire("met4", x, 0.8, x, track_y(net), 0.3)
         via3(x, track_y(net))
 
-    # port labels on the tracks
-    for net in PORTS:
+    # Port labels on the tracks, and labels on the diode nodes so that an
+    # extraction that does not match still names them for the benches
+    for net in PORTS + PROBED:
         text = db.DText(net, db.DTrans(db.DVector(min(spans[net]) + 0.5, track_y(net))))
         top.shapes(layer_index["met3_label"]).insert(text)
 

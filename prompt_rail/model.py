@@ -380,3 +380,42 @@ def worst_difference(model, transistors):
     difference = np.abs(model - transistors)
     index = int(np.argmax(difference))
     return float(difference[index]), index
+
+
+# ------------------------------------------------------------------------------
+# Output noise, an estimate from .noise
+# ------------------------------------------------------------------------------
+
+def band_rms(freqs, density, low, high):
+    """rms of a noise density (V/sqrt(Hz)) over low to high, trapezoidal in
+    power on the analysis points."""
+    freqs = np.asarray(freqs, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if freqs.shape != density.shape or freqs.size < 2:
+        raise ModelError("noise density and frequencies do not match")
+    if np.any(np.diff(freqs) <= 0) or not np.all(np.isfinite(density)) or np.any(density < 0):
+        raise ModelError("noise density must be finite on rising frequencies")
+    if low < freqs[0] * (1 - 1e-9) or high > freqs[-1] * (1 + 1e-9) or high <= low:
+        raise ModelError(f"band {low:g} to {high:g} Hz is outside the analysis")
+    inside = (freqs >= low * (1 - 1e-9)) & (freqs <= high * (1 + 1e-9))
+    power = density[inside] ** 2
+    band = freqs[inside]
+    return float(np.sqrt(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(band))))
+
+
+def output_noise(freqs, reference, transfer, loop):
+    """VOUT noise density: the reference's density at vref through the
+    closed loop's transfer from vref, plus the loop's own with a quiet
+    reference. The two are uncorrelated."""
+    reference, transfer, loop = (np.asarray(a, dtype=float) for a in (reference, transfer, loop))
+    if not (reference.shape == transfer.shape == loop.shape == np.shape(freqs)):
+        raise ModelError("noise spectra are not on one frequency grid")
+    return np.sqrt((transfer * reference) ** 2 + loop ** 2)
+
+
+def largest_contributors(reference, reference_gain, loop, count=5):
+    """Contributors at VOUT: the reference's scaled by its band gain to VOUT,
+    the loop's as they are. Each a dict of instance to V rms."""
+    merged = {f"reference {name}": value * reference_gain for name, value in reference.items()}
+    merged.update({f"loop {name}": value for name, value in loop.items()})
+    return sorted(merged.items(), key=lambda item: (-item[1], item[0]))[:count]
