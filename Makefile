@@ -11,8 +11,13 @@ RUNS        := build/plots_runs
 PLOT_RUNS   := $(addprefix run-,step loop trim wake psrr)
 CURVES      := vout_temperature wake_up load_step loop_gain supply_rejection vout_code
 MODEL_CODES ?=
+YIELD_RUNS  := build/yield_runs
+YIELD_BENCH := $(addprefix yield-,tt ss ff)
+DRAWS       ?= 2000
+SEED        ?= 1
 
-.PHONY: all deps netlist layout test sim logic flow plots $(PLOT_RUNS) signoff check clean
+.PHONY: all deps netlist layout test sim logic flow plots $(PLOT_RUNS) yield $(YIELD_BENCH) \
+        signoff check clean
 
 all: netlist layout
 
@@ -72,6 +77,27 @@ plots: deps netlist layout
 
 $(PLOT_RUNS): run-%:
 	signoff sim signoff/prompt_rail.toml $* --corner tt -j 1 --samples 0 --out $(RUNS)/$*_tt
+
+# ------------------------------------------------------------------------------
+# Trim-yield sweep of the model (build/yield_runs/, not part of check)
+# ------------------------------------------------------------------------------
+# The model bench runs at 27 C alone. Its block runs sweep temperature and
+# supply by themselves, and the bench temperature only sets its comparison with
+# the regulator.
+yield: deps netlist layout
+	@mkdir -p $(YIELD_RUNS)
+	@commit=$$(git rev-parse --short HEAD) || exit 1; \
+	git diff --quiet HEAD -- || commit="$$commit with uncommitted changes"; \
+	echo "$$commit" > $(YIELD_RUNS)/commit.txt
+	$(MAKE) --no-print-directory -j 2 $(YIELD_BENCH)
+	$(PYTHON) -m prompt_rail.trim_yield \
+	  $(foreach corner,tt ss ff,$(corner)=$(YIELD_RUNS)/$(corner)/spec/model/$(corner)_temp_27.0/model_params.json) \
+	  --draws $(DRAWS) --seed $(SEED) --jobs 2 > $(YIELD_RUNS)/figures.txt
+	@echo "== trim yield of $$(cat $(YIELD_RUNS)/commit.txt), $(DRAWS) draws, seed $(SEED)"
+	@cat $(YIELD_RUNS)/figures.txt
+
+$(YIELD_BENCH): yield-%:
+	signoff sim signoff/prompt_rail.toml model --corner $* --at temp=27 -j 1 --out $(YIELD_RUNS)/$*
 
 signoff: netlist layout
 	@for config in $(CONFIGS); do \

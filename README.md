@@ -146,6 +146,7 @@ The commands below do all the set-up on a fresh machine with the kit and the too
 |---|---|
 | `make sim` | synthesises rail_ctrl, draws bgr_core, runs the whole regulator at the typical corner (benches top and wake), prints their figures and writes build/plots/wake_tt.png (VOUT and EN at wake-up) |
 | `make plots` | runs the trim, wake, step, loop and psrr benches at the typical corner, two at a time, each into its own folder under build/plots_runs/, then draws the datasheet curves into build/plots/ with scripts/plot_datasheet.py; each PNG gets a caption file naming its bench, corner, temperatures, commit and netlists, and `MODEL_CODES=FILE` adds the trim-code plot |
+| `make yield` | runs the model bench at tt, ss and ff (27 C), two at a time, each into its own folder under build/yield_runs/, then the trim-yield sweep of prompt_rail/trim_yield.py on the three parameter files: 2,000 mismatch draws a corner from a fixed seed, each trimmed by the production routine at 27 C and 1.8 V and swept over -20 to 85 C and VIN 1.62 to 1.98 V. The figures go to build/yield_runs/figures.txt and the commit to commit.txt. It is not part of `make check` |
 | `make check` | what CI runs: installs numpy, scipy, matplotlib and pytest, synthesises rail_ctrl, runs pytest, prints signoff/pending and runs `signoff run` on each configuration in signoff/ |
 
 Other targets are `make netlist` (the gate and SPICE netlists of rail_ctrl in build/rail_ctrl/), `make layout` (the GDS of bgr_core in build/layout/ and its plot in doc/plots/), `make test` and `make signoff`.
