@@ -153,16 +153,16 @@ class Table:
             raise ModelError("a table holds a value that is not finite")
         if np.any(np.diff(temps) <= 0) or np.any(np.diff(vins) <= 0):
             raise ModelError("table axes must rise")
+        grid = None if len(vins) == 1 else RegularGridInterpolator((vins, temps), values)
+        object.__setattr__(self, "_grid", grid)
 
     def __call__(self, vin, temp_c):
-        vins = np.asarray(self.vins, dtype=float)
-        temps = np.asarray(self.temps, dtype=float)
-        values = np.asarray(self.values, dtype=float)
-        temp_c = float(np.clip(temp_c, temps[0], temps[-1]))
-        if len(vins) == 1:
-            return float(np.interp(temp_c, temps, values[0]))
-        vin = float(np.clip(vin, vins[0], vins[-1]))
-        return float(RegularGridInterpolator((vins, temps), values)([vin, temp_c])[0])
+        temps = self.temps
+        temp_c = min(max(float(temp_c), temps[0]), temps[-1])
+        if self._grid is None:
+            return float(np.interp(temp_c, temps, self.values[0]))
+        vin = min(max(float(vin), self.vins[0]), self.vins[-1])
+        return float(self._grid([vin, temp_c])[0])
 
     def to_dict(self):
         return {"vins": list(self.vins), "temps": list(self.temps),
