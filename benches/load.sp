@@ -9,7 +9,8 @@
 
 xdut vin en trim0 trim1 trim2 trim3 trim4 vout 0 prompt_rail
 xload vout 0 domain_load
-iload vout 0 pwl(0 0.1m 20u 0.1m 30u 10m)
+* The load comes on after en, so the unpowered output is not driven below ground
+iload vout 0 pwl(0 0 2u 0 3u 0.1m 20u 0.1m 30u 10m)
 
 * ------------------------------------------------------------------------------
 * Supply, en rising at 1 us, code 16
