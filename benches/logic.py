@@ -22,7 +22,7 @@ RTL      = ROOT / "rtl" / "rail_ctrl.sv"
 GATES    = ROOT / "build" / "rail_ctrl" / "rail_ctrl.v"
 BENCHES  = ROOT / "benches" / "rail_ctrl"
 VECTORS  = 128
-SAMPLES  = 1036
+SAMPLES  = 1047
 
 # The cell models need FUNCTIONAL for the plain logic view, and UNIT_DELAY is
 # expanded in the sequential cells of the same file, so it must be defined.
@@ -112,14 +112,10 @@ def main():
             failures += decode["failures"]
 
             reset = run("reset", view, defines, sources, work)
-            require(reset, ["samples", "unknown_outputs", "floating_en_unknown_bits"], "reset", view)
+            require(reset, ["samples", "unknown_outputs"], "reset", view)
             if reset["samples"] != SAMPLES:
                 raise SystemExit(f"error: reset/{view} took {reset['samples']} samples, not {SAMPLES}")
             unknowns += reset["unknown_outputs"]
-
-            # Not judged: en itself undriven is outside the reset test.
-            sys.stderr.write(f"note: {view} with en undriven has "
-                             f"{reset['floating_en_unknown_bits']} of 34 output bits unknown\n")
 
     print(f"failures = {failures}")
     print(f"unknown_outputs = {unknowns}")

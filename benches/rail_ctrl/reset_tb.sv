@@ -1,17 +1,22 @@
 // ------------------------------------------------------------------------------
-// reset_tb.sv    unknown outputs of rail_ctrl while en is low
+// reset_tb.sv    unknown outputs of rail_ctrl while en is low or open
 // ------------------------------------------------------------------------------
 
 `timescale 1ns / 1ps
 
 module reset_tb;
 
-    // en is driven low from time 0, trim is left undriven until the sweep
-    logic        en_drive   = 1'b0;
+    // Every input is undriven at power-up, and trim stays so until the sweep
+    logic        en_drive   = 1'bz;
     logic        trim_on    = 1'b0;
     logic [4:0]  trim_value = '0;
     wire         en         = en_drive;
     wire  [4:0]  trim       = trim_on ? trim_value : 5'bz;
+
+    // The pulldown stands for the weak pull-down on en in
+    // design/prompt_rail.spice. trim has no pull-down there or here.
+    pulldown (en);
+
     wire         en_a;
     wire         en_n;
     wire  [31:0] sel;
@@ -47,9 +52,16 @@ module reset_tb;
     endtask
 
     initial begin
-        // power-up
+        // power-up, en open
         for (int step = 0; step < 10; step++) begin
-            sample("power-up");
+            sample("power-up, en open");
+            #1;
+        end
+
+        // power-up, en driven low
+        en_drive = 1'b0;
+        for (int step = 0; step < 10; step++) begin
+            sample("power-up, en low");
             #1;
         end
 
@@ -76,14 +88,16 @@ module reset_tb;
         #1;
         sample("en falling");
 
-        $display("reset: samples = %0d", samples);
-        $display("reset: unknown_outputs = %0d", unknowns);
-
-        // An undriven en is not en low, so its unknown bits are reported apart.
+        // en released from high, trim released
+        en_drive = 1'b1;
+        #1;
         trim_on  = 1'b0;
         en_drive = 1'bz;
         #1;
-        $display("reset: floating_en_unknown_bits = %0d", unknown_bits());
+        sample("en released");
+
+        $display("reset: samples = %0d", samples);
+        $display("reset: unknown_outputs = %0d", unknowns);
         $finish;
     end
 

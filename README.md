@@ -30,7 +30,7 @@ The reference level is VREF = I3 (R3 main + k Ru) with I3 = VT ln 8 / R1 + VBE1 
 | pass_device | design/pass_device.spice | pfet_01v8_hvt, W = 360 um, L = 0.15 um |
 | fb_divider | design/fb_divider.spice | three equal res_high_po units, gain 1.5, 25 uA |
 | rail_ctrl | rtl/rail_ctrl.sv | enable buffers and one-hot trim decode |
-| ldo_loop, prompt_rail | design/ldo_loop.spice, design/prompt_rail.spice | the two levels above, instances only |
+| ldo_loop, prompt_rail | design/ldo_loop.spice, design/prompt_rail.spice | the two levels above, with the pull-down on en (res_high_po, about 1 Mohm) in prompt_rail |
 
 ## 2 Pins
 
@@ -39,8 +39,8 @@ The macro has the pins below. Digital inputs swing between ground and VIN.
 | Pin | Direction | Range | Function |
 |---|---|---|---|
 | vin | supply | 1.62 to 1.98 V | input supply, also the supply of rail_ctrl |
-| en | input | 0 or VIN | enable, high is on |
-| trim[4:0] | input | 0 or VIN | level-trim code, binary, 16 is nominal |
+| en | input | 0 or VIN | enable, high is on, held low by a 1 Mohm pull-down when open |
+| trim[4:0] | input | 0 or VIN | level-trim code, binary, 16 is nominal, must be driven whenever VIN is up |
 | vout | output | 1.2 V, 0 to 10 mA | regulated output |
 | gnd | ground | 0 V | ground and substrate |
 
