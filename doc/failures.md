@@ -105,3 +105,9 @@ With the cause removed, the soft start may no longer be needed, and it costs wak
 In the third, the reference settles in 1.4 us and the pass gate takes another 0.7 to 1 us (t_gate_us 2.1 to 2.4 us), because the first stage's 18 uA tail slews it through Cc (30 pF) at about 0.6 V/us. A 2 us wake-up needs a slew boost or a precharge of the pass gate, which was not tried. The row stays unmet and listed.
 
 **Sign-off of several benches at once failed on the logic netlist.** signoff's multi-bench run could not find rail_ctrl's cells until rail_ctrl's cell entry in the configuration named the generated netlist build/rail_ctrl/rail_ctrl.spice as its schematic. `make netlist` writes it before any run.
+
+**Open enable.** The macro had nothing on en, so with en undriven at power-up rail_ctrl's outputs were unknown: 2 of 34 bits in the RTL and all 34 on the gate netlist, in the reset test on commit fc1fb69. On silicon an open en can float to any level and turn the regulator on. The reset test only reported the case. en now has a weak pull-down in prompt_rail, ten res_high_po units of 0.35 by 100 um in series (about 1 Mohm). It takes at most 2.3 uA from the en driver (ff, low resistors, -20 C, 1.98 V) and sinks 82 nA or more at en = 0.1 V at 85 C. The trim pins get none, because rail_ctrl gates every sel with en, and with en high the code must be driven anyway. A pull-down on trim would also draw about 2 uA from the trim driver for each high bit while the macro is off. Note that an open trim pin still costs current: with trim0 held at 0.99 V and en low, the pd bench read 12.1 uA at ff, 85 C, 1.98 V (a throw-away copy of the pd deck on an uncommitted tree), against 0.0069 uA with every pin driven, so the trim pins must be driven while the macro is powered.
+
+The first choice was four nfet_01v8 of 0.5 by 20 um in series with their gates at vin, for the same current in less area. In the bench en_float (VIN ramped from 0 V in 10 us, en open) it let en rise to 0.87 V at tt, -20 C, when VIN reached 0.83 V, and en_a went high for a moment (`signoff sim` of en_float at tt on an uncommitted tree). Below the stack's threshold the input capacitance of rail_ctrl holds en near 0.57 VIN, and when the channels form they draw their charge from en. The resistor holds en at 1.7 mV or less at every corner.
+
+The reset test now models the pull-down with a pulldown on its en net, and counts unknown outputs with every input undriven at power-up and after en and trim are released. Without the pulldown it counts 396 unknown bits. The bench en_float is judged by two project rows, VOUT at most 0.1 V after the ramp (en_float) and en at most 0.1 V throughout (en_float_pin).
