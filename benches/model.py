@@ -18,7 +18,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from prompt_rail import model  # noqa: E402
-from prompt_rail.ngspice import Runner, SpiceError, columns, figures  # noqa: E402
+from prompt_rail.ngspice import (Runner, SpiceError, columns, figures,  # noqa: E402
+                                 regulator_deck, set_code, trim_pins)
 from prompt_rail.noise import NoiseError, read_totals  # noqa: E402
 
 # ------------------------------------------------------------------------------
@@ -163,35 +164,6 @@ print all > loop_100k.txt
 
 .end
 """
-
-REGULATOR = """\
-xdut   vin en trim0 trim1 trim2 trim3 trim4 vout 0 prompt_rail
-xload  vout 0 domain_load
-iload  vout 0 {load}
-
-vsupply vin      0 {vin}
-vpins   hi_drive 0 {vin}
-ren     hi_drive en 1k
-{trim_pins}
-
-.control
-set num_threads=1
-{commands}
-.endc
-
-.end
-"""
-
-
-def trim_pins():
-    return "\n".join(f"vtrim{bit} trim{bit}_drive 0 0\nrtrim{bit} trim{bit}_drive trim{bit} 1k"
-                     for bit in range(5))
-
-
-def set_code(code, vin):
-    return "\n".join(f"alter vtrim{bit} dc={vin if (code >> bit) & 1 else 0}"
-                     for bit in range(5))
-
 
 def pnp_units():
     return "\n".join(f"xq{index} 0 0 emitter{index} sky130_fd_pr__pnp_05v5_W3p40L3p40\n"
@@ -357,9 +329,8 @@ def run_regulator(runner, root, temp_c, vin):
     for code in range(model.CODES):
         commands += [set_code(code, vin), "op", "let reading = v(vout)",
                      f'echo "vout_{code} = $&reading"']
-    text = HEAD.format(tag="regulator", header=runner.header, netlist=runner.netlist, root=root)
-    text += REGULATOR.format(load=LOAD_A, vin=vin, trim_pins=trim_pins(),
-                             commands="\n".join(commands))
+    text = regulator_deck(runner, "model regulator deck", root, LOAD_A, vin,
+                          "set num_threads=1\n" + "\n".join(commands))
     output = runner.run("regulator", text)
     values = figures(output, [f"vout_{code}" for code in range(model.CODES)])
     return np.array([values[f"vout_{code}"] for code in range(model.CODES)])

@@ -15,7 +15,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from prompt_rail.ngspice import Runner, SpiceError, columns, figures  # noqa: E402
+from prompt_rail.ngspice import (Runner, SpiceError, columns, figures,  # noqa: E402
+                                 regulator_deck, set_code)
 from prompt_rail.trim import TrimError, trim  # noqa: E402
 
 # ------------------------------------------------------------------------------
@@ -29,45 +30,6 @@ NOMINAL_CODE  = 16
 SWEEP_VIN_V   = (1.62, 1.8, 1.98)
 SWEEP_TEMPS_C = (-20.0, 85.0, 15.0)      # start, stop, step of .dc temp
 
-DECK = """\
-* trim deck
-.include {header}
-.include {netlist}
-.include {root}/design/prompt_rail.spice
-.include {root}/design/ldo_loop.spice
-.include {root}/benches/lib/domain_load.spice
-
-xdut vin en trim0 trim1 trim2 trim3 trim4 vout 0 prompt_rail
-xload vout 0 domain_load
-iload vout 0 {load}
-
-vsupply vin      0 {vin}
-vpins   hi_drive 0 {vin}
-ren     hi_drive en 1k
-{trim_pins}
-
-.control
-{commands}
-.endc
-
-.end
-"""
-
-
-def trim_pins():
-    lines = []
-    for bit in range(5):
-        lines.append(f"vtrim{bit} trim{bit}_drive 0 0")
-        lines.append(f"rtrim{bit} trim{bit}_drive trim{bit} 1k")
-    return "\n".join(lines)
-
-
-def set_code(code, vin):
-    return "\n".join(
-        f"alter vtrim{bit} dc={vin if (code >> bit) & 1 else 0}" for bit in range(5)
-    )
-
-
 def set_supply(vin):
     return f"alter vsupply dc={vin}\nalter vpins dc={vin}"
 
@@ -77,8 +39,7 @@ def set_supply(vin):
 # ------------------------------------------------------------------------------
 class Bench(Runner):
     def deck(self, commands):
-        return DECK.format(header=self.header, netlist=self.netlist, root=ROOT, load=LOAD_A,
-                           vin=TRIM_VIN_V, trim_pins=trim_pins(), commands=commands)
+        return regulator_deck(self, "trim deck", ROOT, LOAD_A, TRIM_VIN_V, commands)
 
     def reading(self, code):
         """VOUT at the trim condition for one code."""

@@ -73,7 +73,7 @@ row or test that covers it.
      - A1 offset 0.55 mV one sigma, mirror legs of about 190 um2, R3 main
        sized for 0.800 V at code 16
      - bench trim (untrimmed_err_pct) over 20 seeds; rows vout_low_mismatch,
-       vout_high_mismatch
+       vout_high_mismatch; `make yield` (2,000 model draws at tt, ss and ff)
    * - R7
      - Slewing the pass gate through Cc and a slow reference added up to 4.4 to
        5.3 us against the 5 us wake-up
@@ -87,8 +87,8 @@ row or test that covers it.
      - minor
      - Virtual clock with input and output delays, and a run with too short a
        period must show negative slack
-     - rows logic_setup_slack, logic_hold_slack (flow not built yet, listed in
-       signoff/pending)
+     - bench flow; rows logic_setup_slack, logic_hold_slack; planted fault
+       clock_period_us (period written as 0.02) must fail logic_setup_slack
    * - R9
      - R2/R1 of 10.7 left a slope of -0.6% over temperature after a 27 C trim
      - minor
@@ -171,7 +171,8 @@ The table gives each case with its fix and the row or test that keeps it.
        to 10 MHz it rose to 597 uV, because the smaller capacitor filters
        less of the reference's noise (`signoff sim` of noise at tt on commit
        4834aca, extracted core)
-     - bench noise (no row yet, listed in signoff/pending)
+     - bench noise and project row output_noise (at most 1 mV rms); the
+       model's estimate with its largest contributors (bench model)
    * - C4
      - Supply rejection 37.5 dB at ss, 85 C against the 40 dB stretch row,
        with no path named (commit d77e360)

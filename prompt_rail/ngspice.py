@@ -77,3 +77,49 @@ def columns(path, count, rows=None):
     if not values:
         raise SpiceError(f"{path.name} is empty")
     return values
+
+
+# ------------------------------------------------------------------------------
+# Whole-regulator deck
+# ------------------------------------------------------------------------------
+
+# en and every trim bit driven through 1 kohm, as the benches drive logic inputs
+REGULATOR = """\
+* {title}
+.include {header}
+.include {netlist}
+.include {root}/design/prompt_rail.spice
+.include {root}/design/ldo_loop.spice
+.include {root}/benches/lib/domain_load.spice
+
+xdut vin en trim0 trim1 trim2 trim3 trim4 vout 0 prompt_rail
+xload vout 0 domain_load
+iload vout 0 {load}
+
+vsupply vin      0 {vin}
+vpins   hi_drive 0 {vin}
+ren     hi_drive en 1k
+{trim_pins}
+
+.control
+{commands}
+.endc
+
+.end
+"""
+
+
+def trim_pins():
+    return "\n".join(f"vtrim{bit} trim{bit}_drive 0 0\nrtrim{bit} trim{bit}_drive trim{bit} 1k"
+                     for bit in range(5))
+
+
+def set_code(code, vin):
+    return "\n".join(f"alter vtrim{bit} dc={vin if (code >> bit) & 1 else 0}"
+                     for bit in range(5))
+
+
+def regulator_deck(runner, title, root, load, vin, commands):
+    return REGULATOR.format(title=title, header=runner.header, netlist=runner.netlist,
+                            root=root, load=load, vin=vin, trim_pins=trim_pins(),
+                            commands=commands)
