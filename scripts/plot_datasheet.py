@@ -189,8 +189,8 @@ class Run:
             raise PlotError(f"{path}: no such file")
         return path
 
-    def caption(self, conditions):
-        return (f"{self.bench} bench, corner {', '.join(self.corners)}, {conditions}, "
+    def caption(self, conditions, corners=None):
+        return (f"{self.bench} bench, corner {', '.join(corners or self.corners)}, {conditions}, "
                 f"commit {self.commit}, {self.netlists} ({self.folder})")
 
 
@@ -390,9 +390,11 @@ def plot_codes(paths, output):
             tested = True
             captions.append(f"{path}, a file outside any signoff run, not simulated")
         else:
-            temp = run.temperature(path.resolve().parent)
-            label = f"{temp:g} C"
-            captions.append(run.caption(f"{temp:g} C") + f" from {path.name}")
+            point = path.resolve().parent
+            temp = run.temperature(point)
+            corner = point.name.split("_temp_")[0]
+            label = f"{corner}, {temp:g} C"
+            captions.append(run.caption(f"{temp:g} C", corners=[corner]) + f" from {path.name}")
         line, = axes[0].plot(code, model, label=f"model, {label}")
         axes[0].plot(code, transistors, "o", markersize=3, color=line.get_color(),
                      label=f"transistors, {label}")

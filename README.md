@@ -46,70 +46,74 @@ The macro has the pins below. Digital inputs swing between ground and VIN.
 
 ## 3 Results
 
-All figures below are from one CI run, `.ci/run` on a fresh clone of commit b685f0e on 2026-12-25 with an empty HOME (`make check`, which runs `signoff run` on signoff/bgr_core.toml and signoff/prompt_rail.toml on 8 cores). bgr_core is simulated from its drawn layout: extracted with wire resistance ("rc") in signoff/bgr_core.toml, and with capacitance only in every whole-circuit bench. vref_trim, error_amp, pass_device and fb_divider are simulated from their SPICE netlists with junction areas and estimated wire loads, and rail_ctrl from its synthesised gate netlist on the kit's cell netlists. signoff/bgr_core.toml ended SIGNOFF PASS and signoff/prompt_rail.toml SIGNOFF OPEN: every locked and project row that is measured is met, the two stretch rows are missed (they gate nothing and stand in signoff/pending with their best figures), and the six locked rows whose bench is not built yet stand in signoff/pending. The same CI run on a fresh clone of commit 15b7143, which changes only benches' structure, code organisation, comments and documents, gave the same figures in 538 s.
+All figures below are from one CI run, `.ci/run` on a fresh clone of commit 6dfcf8c on 2026-12-25 with an empty HOME (`make check`, which runs pytest and then `signoff run` on signoff/bgr_core.toml and signoff/prompt_rail.toml on 8 cores), unless another run is named. bgr_core is simulated from its drawn layout: extracted with wire resistance ("rc") in signoff/bgr_core.toml, and with capacitance only in every whole-circuit bench. vref_trim, error_amp, pass_device and fb_divider are simulated from their SPICE netlists with junction areas and estimated wire loads, and rail_ctrl from its synthesised gate netlist on the kit's cell netlists. Both configurations ended SIGNOFF PASS: 118 pytest cases passed, every locked and project row was met, and all five planted faults were caught. The two stretch rows were missed; they gate nothing and stand in signoff/pending with their best figures. doc/datasheet.md gives the same figures with the curves, the noise contributors and the trim procedure.
 
-### 3.1 Drawn bandgap core
+### 3.1 Rows
 
-The table below gives the rows of the drawn core, each from its extraction with wire resistance.
+The table gives every row at its limit. Typical is the tt corner at -20 and 85 C (or 27 C where the row has no temperature points). Worst is the worst of tt, ss, ff and the project corner ff_rc_high (fast transistors with slow resistors and capacitors at 1.62 V) at both temperature ends, or of 20 mismatch seeds where the row names them. "extracted" is bgr_core from its layout with the other blocks as schematics, "extracted rc" is bgr_core alone with wire resistance, and "model" is the Python model.
 
-| Row | Limit | tt | ss | ff | Status |
+| Row | Limit | Typical | Worst | Where | Source |
 |---|---|---|---|---|---|
-| bgr_level (VREF at code 16, 27 C) | 0.788 to 0.812 V | 0.7995 V | 0.8006 V | 0.7983 V | met, extracted |
-| bgr_slope (span over -20 to 85 C) | at most 1.0% | 0.22% | 0.16% | 0.57% | met, extracted |
-| drc, lvs, pex | clean, matched | | | | passed |
+| VOUT from EN, code 16, 1 mA, typical corner | 1.146 to 1.254 V | 1.199 V | | tt, 27 C | extracted |
+| VOUT from EN, code 16, 1 mA, every corner | 1.146 to 1.254 V | 1.197 / 1.197 V | 1.189 V | ff_rc_high, 85 C | extracted |
+| VOUT after trim, lowest over -20 to 85 C and 1.62 to 1.98 V | at least 1.176 V | 1.196 V | 1.192 V | ff | extracted |
+| VOUT after trim, highest | at most 1.224 V | 1.200 V | 1.201 V | ss | extracted |
+| VOUT after trim, lowest, 20 seeds at tt | at least 1.176 V | | 1.194 V | seed 11 | extracted |
+| VOUT after trim, highest, 20 seeds at tt | at most 1.224 V | | 1.203 V | seed 2 | extracted |
+| Load regulation, 0.1 to 10 mA at 1.62 V | at most 15 mV | 0.50 / 1.12 mV | 2.45 mV | ff, 85 C | extracted |
+| Undershoot, 1 to 10 mA in 1 us | at most 200 mV | 66.5 / 102.3 mV | 132.4 mV | ff_rc_high, 85 C | extracted |
+| Overshoot, 10 to 1 mA in 1 us (project) | at most 200 mV | 92.6 / 146.9 mV | 188.5 mV | ff_rc_high, 85 C | extracted |
+| Wake-up, EN to VOUT within 2%, 10 mA | at most 5 us | 2.45 / 2.62 us | 3.55 us | ff_rc_high, 85 C | extracted |
+| Wake-up, stretch row | at most 2 us | 2.45 / 2.62 us | 3.55 us | ff_rc_high, 85 C | extracted, missed |
+| Wake-up at 0 and 0.1 mA, last entry into 2% (project) | at most 5 us | 1.53 / 2.35 us | 3.04 us | ss, 85 C | extracted |
+| VOUT peak at wake-up, 0 and 0.1 mA (project) | at most 1.26 V | 1.215 / 1.236 V | 1.250 V | ff, 85 C | extracted |
+| Re-wake after EN low for 50 ns, 200 ns and 1 us (project) | at most 5 us | 2.18 / 2.31 us | 2.98 us | ff_rc_high, 85 C | extracted |
+| Phase margin, 0.1 mA, 200 pF | at least 45 deg | 80.3 / 77.2 deg | 73.5 deg | ff, 85 C | extracted |
+| Phase margin, 10 mA, 200 pF | at least 45 deg | 54.1 / 68.3 deg | 54.1 deg | tt, -20 C | extracted |
+| Phase margin, divider load only (project) | at least 45 deg | 56.1 / 49.3 deg | 46.8 deg | ff, 85 C | extracted |
+| Phase margin, 10 mA, 100 pF on the reference input (project) | at least 45 deg | 50.0 / 64.6 deg | 50.0 deg | tt, -20 C | extracted |
+| Phase margin of A1's loop | at least 45 deg | 60.5 / 66.3 deg | 58.8 deg | ss, -20 C | extracted |
+| Reference after a 1 ms VIN ramp, dead starts and a brown-out | 0.76 to 0.84 V | 0.7986 / 0.7990 V | 0.7930 V | ff_rc_high, 85 C | extracted |
+| Reference after the VIN ramp, 20 seeds at ss (project) | 0.76 to 0.84 V | | 0.7839 V | seed 19 | extracted |
+| Reference settling from EN, within 1% (project) | at most 2 us | 0.88 to 1.37 us | 1.53 us | ff_rc_high, 85 C, 1.62 V | extracted |
+| Reference overshoot at wake-up (project) | at most 3% | 0.04 to 0.46% | 0.50% | ss, 85 C, 1.98 V | extracted |
+| Reference line, 1.62 to 1.98 V, 20 seeds at ss, 85 C (project) | -0.2 to 0.2% | | 0.123% | seed 17 | extracted |
+| Pass gate at 10 mA (project) | at least 0.18 V | 0.463 / 0.597 V | 0.198 V | ss, -20 C | extracted |
+| Quiescent current, no load | at most 120 uA | 95.1 uA | | tt, 27 C | extracted |
+| Power-down current, EN low | at most 2 uA | | 0.0069 uA | ff, 85 C | extracted |
+| VOUT with EN open after a VIN ramp (project) | at most 0.1 V | 0.03 / 0.3 uV | 2.4 uV | ff, 85 C | extracted |
+| EN level when open, during and after the ramp (project) | at most 0.1 V | 1.5 / 1.5 mV | 1.6 mV | ff_rc_high, 85 C | extracted |
+| Supply rejection at 10 kHz, worst of 0.1 and 10 mA, stretch row | at least 40 dB | 45.8 / 42.3 dB | 35.0 dB | ff_rc_high, 85 C | extracted, missed |
+| Output noise, 10 Hz to 10 MHz, 1 mA (project, from .noise) | at most 1 mV rms | 553 / 651 uV | 674 uV | ff, 85 C | extracted |
+| Model against transistors, largest VOUT difference over 32 codes | at most 4 mV | 0.39 / 0.28 mV | 0.41 mV | ff_rc_high, -20 C | model and extracted |
+| Reference level at code 16, 27 C | 0.788 to 0.812 V | 0.7993 V | 0.7981 V | ff | extracted rc |
+| Reference span over -20 to 85 C at code 16 | at most 1.0% | 0.22% | 0.57% | ff | extracted rc |
 
-The core measures 227 by 303 um (the size that `make layout` printed in the same CI run) and 68,809 um2 (the figure bgr_core.area_um2 of that run). The PNP array is at the top, the interleaved resistor array with its ring of dummy units at the left, the PMOS row with the mirror drawn A B C C B A above the routing channel, and the NMOS row with A1's pair drawn A B B A below it.
+The logic rows were met in the same run: the decode testbench found 0 failures and the reset test 0 unknown outputs (RTL and gate netlist in Icarus), and the stock OpenROAD flow routed rail_ctrl with 0 violations and a worst slack of 8.69 ns (setup) and 8.46 ns (hold) over the slow and fast corners with a 5% derate against a 20 ns virtual clock.
+
+Several margins are thin: pm_noload (1.8 deg), wake_light_peak (10 mV), overshoot (11.5 mV) and pass_gate_headroom (18 mV).
+
+The core measures 227 by 303 um (68,809 um2, the figure bgr_core.area_um2 of the same run).
 
 ![Layout of bgr_core](doc/plots/bgr_core_layout.png)
 
 The plot is written by layout/bgr_core.py (`make layout`) with the GDS, and committed as generated.
 
-### 3.2 Whole regulator
+### 3.2 Planted faults
 
-The tt column gives the typical corner at -20 and 85 C where the row is judged at both ends, or at 27 C where it has no temperature point. The worst column is the worst of tt, ss, ff and the project corner ff_rc_high (fast transistors with high resistors and capacitors, 1.62 V) at both temperature ends, or of the 20 mismatch seeds. Every row below is simulated with bgr_core extracted and the other blocks as schematics.
+Each fault is a patch in tests/faults/ that the sign-off applies to a copy of the project. The table gives what caught each one in the same CI run.
 
-| Row | Limit | tt | Worst, where | Status |
-|---|---|---|---|---|
-| function_typical (VOUT from EN, code 16, 1 mA) | 1.146 to 1.254 V | 1.199 V | 1.199 V | met |
-| function (the same at every corner) | 1.146 to 1.254 V | 1.197 / 1.197 V | 1.189 V, ff_rc_high 85 C | met |
-| vout_low (trimmed, -20 to 85 C, 1.62 to 1.98 V) | at least 1.176 V | 1.196 V | 1.192 V, ff | met |
-| vout_high | at most 1.224 V | 1.200 V | 1.201 V, ss | met |
-| vout_low_mismatch (20 seeds, tt) | at least 1.176 V | | 1.194 V, seed 18 | met |
-| vout_high_mismatch (20 seeds, tt) | at most 1.224 V | | 1.202 V, seed 9 | met |
-| load_regulation (0.1 to 10 mA, 1.62 V) | at most 15 mV | 0.50 / 1.12 mV | 2.45 mV, ff 85 C | met |
-| undershoot (1 to 10 mA step, 1 us edges) | at most 200 mV | 66.5 / 102.3 mV | 132.3 mV, ff_rc_high 85 C | met |
-| wake_up (EN to 2% of final, 10 mA) | at most 5 us | 2.45 / 2.62 us | 3.55 us, ff_rc_high 85 C | met |
-| wake_up_fast (stretch) | at most 2 us | 2.45 / 2.62 us | 3.55 us, ff_rc_high 85 C | missed (stretch, gates nothing) |
-| pm_light (0.1 mA, 200 pF) | at least 45 deg | 80.3 / 77.2 deg | 73.5 deg, ff 85 C | met |
-| pm_heavy (10 mA, 200 pF) | at least 45 deg | 54.1 / 68.3 deg | 54.1 deg, tt -20 C | met |
-| bgr_stability (A1 loop) | at least 45 deg | 60.5 / 66.3 deg | 58.8 deg, ss -20 C | met |
-| bgr_startup (ramp, dead starts and a brown-out) | 0.76 to 0.84 V | 0.7986 / 0.7990 V | 0.7930 V, ff_rc_high 85 C | met |
-| quiescent (no load, tt, 27 C) | at most 120 uA | 95.1 uA | 95.1 uA | met |
-| power_down (en low, ff, 85 C) | at most 2 uA | | 0.0069 uA | met |
-| psrr_10k (stretch, worst of 0.1 and 10 mA) | at least 40 dB | 45.8 / 42.3 dB | 35.0 dB, ff_rc_high 85 C | missed (stretch, gates nothing) |
-| model_agreement, logic_bench, logic_reset, logic_setup_slack, logic_hold_slack, logic_routing | | | | not built, in signoff/pending |
-
-The project adds the rows below. Each keeps a failure from coming back, and the design failure notes give its history.
-
-| Project row | Limit | tt | Worst, where | Status |
-|---|---|---|---|---|
-| pm_noload (divider only) | at least 45 deg | 56.1 / 49.3 deg | 46.8 deg, ff 85 C | met |
-| pm_heavy_gate (10 mA, 100 pF on the input gate) | at least 45 deg | 50.1 / 64.6 deg | 50.1 deg, tt -20 C | met |
-| rewake (en low 50 ns, 200 ns, 1 us) | at most 5 us | 2.18 / 2.31 us | 2.98 us, ff_rc_high 85 C | met |
-| wake_light (last entry into 2%, 0 and 0.1 mA) | at most 5 us | 1.53 / 2.35 us | 3.04 us, ss 85 C | met |
-| wake_light_peak | at most 1.26 V | 1.215 / 1.236 V | 1.250 V, ff 85 C | met |
-| overshoot (10 to 1 mA release) | at most 200 mV | 92.6 / 146.9 mV | 188.5 mV, ff_rc_high 85 C | met |
-| pass_gate_headroom (pass gate at 10 mA) | at least 0.18 V | 0.463 / 0.597 V | 0.198 V, ss -20 C | met |
-| bgr_startup_mismatch (20 seeds, ss) | 0.76 to 0.84 V | | 0.7839 V, seed 19 | met |
-| bgr_line_mismatch (VREF from 1.62 to 1.98 V, 20 seeds, ss, 85 C) | -0.2 to 0.2% | | 0.123%, seed 17 | met |
-| bgr_wake (reference settling, both supply ends) | at most 2 us | 0.88 to 1.37 us | 1.53 us, ff_rc_high 85 C, 1.62 V | met |
-| bgr_wake_peak | at most 3% | 0.04 to 0.46% | 0.50%, ss 85 C, 1.98 V | met |
-
-Several margins are thin: wake_light_peak (10 mV), pm_noload (1.8 deg), overshoot (11.5 mV) and pass_gate_headroom (18 mV).
+| Fault | Slip | Caught by |
+|---|---|---|
+| mirror_half_miswired | one half of the output mirror leg wired to node_b_d in the layout script | lvs of bgr_core (signoff/bgr_core.toml) |
+| cc_units_dropped | the compensation capacitor left at two of its six units | pm_noload, 27.4 deg at ff, 85 C |
+| q2_loop_open | the met2 loop over the Q2 emitters left open, so Q2 is seven units | model_agreement, 44.1 mV at ff_rc_high, 85 C |
+| decode_ungated | the tap decode without its gating by en | logic_bench, 128 mismatches |
+| clock_period_us | the virtual clock's period written as 0.02 | logic_setup_slack, -2.30 ns |
 
 ### 3.3 Error before and after trim
 
-The trim bench measures VOUT at 27 C, 1.8 V and 1 mA at code 16, searches the code, and sweeps the trimmed part over -20 to 85 C and 1.62 to 1.98 V. The table gives the error from 1.2 V before trim (at code 16) and after trim (at 27 C, 1.8 V), from the same CI run, with bgr_core extracted and the other blocks as schematics. The code reaches -4.3% to +5.0% of untrimmed error.
+The trim bench measures VOUT at 27 C, 1.8 V and 1 mA at code 16, searches the code with the production routine, and sweeps the trimmed part over -20 to 85 C and 1.62 to 1.98 V. The table gives the error from 1.2 V before trim (code 16) and after trim (at 27 C, 1.8 V). The code reaches -4.3% to +5.0% of untrimmed error.
 
 | Case | Before trim | After trim | Code |
 |---|---|---|---|
@@ -117,16 +121,21 @@ The trim bench measures VOUT at 27 C, 1.8 V and 1 mA at code 16, searches the co
 | ss | +0.07% | +0.07% | 16 |
 | ff | -0.21% | +0.08% | 17 |
 | ff_rc_high | -0.20% | +0.09% | 17 |
-| 20 seeds at tt, mean | -0.34% | -0.03% | 12 to 23 |
-| 20 seeds at tt, one sigma | 0.86% | 0.10% | |
-| 20 seeds at tt, three sigma | 2.59% | 0.30% | |
-| 20 seeds at tt, worst | -2.09% | -0.15% | |
+| 20 seeds at tt, mean | -0.52% | +0.01% | 11 to 30 |
+| 20 seeds at tt, one sigma | 1.14% | 0.07% | |
+| 20 seeds at tt, worst | -3.95% (seed 6) | -0.13% | 30 |
 
-The worst untrimmed seed sits 2.2 points inside the trim's reach.
+Seed 6 lies 0.35 points inside the trim's reach, with an A1 offset of +1.84 mV and an error-amplifier offset of -6.6 mV. Without it the 19 other seeds span -1.62% to +1.58% (one sigma 0.85%).
 
-![Wake-up from EN at 10 mA, tt](doc/plots/wake_tt.png)
+`make yield` was run once, on a clean clone of commit 6dfcf8c with seed 1 (6 min 33 s on two cores). It runs the model bench at 27 C at tt, ss and ff, then draws 2,000 mismatch samples a corner through the model, trims each with the production routine at 27 C and 1.8 V, and sweeps it over -20 to 85 C in 5 C steps at VIN 1.62, 1.8 and 1.98 V. The table gives its figures, all from the model. No draw failed and none was out of the trim's reach.
 
-The plot above shows EN and VOUT at wake-up with 10 mA, code 16, at tt, -20 and 85 C. It was written by `make sim` (scripts/plot_wake.py on the wake bench, bgr_core extracted, the other blocks as schematics) on a fresh clone of commit b685f0e and copied into doc/plots/.
+| Corner | Parts in 1.2 V +/-2% after trim | Untrimmed mean | One sigma | Untrimmed range | Codes used | Out of reach | Worst after trim |
+|---|---|---|---|---|---|---|---|
+| tt | 2,000 of 2,000 (100%) | -0.08% | 0.76% | -2.87 to +2.61% | 7 to 26 | 0 | -0.44% (85 C, 1.62 V) |
+| ss | 2,000 of 2,000 (100%) | +0.06% | 0.83% | -3.46 to +3.27% | 5 to 28 | 0 | -0.35% (-20 C, 1.98 V) |
+| ff | 2,000 of 2,000 (100%) | -0.22% | 0.70% | -2.81 to +2.22% | 9 to 26 | 0 | -0.92% (85 C, 1.62 V) |
+
+The model adds each draw's offsets and mirror ratios as constants over temperature and supply, so a slope that mismatch adds is not modelled, and its covariance comes from 20 draws at 27 C and 1.8 V. With 2,000 draws a failure rate below about 0.05% cannot be seen. The model's untrimmed spread at tt (0.76% one sigma) is narrower than the 20 transistor seeds above (1.14% with seed 6, 0.85% without).
 
 ### 3.4 Crossings
 
@@ -136,7 +145,7 @@ The reference's line shift from 1.62 to 1.98 V (`signoff sim` of bgr_line withou
 
 ### 3.5 Run time
 
-The CI run took 582 s of wall time on 8 cores (aim 30 minutes). Its slowest bench run was about 73 s, the trim command at ss, and the slowest deck run about 48 s (step at ss, -20 C); these are the spans of the files each run wrote.
+The CI run of commit 6dfcf8c took 1,194 s of wall time on 8 cores (aim 30 minutes): 560 s for the rows of signoff/prompt_rail.toml and 506 s for its four faults. The slowest bench runs were the model command, 109 to 122 s a corner and temperature (the spans of the files each run wrote), which is also the bench of the fault q2_loop_open.
 
 ## 4 Use
 
@@ -149,7 +158,7 @@ The commands below do all the set-up on a fresh machine with the kit and the too
 | `make yield` | runs the model bench at tt, ss and ff (27 C), two at a time, each into its own folder under build/yield_runs/, then the trim-yield sweep of prompt_rail/trim_yield.py on the three parameter files: 2,000 mismatch draws a corner from a fixed seed, each trimmed by the production routine at 27 C and 1.8 V and swept over -20 to 85 C and VIN 1.62 to 1.98 V. The figures go to build/yield_runs/figures.txt and the commit to commit.txt. It is not part of `make check` |
 | `make check` | what CI runs: installs numpy, scipy, matplotlib and pytest, synthesises rail_ctrl, runs pytest, prints signoff/pending and runs `signoff run` on each configuration in signoff/ |
 
-Other targets are `make netlist` (the gate and SPICE netlists of rail_ctrl in build/rail_ctrl/), `make layout` (the GDS of bgr_core in build/layout/ and its plot in doc/plots/), `make test` and `make signoff`.
+Other targets are `make netlist` (the gate and SPICE netlists of rail_ctrl in build/rail_ctrl/), `make layout` (the GDS of bgr_core in build/layout/ and its plot in doc/plots/), `make logic` (the decode testbench and reset test of rail_ctrl in Icarus), `make flow` (rail_ctrl through the stock OpenROAD flow), `make test` and `make signoff`.
 
 ## 5 Sign-off
 
@@ -160,9 +169,9 @@ Two configurations are signed off.
 | Configuration | Kind | Content |
 |---|---|---|
 | signoff/bgr_core.toml | analog | the drawn core: Magic DRC, netgen LVS, extraction with wire resistance, and the locked rows bgr_level and bgr_slope on bench bgr_dc |
-| signoff/prompt_rail.toml | models | the whole regulator, with bgr_core from its layout: every locked row of the specification, the project corner ff_rc_high and the project rows of section 3.2 |
+| signoff/prompt_rail.toml | models | the whole regulator, with bgr_core from its layout: every locked row of the specification, the model's agreement, the logic's testbench, reset test and flow, the project corner ff_rc_high and the project rows of section 3.1 |
 
-Each configuration includes the project's copy of its locked limits (signoff/NAME.limits.toml). Each also carries one planted fault, a patch in tests/faults/ that the run applies to a copy: a mirror half wired to the wrong leg in the layout script, which LVS must catch, and a compensation capacitor left at two of its six units, which pm_noload must catch.
+Each configuration includes the project's copy of its locked limits (signoff/NAME.limits.toml) and carries planted faults, patches in tests/faults/ that the run applies to a copy (section 3.2).
 
 ## 6 Repository
 
@@ -171,8 +180,10 @@ Each configuration includes the project's copy of its locked limits (signoff/NAM
 | design/ | one SPICE subcircuit a block, and the two levels above |
 | layout/ | the klayout.db script that draws bgr_core |
 | rtl/, synth/ | rail_ctrl and its synthesis to gate and SPICE netlists |
-| benches/ | ngspice decks of the sign-off benches, the trim command bench and the load model |
-| prompt_rail/ | product code: the trim routine (trim.py), the phase-margin arithmetic (stability.py), the noise contributor listing (noise.py) and their bench-file reader (files.py) |
+| flow/ | rail_ctrl's configuration and constraints for the stock OpenROAD flow |
+| benches/ | ngspice decks of the sign-off benches, the command benches (trim, model, logic, flow), the testbenches of rail_ctrl and the load model |
+| prompt_rail/ | product code: the trim routine (trim.py), the model (model.py) and its trim-yield sweep (trim_yield.py), the phase-margin arithmetic (stability.py), the noise contributor listing (noise.py), the ngspice runner of the command benches (ngspice.py) and the bench-file reader (files.py) |
+| scripts/ | plots of the wake-up and of the datasheet's curves |
 | tests/ | pytest cases, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| signoff/ | sign-off configuration, locked limits and the pending list |
-| doc/ | design review table, design failure notes and plots |
+| signoff/ | sign-off configurations, locked limits and the pending list |
+| doc/ | datasheet, design review table, design failure notes and plots |
