@@ -8,7 +8,7 @@ All figures below come from the CI run of commit 6dfcf8c (`.ci/run` on a fresh c
 
 ## 1 Block diagram
 
-The macro contains six blocks under one top level.
+The macro contains six leaf blocks under two levels of hierarchy (ldo_loop holds the error amplifier, pass device and divider; prompt_rail holds the rest).
 
 ```
  EN, TRIM[4:0] --> rail_ctrl --en_a, en_n, sel[31:0]-----------------+
