@@ -46,7 +46,7 @@ The macro has the pins below. Digital inputs swing between ground and VIN.
 
 ## 3 Results
 
-All figures below are from one CI run, `.ci/run` on a fresh clone of commit 6dfcf8c on 2026-12-25 with an empty HOME (`make check`, which runs pytest and then `signoff run` on signoff/bgr_core.toml and signoff/prompt_rail.toml on 8 cores), unless another run is named. bgr_core is simulated from its drawn layout: extracted with wire resistance ("rc") in signoff/bgr_core.toml, and with capacitance only in every whole-circuit bench. vref_trim, error_amp, pass_device and fb_divider are simulated from their SPICE netlists with junction areas and estimated wire loads, and rail_ctrl from its synthesised gate netlist on the kit's cell netlists. Both configurations ended SIGNOFF PASS: 118 pytest cases passed, every locked and project row was met, and all five planted faults were caught. The two stretch rows were missed; they gate nothing and stand in signoff/pending with their best figures. doc/datasheet.md gives the same figures with the curves, the noise contributors and the trim procedure.
+All figures below are from one CI run, `.ci/run` on a fresh clone of commit 6dfcf8c on 2026-12-25 with an empty HOME (`make check`, which runs pytest and then `signoff run` on signoff/bgr_core.toml and signoff/prompt_rail.toml on 8 cores), unless another run is named. bgr_core is simulated from its drawn layout: extracted with wire resistance ("rc") in signoff/bgr_core.toml, and with capacitance only in every whole-circuit bench. vref_trim, error_amp, pass_device and fb_divider are simulated from their SPICE netlists with junction areas and estimated wire loads, and rail_ctrl from its synthesised gate netlist on the kit's cell netlists. Both configurations ended SIGNOFF PASS: 118 pytest cases passed, every locked and project row was met, and all five planted faults were caught. The two stretch rows were missed. They gate nothing and stand in signoff/pending with their best figures. doc/datasheet.md gives the same figures with the curves, the noise contributors and the trim procedure. The same CI run on a fresh clone of commit b831d48, which changes only documents and the plot script, gave the same figures in 1,139 s.
 
 ### 3.1 Rows
 

@@ -8,7 +8,7 @@ All figures below come from the CI run of commit 6dfcf8c (`.ci/run` on a fresh c
 
 ## 1 Block diagram
 
-The macro contains six leaf blocks under two levels of hierarchy (ldo_loop holds the error amplifier, pass device and divider; prompt_rail holds the rest).
+The macro contains six leaf blocks under two levels of hierarchy. ldo_loop holds the error amplifier, the pass device and the divider, and prompt_rail holds ldo_loop and the other blocks.
 
 ```
  EN, TRIM[4:0] --> rail_ctrl --en_a, en_n, sel[31:0]-----------------+
@@ -22,7 +22,7 @@ The macro contains six leaf blocks under two levels of hierarchy (ldo_loop holds
 
 | Block | Content |
 |---|---|
-| bgr_core | Q1 and eight Q2 units, R1 (13 units), R2a and R2b (130 units each) and R3 main (79 6/7 units) of one res_high_po unit, PMOS mirror, amplifier A1, start-up leg, power-down switches, bias leg for the error amplifier; drawn and extracted |
+| bgr_core | Q1 and eight Q2 units, R1 (13 units), R2a and R2b (130 units each) and R3 main (79 6/7 units) of one res_high_po unit, PMOS mirror, amplifier A1, start-up leg, power-down switches and the bias leg of the error amplifier, drawn and extracted |
 | vref_trim | 31 ladder steps of a quarter unit above R3 main and 32 one-hot transmission gates onto vref |
 | error_amp | two-stage Miller amplifier with an NMOS-LVT input pair, 30 pF MIM Cc with a res_high_po nulling resistor, soft-start capacitor on the reference input |
 | pass_device | pfet_01v8_hvt, W = 360 um, L = 0.15 um |
@@ -36,8 +36,8 @@ The macro has the pins below. Digital inputs swing between ground and VIN.
 | Pin | Direction | Range | Function |
 |---|---|---|---|
 | vin | supply | 1.62 to 1.98 V | input supply, also the supply of rail_ctrl |
-| en | input | 0 or VIN | enable, high is on; an internal pull-down of about 1 Mohm holds it low when open |
-| trim[4:0] | input | 0 or VIN | level-trim code, binary, 16 is nominal; must be driven while VIN is up |
+| en | input | 0 or VIN | enable, high is on, held low when open by an internal pull-down of about 1 Mohm |
+| trim[4:0] | input | 0 or VIN | level-trim code, binary, 16 is nominal, to be driven while VIN is up |
 | vout | output | 1.2 V, 0 to 10 mA | regulated output |
 | gnd | ground | 0 V | ground and substrate |
 
