@@ -60,16 +60,22 @@ sim: deps netlist layout
 	signoff sim signoff/prompt_rail.toml wake --corner tt
 	$(PYTHON) scripts/plot_wake.py build/signoff/prompt_rail.sim.wake build/plots/wake_tt.png
 
+# The commit of the tree that a run folder's runs are made on, recorded before
+# they start
+define record_commit
+@mkdir -p $(1)
+@commit=$$(git rev-parse --short HEAD) || exit 1; \
+git diff --quiet HEAD -- || commit="$$commit with uncommitted changes"; \
+echo "$$commit" > $(1)/commit.txt
+endef
+
 # ------------------------------------------------------------------------------
 # Datasheet curves (build/plots/, copied into doc/plots/ by hand)
 # ------------------------------------------------------------------------------
-# The commit is recorded before the runs start, so that every caption names
-# the tree that the runs were made on. MODEL_CODES adds the trim-code plot.
+# Every caption names the commit recorded for the runs. MODEL_CODES adds the
+# trim-code plot.
 plots: deps netlist layout
-	@mkdir -p $(RUNS)
-	@commit=$$(git rev-parse --short HEAD) || exit 1; \
-	git diff --quiet HEAD -- || commit="$$commit with uncommitted changes"; \
-	echo "$$commit" > $(RUNS)/commit.txt
+	$(call record_commit,$(RUNS))
 	$(MAKE) --no-print-directory -j 2 $(PLOT_RUNS)
 	rm -f $(foreach curve,$(CURVES),build/plots/$(curve).png build/plots/$(curve).txt)
 	$(PYTHON) scripts/plot_datasheet.py build/plots --runs $(RUNS) \
@@ -85,10 +91,7 @@ $(PLOT_RUNS): run-%:
 # supply by themselves, and the bench temperature only sets its comparison with
 # the regulator.
 yield: deps netlist layout
-	@mkdir -p $(YIELD_RUNS)
-	@commit=$$(git rev-parse --short HEAD) || exit 1; \
-	git diff --quiet HEAD -- || commit="$$commit with uncommitted changes"; \
-	echo "$$commit" > $(YIELD_RUNS)/commit.txt
+	$(call record_commit,$(YIELD_RUNS))
 	$(MAKE) --no-print-directory -j 2 $(YIELD_BENCH)
 	$(PYTHON) -m prompt_rail.trim_yield \
 	  $(foreach corner,tt ss ff,$(corner)=$(YIELD_RUNS)/$(corner)/spec/model/$(corner)_temp_27.0/model_params.json) \

@@ -7,6 +7,7 @@ fitted model) or tran_ (read from a transistor run). The fitted parameters go
 to model_params.json and the 32-code comparison to model_codes.csv in the
 bench's folder."""
 
+import dataclasses
 import os
 import re
 import sys
@@ -18,8 +19,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from prompt_rail import model  # noqa: E402
-from prompt_rail.ngspice import (Runner, SpiceError, columns, figures,  # noqa: E402
-                                 regulator_deck, set_code, trim_pins)
+from prompt_rail.ngspice import (Runner, SpiceError, columns, deck_head,  # noqa: E402
+                                 figures, regulator_deck, set_code, trim_pins)
 from prompt_rail.noise import NoiseError, read_totals  # noqa: E402
 
 # ------------------------------------------------------------------------------
@@ -33,8 +34,8 @@ TEMPS_C     = (-20.0, 85.0, 5.0)         # start, stop, step of .dc temp
 REPORT_TEMP_C = 25.0                     # a grid point for block figures
 PNP_UA      = (0.125, 0.25, 0.5, 1.0, 2.0, 4.0)   # a Q2 unit to twice Q1
 UNIT_UA     = 5.0                        # about the output leg's current
-LADDER_UA   = 5.0
-LADDER_TOP  = 0.8
+LADDER_UA   = 5.0                        # the output leg's current
+LADDER_TOP  = 0.8                        # r3_top near its level
 SEEDS       = 20                         # draws in the mismatch run
 NOISE_HZ    = (10.0, 100e3, 10e6)         # low edge, the two band tops
 NOISE_POINTS = 20                        # a decade
@@ -47,25 +48,33 @@ DESIGN = model.Design(r1_units=13.0, r2_units=130.0, r3_units=79.0 + 6.0 / 7.0,
 
 SEL = " ".join(f"sel{index}" for index in range(32))
 
-HEAD = """\
-* model {tag} deck
-.include {header}
-.include {netlist}
-.include {root}/design/ldo_loop.spice
-.include {root}/design/prompt_rail.spice
-.include {root}/benches/lib/code16.spice
-.include {root}/benches/lib/domain_load.spice
-"""
-
-# Core and its next stage, at code 16 without rail_ctrl
-CORE = """\
+# Reference at code 16 without rail_ctrl, its tap named {tap}{n}
+REFERENCE = """\
 ren_a{n}  vin en_a{n} 1k
 ren_n{n}  0   en_n{n} 1k
 xbgr{n}   vin 0 en_a{n} en_n{n} gate{n} gate{n} i_out{n} r3_top{n} ibias{n} bgr_core
-xtrim{n}  i_out{n} r3_top{n} vref{n} vin vref_trim16
+xtrim{n}  i_out{n} r3_top{n} {tap}{n} vin vref_trim16
+"""
+
+LOOP = """\
 xloop{n}  vin 0 en_a{n} en_n{n} vref{n} ibias{n} vout{n} fb{n} fb{n} ldo_loop
+"""
+
+# The noise bench's load: the domain and 1 mA in 1.2 kohm
+DOMAIN = """\
+xload   vout 0 domain_load
+rdomain vout 0 1.2k
+"""
+
+# Core and its next stage, 1 mA from a current source
+CORE = REFERENCE + LOOP + """\
 iload{n}  vout{n} 0 {load}
 """
+
+
+def core():
+    return CORE.format(n="", tap="vref", load=LOAD_A)
+
 
 BLOCKS = """\
 vsupply vin 0 {vin}
@@ -113,14 +122,7 @@ set num_threads=1
 # Reference in place, loaded by the loop as in the regulator at code 16
 NOISE_REFERENCE = """\
 vsupply vin 0 dc {vin} ac 1
-ren_a   vin en_a 1k
-ren_n   0   en_n 1k
-xbgr    vin 0 en_a en_n gate gate i_out r3_top ibias bgr_core
-xtrim   i_out r3_top vref vin vref_trim16
-xloop   vin 0 en_a en_n vref ibias vout fb fb ldo_loop
-xload   vout 0 domain_load
-rdomain vout 0 1.2k
-
+""" + REFERENCE + LOOP + DOMAIN + """
 .control
 set num_threads=1
 option temp={temp}
@@ -139,15 +141,8 @@ print all > reference_100k.txt
 # Loop from a quiet reference source, the core supplying its bias
 NOISE_LOOP = """\
 vsupply vin 0 {vin}
-ren_a   vin en_a 1k
-ren_n   0   en_n 1k
-xbgr    vin 0 en_a en_n gate gate i_out r3_top ibias bgr_core
-xtrim   i_out r3_top vref_core vin vref_trim16
 vquiet  vref 0 dc {level} ac 1
-xloop   vin 0 en_a en_n vref ibias vout fb fb ldo_loop
-xload   vout 0 domain_load
-rdomain vout 0 1.2k
-
+""" + REFERENCE + LOOP + DOMAIN + """
 .control
 set num_threads=1
 option temp={temp}
@@ -164,6 +159,7 @@ print all > loop_100k.txt
 
 .end
 """
+
 
 def pnp_units():
     return "\n".join(f"xq{index} 0 0 emitter{index} sky130_fd_pr__pnp_05v5_W3p40L3p40\n"
@@ -192,7 +188,7 @@ def run_ladder(runner, root):
         commands += [set_code(code, TRIM_VIN_V), "op",
                      "let ladder = v(lad_vref) - v(lad_bottom)",
                      f'echo "ladder_{code} = $&ladder"']
-    text = HEAD.format(tag="ladder", header=runner.header, netlist=runner.netlist, root=root)
+    text = deck_head(runner, root, "model ladder deck")
     text += LADDER.format(vin=TRIM_VIN_V, trim_pins=trim_pins(), sel=SEL, ladder_ua=LADDER_UA,
                           ladder_top=LADDER_TOP, commands="\n".join(commands))
     values = figures(runner.run("ladder", text), [f"ladder_{code}" for code in range(model.CODES)])
@@ -206,10 +202,10 @@ def run_blocks(runner, root):
         commands += [f"alter vsupply dc={vin}",
                      f"dc temp {start} {stop} {step}",
                      f"wrdata blocks_{index}.txt " + " ".join(BLOCK_VECTORS)]
-    text = HEAD.format(tag="blocks", header=runner.header, netlist=runner.netlist, root=root)
+    text = deck_head(runner, root, "model blocks deck")
     text += BLOCKS.format(
         vin=TRIM_VIN_V, pnp_units=pnp_units(),
-        unit_ua=UNIT_UA, core=CORE.format(n="", load=LOAD_A),
+        unit_ua=UNIT_UA, core=core(),
         commands="\n".join(commands))
     runner.run("blocks", text)
 
@@ -245,8 +241,8 @@ def run_seeds(runner, root):
         commands += [f"setseed {seed}", "mc_source", f"option temp={TRIM_TEMP_C}", "op"]
         for name, node in nodes.items():
             commands += [f"let {name}_{seed} = v({node})", f'echo "{name}_{seed} = $&{name}_{seed}"']
-    text = HEAD.format(tag="seeds", header=mismatch_header, netlist=runner.netlist, root=root)
-    text += f"vsupply vin 0 {TRIM_VIN_V}\n{CORE.format(n='', load=LOAD_A)}\n.control\n" \
+    text = deck_head(runner, root, "model seeds deck", header=mismatch_header)
+    text += f"vsupply vin 0 {TRIM_VIN_V}\n{core()}\n.control\n" \
             "set num_threads=1\n" + "\n".join(commands) + "\n.endc\n\n.end\n"
     output = runner.run("seeds", text)
     values = figures(output, [f"{name}_{seed}" for seed in range(1, SEEDS + 1) for name in nodes])
@@ -256,10 +252,11 @@ def run_seeds(runner, root):
 def run_noise(runner, root, temp_c, vin, level):
     low, middle, high = NOISE_HZ
     settings = dict(vin=vin, temp=temp_c, points=NOISE_POINTS, low=low, middle=middle,
-                    high=high, level=level)
-    for tag, body in (("noise_reference", NOISE_REFERENCE), ("noise_loop", NOISE_LOOP)):
-        text = HEAD.format(tag=tag, header=runner.header, netlist=runner.netlist, root=root)
-        runner.run(tag, text + body.format(**settings))
+                    high=high, level=level, n="")
+    for tag, body, tap in (("noise_reference", NOISE_REFERENCE, "vref"),
+                           ("noise_loop", NOISE_LOOP, "vref_core")):
+        text = deck_head(runner, root, f"model {tag} deck")
+        runner.run(tag, text + body.format(tap=tap, **settings))
 
     count = int(round(NOISE_POINTS * np.log10(high / low))) + 1
     spectra = {name: np.asarray(columns(runner.folder / f"{name}.txt", 2, rows=count))
@@ -354,7 +351,7 @@ def fit(ladder, temps, sweeps, seeds):
     step_units = slope / (LADDER_UA * 1e-6) / float(unit.at(TRIM_TEMP_C))
     ladder_residual = float(np.max(np.abs(np.polyval([slope, intercept],
                                                      np.arange(model.CODES)) - ladder)))
-    design = model.Design(**{**DESIGN.__dict__, "step_units": float(step_units)})
+    design = dataclasses.replace(DESIGN, step_units=float(step_units))
 
     gain_values = nominal["v(div_fb)"]
     gain = model.Table(vins=(TRIM_VIN_V,), temps=tuple(temps),

@@ -24,6 +24,8 @@ import numpy as np
 from scipy.interpolate import RegularGridInterpolator
 from scipy.optimize import brentq
 
+from prompt_rail.noise import largest
+
 BOLTZMANN = 1.380649e-23
 CHARGE    = 1.602176634e-19
 KELVIN    = 273.15
@@ -418,4 +420,4 @@ def largest_contributors(reference, reference_gain, loop, count=5):
     the loop's as they are. Each a dict of instance to V rms."""
     merged = {f"reference {name}": value * reference_gain for name, value in reference.items()}
     merged.update({f"loop {name}": value for name, value in loop.items()})
-    return sorted(merged.items(), key=lambda item: (-item[1], item[0]))[:count]
+    return largest(merged, count)

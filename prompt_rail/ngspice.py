@@ -7,6 +7,8 @@ import os
 import subprocess
 from pathlib import Path
 
+from prompt_rail.files import read_text
+
 
 class SpiceError(Exception):
     """A run that failed or a reading that cannot be used."""
@@ -61,7 +63,7 @@ def columns(path, count, rows=None):
     if not path.exists():
         raise SpiceError(f"{path.name} was not written")
     values = []
-    for line in path.read_text().splitlines():
+    for line in read_text(path, SpiceError).splitlines():
         fields = line.split()
         if not fields:
             continue
@@ -80,18 +82,23 @@ def columns(path, count, rows=None):
 
 
 # ------------------------------------------------------------------------------
-# Whole-regulator deck
+# Decks
 # ------------------------------------------------------------------------------
 
-# en and every trim bit driven through 1 kohm, as the benches drive logic inputs
-REGULATOR = """\
+# The corner's models and cells, the two levels above the blocks and the
+# benches' fixtures
+HEAD = """\
 * {title}
 .include {header}
 .include {netlist}
 .include {root}/design/prompt_rail.spice
 .include {root}/design/ldo_loop.spice
+.include {root}/benches/lib/code16.spice
 .include {root}/benches/lib/domain_load.spice
+"""
 
+# en and every trim bit driven through 1 kohm, as the benches drive logic inputs
+REGULATOR = """\
 xdut vin en trim0 trim1 trim2 trim3 trim4 vout 0 prompt_rail
 xload vout 0 domain_load
 iload vout 0 {load}
@@ -109,6 +116,11 @@ ren     hi_drive en 1k
 """
 
 
+def deck_head(runner, root, title, header=None):
+    return HEAD.format(title=title, header=header or runner.header, netlist=runner.netlist,
+                       root=root)
+
+
 def trim_pins():
     return "\n".join(f"vtrim{bit} trim{bit}_drive 0 0\nrtrim{bit} trim{bit}_drive trim{bit} 1k"
                      for bit in range(5))
@@ -120,6 +132,5 @@ def set_code(code, vin):
 
 
 def regulator_deck(runner, title, root, load, vin, commands):
-    return REGULATOR.format(title=title, header=runner.header, netlist=runner.netlist,
-                            root=root, load=load, vin=vin, trim_pins=trim_pins(),
-                            commands=commands)
+    return deck_head(runner, root, title) + REGULATOR.format(
+        load=load, vin=vin, trim_pins=trim_pins(), commands=commands)

@@ -104,8 +104,8 @@ class HeldTable:
 
 def held(params):
     """Every draw reads the tables at the same 67 conditions and adds its own
-    offsets on top, and the interpolator is half the cost of a core solve, so
-    the tables are memoized for the sweep."""
+    offsets on top, so the tables are memoized for the sweep, which then runs
+    about 1.5 times as fast."""
     return dataclasses.replace(params, **{name: HeldTable(getattr(params, name))
                                           for name in ("gain", "m12", "m13", "vos_a1", "vos_ea")})
 

@@ -19,6 +19,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from prompt_rail.files import read_text  # noqa: E402
+from prompt_rail.ngspice import SpiceError, columns  # noqa: E402
 from prompt_rail.stability import LoopError, loop_curve  # noqa: E402
 
 # ------------------------------------------------------------------------------
@@ -94,12 +95,12 @@ def read_wrdata(path, names):
 
 def read_sweep(path):
     """Temperature and VOUT columns of a trim-bench sweep file."""
-    text = read_text(path, PlotError)
-    lines = [(number, line) for number, line in enumerate(text.splitlines(), start=1)
-             if line.strip()]
-    data = numbers(path, lines)
-    if data.shape[1] != 2:
-        raise PlotError(f"{path}: {data.shape[1]} columns, expected temperature and VOUT")
+    try:
+        data = np.array(columns(path, 2))
+    except SpiceError as error:
+        raise PlotError(f"{path}: {error}") from None
+    if len(data) < 2:
+        raise PlotError(f"{path}: fewer than two rows of data")
     return data[:, 0], data[:, 1]
 
 
@@ -271,16 +272,23 @@ def plot_temperature(runs, commit, output):
                      f"{bench.LOAD_A * 1e3:g} mA, swept {min(temps):g} to {max(temps):g} C"))
 
 
+def waveforms(run, name, vectors, window):
+    """Temperature, time in us and vectors of each run point's waveform file,
+    which must cover the window."""
+    for point in run.points:
+        wave = read_wrdata(run.file(point, name), ("time",) + vectors)
+        time_us = wave["time"] * 1e6
+        covers(point, time_us, window)
+        yield run.temperature(point), time_us, wave
+
+
 def plot_wake(runs, commit, output):
     run = Run(runs / "wake_tt", "wake", commit)
     figure, axes = new_figure(2)
     temps = []
-    for point in run.points:
-        temp = run.temperature(point)
+    for temp, time_us, wave in waveforms(run, "wake_waveform.txt", ("v(en)", "v(vout)"),
+                                         WAKE_WINDOW_US):
         temps.append(temp)
-        wave = read_wrdata(run.file(point, "wake_waveform.txt"), ("time", "v(en)", "v(vout)"))
-        time_us = wave["time"] * 1e6
-        covers(point, time_us, WAKE_WINDOW_US)
         axes[0].plot(time_us, wave["v(en)"], style(temp), label=f"{temp:g} C")
         axes[1].plot(time_us, wave["v(vout)"], style(temp), label=f"{temp:g} C")
     axes[0].set_ylabel("EN (V)")
@@ -296,14 +304,10 @@ def plot_step(runs, commit, output):
     run = Run(runs / "step_tt", "step", commit)
     figure, axes = new_figure(2)
     temps = []
-    for point in run.points:
-        temp = run.temperature(point)
+    for temp, time_us, wave in waveforms(run, "step_waveform.txt",
+                                         ("v(vout)", "@iload[current]"), STEP_WINDOW_US):
         temps.append(temp)
-        wave = read_wrdata(run.file(point, "step_waveform.txt"),
-                           ("time", "v(vout)", "@iload[current]"))
-        # VOUT is far below ground before EN rises, so only the window is drawn.
-        time_us = wave["time"] * 1e6
-        covers(point, time_us, STEP_WINDOW_US)
+        # only the steps, not the wake-up before them
         shown = (time_us >= STEP_WINDOW_US[0]) & (time_us <= STEP_WINDOW_US[1])
         axes[0].plot(time_us[shown], wave["v(vout)"][shown], style(temp), label=f"{temp:g} C")
         axes[1].plot(time_us[shown], wave["@iload[current]"][shown] * 1e3, style(temp))

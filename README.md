@@ -125,7 +125,7 @@ The trim bench measures VOUT at 27 C, 1.8 V and 1 mA at code 16, searches the co
 | 20 seeds at tt, one sigma | 1.14% | 0.07% | |
 | 20 seeds at tt, worst | -3.95% (seed 6) | -0.13% | 30 |
 
-Seed 6 lies 0.35 points inside the trim's reach, with an A1 offset of +1.84 mV and an error-amplifier offset of -6.6 mV. Without it the 19 other seeds span -1.62% to +1.58% (one sigma 0.85%).
+Seed 6 lies 0.35 points inside the trim's reach, with an A1 offset of +1.84 mV and an error-amplifier offset of -6.6 mV (a rerun of its trim deck from the CI run at code 16, outside CI, core extracted). Without it the 19 other seeds span -1.62% to +1.58% (one sigma 0.85%).
 
 `make yield` was run once, on a clean clone of commit 6dfcf8c with seed 1 (6 min 33 s on two cores). It runs the model bench at 27 C at tt, ss and ff, then draws 2,000 mismatch samples a corner through the model, trims each with the production routine at 27 C and 1.8 V, and sweeps it over -20 to 85 C in 5 C steps at VIN 1.62, 1.8 and 1.98 V. The table gives its figures, all from the model. No draw failed and none was out of the trim's reach.
 
@@ -141,9 +141,9 @@ The model adds each draw's offsets and mirror ratios as constants over temperatu
 
 Each block's shortest benches were also run once outside CI at the crossings of the specification's ranges, on commit b685f0e with the extracted core (`signoff sim` of startup, bgr_wake, bgr_loop, top, loop, step, wake, wake_light, rewake, load and psrr): ss at -20 C and 1.62 and 1.98 V, ff at 85 C and 1.62 V, ss transistors with low resistors and capacitors at both temperature and supply ends, and ff_rc_high at 1.98 V. Every locked and project row was met there. The thinnest were pm_heavy_gate at 45.3 deg (ss, -20 C, 1.98 V), wake_light_peak at 1.2572 V (ss transistors with low resistors and capacitors, 85 C, 1.98 V) and wake-up at 3.32 us (ss, -20 C, 1.62 V). Supply rejection fell to 33.1 dB at ff, 85 C, 1.62 V, and to 34.9 and 35.3 dB with slow transistors and low passives at 1.62 V. The crossing of fast transistors with slow passives, where the first cut's start-up failed, is kept as the project corner ff_rc_high.
 
-The benches added since, model, noise and en_float, were run at the same crossings on the tree of commit 6dfcf8c (`signoff sim` at ss with 1.98 V, ff with 1.62 V, and ss transistors with low resistors and capacitors at 1.98 V, each at -20 and 85 C). Every row was met: model_agreement at most 0.39 mV (ss, -20 C, 1.98 V), output noise at most 664 uV (ss transistors with low passives, 85 C), VOUT with en open at most 1.7 uV and the open en at most 1.9 mV. The model bench runs its own 20 seeded mismatch draws at each of these points.
+The benches added since, model, noise and en_float, were run at the same crossings on the tree of commit 6dfcf8c with bgr_core extracted (`signoff sim` at ss with 1.98 V, ff with 1.62 V, and ss transistors with low resistors and capacitors at 1.98 V, each at -20 and 85 C). Every row was met: model_agreement at most 0.39 mV (ss, -20 C, 1.98 V), output noise at most 664 uV (ss transistors with low passives, 85 C), VOUT with en open at most 1.7 uV and the open en at most 1.9 mV. The model bench runs its own 20 seeded mismatch draws at each of these points.
 
-The reference's line shift from 1.62 to 1.98 V (`signoff sim` of bgr_line without mismatch, same commit, bgr_core extracted) is -0.11% and +0.13% at tt, -0.07% and +0.10% at ss, and -0.18% and +0.17% at ff, each at -20 and 85 C.
+The reference's line shift from 1.62 to 1.98 V (`signoff sim` of bgr_line without mismatch on commit b685f0e, bgr_core extracted) is -0.11% and +0.13% at tt, -0.07% and +0.10% at ss, and -0.18% and +0.17% at ff, each at -20 and 85 C.
 
 ### 3.5 Run time
 

@@ -2,7 +2,7 @@
 
 Prompt-rail is a capless low-dropout regulator hard macro for SKY130. It supplies a trimmed 1.2 V at up to 10 mA from a 1.62 to 1.98 V input to the clock-recovery domain of an optical-link transceiver, and it is awake within 5 us of EN, so the domain can be power-gated between bursts. The output needs no external capacitor: the domain's own 200 pF of MIM decoupling is its load capacitance.
 
-The reference is a current-mode (Banba) bandgap with a 1:8 pair of pnp_05v5 units, drawn 3 by 3 around Q1. Its output resistor carries a 5-bit level trim in 0.3% steps, and the production trim routine that sets the code ships with the macro. A two-stage Miller error amplifier drives a PMOS pass device through a resistive divider with a gain of 1.5. Quiescent current is 95 uA, and with EN low the macro draws a few nanoamperes.
+The reference is a current-mode (Banba) bandgap with a 1:8 pair of pnp_05v5 units, drawn 3 by 3 around Q1. Its output resistor carries a 5-bit level trim in 0.3% steps, and the production trim routine that sets the code ships with the macro. A two-stage Miller error amplifier drives a PMOS pass device through a resistive divider with a gain of 1.5. Quiescent current is 95 uA at tt, 27 C, and with EN low the macro draws 6.9 nA at most (ff, 85 C), both from the CI run named below with the core extracted.
 
 All figures below come from the CI run of commit 6dfcf8c (`.ci/run` on a fresh clone on 2026-12-25 with an empty HOME, 1,194 s on 8 cores), unless another run is named. In that run the bandgap core is simulated from its drawn layout (extracted with capacitance in every whole-circuit bench, and with wire resistance for its level and slope), the other analog blocks from their SPICE netlists with junction areas and estimated wire loads, and the control logic from its synthesised gate netlist on the kit's cell netlists. Figures of the Python model say so.
 
@@ -41,7 +41,7 @@ The macro has the pins below. Digital inputs swing between ground and VIN.
 | vout | output | 1.2 V, 0 to 10 mA | regulated output |
 | gnd | ground | 0 V | ground and substrate |
 
-The trim pins have no pull-down. With EN low they do not reach the outputs of rail_ctrl, but an open trim pin near mid-rail draws current in its input gates (12.1 uA at ff, 85 C, 1.98 V with one pin at 0.99 V, in a trial of the power-down bench on an uncommitted tree).
+The trim pins have no pull-down. With EN low they do not reach the outputs of rail_ctrl, but an open trim pin near mid-rail draws current in its input gates (12.1 uA at ff, 85 C, 1.98 V with trim0 held at 0.99 V, from `signoff sim` of a copy of the power-down deck on the circuits of commit b0aa24b, outside CI, with the core extracted).
 
 ## 3 Operating conditions
 
@@ -55,7 +55,7 @@ The macro is specified over the conditions below.
 | Load current | 0 to 10 mA (the divider's 25 uA is the minimum load) |
 | Load capacitance | 200 pF of MIM decoupling in parallel with the domain (a resistor and 50 pF) |
 | EN and trim drive | through 1 kohm or less, edges of 1 ns or slower |
-| EN driver current with EN high | about 1.8 uA at tt, 27 C and 2.3 uA at most (ff, low resistors, -20 C, 1.98 V) into the pull-down, from a sweep of the pull-down outside CI |
+| EN driver current with EN high | 1.79 uA at tt, 27 C, 1.8 V and 2.28 uA at ff with low resistors, -20 C, 1.98 V, into the pull-down (`signoff sim` of a throw-away operating-point deck on the circuits of commit b0aa24b, outside CI, core extracted) |
 
 ## 4 Electrical characteristics
 
@@ -118,7 +118,7 @@ The trim bench measures VOUT at 27 C, 1.8 V and 1 mA at code 16, searches the co
 | 20 seeds at tt, one sigma | 1.14% | 0.07% | |
 | 20 seeds at tt, worst | -3.95% (seed 6) | -0.13% | 30 |
 
-Seed 6 lies 0.35 points inside the trim's reach. It carries an A1 offset of +1.84 mV and an error-amplifier offset of -6.6 mV (a rerun of its trim deck at code 16 with the kit's ngspice settings, outside CI), both more than two sigma. Without it, the 19 other seeds span -1.62% to +1.58% with one sigma of 0.85%.
+Seed 6 lies 0.35 points inside the trim's reach. It carries an A1 offset of +1.84 mV and an error-amplifier offset of -6.6 mV (a rerun of its trim deck from the CI run at code 16, outside CI, with the core extracted), both more than two sigma. Without it, the 19 other seeds span -1.62% to +1.58% with one sigma of 0.85%.
 
 The model sweep below puts numbers on the tail. `make yield` ran the model bench at 27 C at tt, ss and ff (block runs and a 20-draw mismatch run each), then 2,000 mismatch draws a corner through the model, each trimmed by the production routine at 27 C and 1.8 V and swept over -20 to 85 C in 5 C steps at VIN 1.62, 1.8 and 1.98 V. It was run once, on a clean clone of commit 6dfcf8c, with seed 1 (6 min 33 s on two cores).
 
@@ -155,7 +155,7 @@ Output noise is an estimate from ngspice's .noise analysis, because ngspice's de
 | 10 Hz to 100 kHz | 231 / 270 uV rms | 296 uV rms | ff_rc_high, 85 C |
 | 10 Hz to 10 MHz | 553 / 651 uV rms | 674 uV rms | ff, 85 C |
 
-The model bench gives the same two figures from block runs. It takes the reference's noise density at vref with the loop in place, passes it through the closed loop's transfer from vref to VOUT (an AC run of the loop from a quiet source), and adds the loop's own noise with that quiet source. The estimate came to 231 and 269 uV rms (100 kHz) and 559 and 655 uV rms (10 MHz) at tt, -20 and 85 C, within 3% of the whole regulator. The reference makes almost all of it. The five largest contributors at tt, 85 C, over 10 Hz to 10 MHz, are listed below with the device that each extracted name stands for.
+The model bench gives the same two figures from block runs. It takes the reference's noise density at vref with the loop in place, passes it through the closed loop's transfer from vref to VOUT (an AC run of the loop from a quiet source), and adds the loop's own noise with that quiet source. In the CI run the estimate came to 231 and 269 uV rms (100 kHz) and 559 and 655 uV rms (10 MHz) at tt, -20 and 85 C, and within 3% of the whole regulator at every corner (model, core extracted). The reference makes almost all of it. The five largest contributors at tt, 85 C, over 10 Hz to 10 MHz, from the model bench of the CI run (an estimate, core extracted), are listed below with the device that each extracted name stands for.
 
 | Contributor | Device | At VOUT |
 |---|---|---|

@@ -106,18 +106,18 @@ In the third, the reference settles in 1.4 us and the pass gate takes another 0.
 
 **Sign-off of several benches at once failed on the logic netlist.** signoff's multi-bench run could not find rail_ctrl's cells until rail_ctrl's cell entry in the configuration named the generated netlist build/rail_ctrl/rail_ctrl.spice as its schematic. `make netlist` writes it before any run.
 
-**Open enable.** The macro had nothing on en, so with en undriven at power-up rail_ctrl's outputs were unknown: 2 of 34 bits in the RTL and all 34 on the gate netlist, in the reset test on commit fc1fb69. On silicon an open en can float to any level and turn the regulator on. The reset test only reported the case. en now has a weak pull-down in prompt_rail, ten res_high_po units of 0.35 by 100 um in series (about 1 Mohm). It takes at most 2.3 uA from the en driver (ff, low resistors, -20 C, 1.98 V) and sinks 82 nA or more at en = 0.1 V at 85 C. The trim pins get none, because rail_ctrl gates every sel with en, and with en high the code must be driven anyway. A pull-down on trim would also draw about 2 uA from the trim driver for each high bit while the macro is off. Note that an open trim pin still costs current: with trim0 held at 0.99 V and en low, the pd bench read 12.1 uA at ff, 85 C, 1.98 V (a throw-away copy of the pd deck on an uncommitted tree), against 0.0069 uA with every pin driven, so the trim pins must be driven while the macro is powered.
+**Open enable.** The macro had nothing on en, so with en undriven at power-up rail_ctrl's outputs were unknown: 2 of 34 bits in the RTL and all 34 on the gate netlist, in the reset test on commit fc1fb69. On silicon an open en can float to any level and turn the regulator on. The reset test only reported the case. en now has a weak pull-down in prompt_rail, ten res_high_po units of 0.35 by 100 um in series (about 1 Mohm). It takes 2.28 uA from the en driver at ff with low resistors, -20 C, 1.98 V, and 1.79 uA at tt, 27 C (`signoff sim` of a throw-away operating-point deck on the circuits of commit b0aa24b, core extracted), and it sinks 82 nA or more at en = 0.1 V at 85 C (a sweep of the pull-down alone on an uncommitted tree). The trim pins get none, because rail_ctrl gates every sel with en, and with en high the code must be driven anyway. A pull-down on trim would also draw about 2 uA from the trim driver for each high bit while the macro is off. Note that an open trim pin still costs current: with trim0 held at 0.99 V and en low, a copy of the pd deck read 12.1 uA at ff, 85 C, 1.98 V (`signoff sim` on the circuits of commit b0aa24b, core extracted), against 0.0069 uA with every pin driven (CI run of commit 6dfcf8c), so the trim pins must be driven while the macro is powered.
 
-The first choice was four nfet_01v8 of 0.5 by 20 um in series with their gates at vin, for the same current in less area. In the bench en_float (VIN ramped from 0 V in 10 us, en open) it let en rise to 0.87 V at tt, -20 C, when VIN reached 0.83 V, and en_a went high for a moment (`signoff sim` of en_float at tt on an uncommitted tree). Below the stack's threshold the input capacitance of rail_ctrl holds en near 0.57 VIN, and when the channels form they draw their charge from en. The resistor holds en at 1.7 mV or less at every corner.
+The first choice was four nfet_01v8 of 0.5 by 20 um in series with their gates at vin, for the same current in less area. In the bench en_float (VIN ramped from 0 V in 10 us, en open) it let en rise to 0.87 V at tt, -20 C, when VIN reached 0.83 V, and en_a went high for a moment (`signoff sim` of en_float at tt on an uncommitted tree, core extracted). Below the stack's threshold the input capacitance of rail_ctrl holds en near 0.57 VIN, and when the channels form they draw their charge from en. The resistor holds en at 1.6 mV or less at every corner (CI run of commit 6dfcf8c, core extracted) and at 1.9 mV or less at the crossings (`signoff sim` on the tree of that commit).
 
 The reset test now models the pull-down with a pulldown on its en net, and counts unknown outputs with every input undriven at power-up and after en and trim are released. Without the pulldown it counts 396 unknown bits. The bench en_float is judged by two project rows, VOUT at most 0.1 V after the ramp (en_float) and en at most 0.1 V throughout (en_float_pin).
 
 ## 4 Model
 
-**VOUT off by 1.9 mV from a short PNP fit.** The first model bench fitted the PNP unit at 1, 2 and 4 uA only, while each Q2 unit runs near 0.25 uA. The fitted VBE was off by a fraction of a millivolt there, and since the core equation works on the 54 mV difference of the two VBE, the model's VOUT sat 1.7 to 1.9 mV above the transistors at every code (a development run of benches/model.py at tt, -20 C on commit fc1fb69's parent tree, extracted core). The unit now runs at six currents from 0.125 to 4 uA, which span a Q2 unit and twice Q1, and the difference fell to 0.39 mV at that condition.
+**VOUT off by 1.9 mV from a short PNP fit.** The first model bench fitted the PNP unit at 1, 2 and 4 uA only, while each Q2 unit runs near 0.25 uA. The fitted VBE was off by a fraction of a millivolt there, and since the core equation works on the 54 mV difference of the two VBE, the model's VOUT sat 1.7 to 1.9 mV above the transistors at every code (a development run of benches/model.py at tt, -20 C on an uncommitted tree before commit fc1fb69, core extracted). The unit now runs at six currents from 0.125 to 4 uA, which span a Q2 unit and twice Q1, and the difference fell to 0.39 mV at that condition.
 
 **Mismatch run of 10 minutes.** The first mismatch run put 20 copies of the core and loop in one deck, so that each drew its own mismatch. Its operating point needed dynamic gmin stepping and took 10.5 minutes. The run now holds one copy and draws it again with ngspice's setseed and mc_source, about 1.3 s a draw. mc_source re-reads the deck, and the corner header's own seed option reset every draw to the same one, so the bench writes its mismatch header without that option.
 
-**Noise estimate 20% high.** The reference's noise was first taken at vref loaded by a bare gate, and the estimate over 10 Hz to 10 MHz came to 718 uV rms against 597 uV from the whole regulator at tt. The error amplifier's input is a 120 um res_high_po in front of the soft-start capacitor, which loads the tap at high frequency about as much as the tap's own resistance. The reference run now has the loop in place as its load, and the estimate came to 601 uV (development runs of benches/model.py at tt, 27 C before commit afe0551).
+**Noise estimate 20% high.** The reference's noise was first taken at vref loaded by a bare gate, and the estimate over 10 Hz to 10 MHz came to 718 uV rms against 597 uV from the whole regulator at tt (`signoff sim` of noise at tt on commit 4834aca, core extracted). The error amplifier's input is a 120 um res_high_po in front of the soft-start capacitor, which loads the tap at high frequency about as much as the tap's own resistance. The reference run now has the loop in place as its load, and the estimate came to 601 uV (development runs of benches/model.py at tt, 27 C on an uncommitted tree before commit afe0551, core extracted).
 
-**Extracted nets lost their names under a layout fault.** The planted fault that opens the Q2 emitter loop made LVS fail, and the extraction then named the diode nodes net_..., so the model bench could not read node_a and stopped instead of being judged. The layout now labels node_a, node_b and node_q2 in the top cell, and the fault is caught by model_agreement at 44 mV (`signoff sim` of model at tt, 85 C on a copy of commit afe0551's parent with the patch applied).
+**Extracted nets lost their names under a layout fault.** The planted fault that opens the Q2 emitter loop made LVS fail, and the extraction then named the diode nodes net_..., so the model bench could not read node_a and stopped instead of being judged. The layout now labels node_a, node_b and node_q2 in the top cell, and the fault is caught by model_agreement: 44.0 mV in `signoff sim` of model at tt, 85 C on a throw-away copy of the tree before commit afe0551 with the labels and the patch applied, and 44.1 mV at ff_rc_high, 85 C in the CI run of commit 6dfcf8c (core extracted from the faulted layout in both).
