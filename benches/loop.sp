@@ -47,6 +47,11 @@ rload   vout 0 12k
 * gate case so that no margin rests on how lightly that gate is loaded
 cgate   xloop.xamp.ing 0 1f
 
+* Pull on the undershoot detector's gate, raised only in the engaged case. 100 nA
+* through its 1 Mohm bias resistor holds the gate 0.1 V down, as a 0.1 to 10 mA
+* step leaves it, so the sink and out1 carry their step-time currents.
+iengage xloop.xamp.gp 0 dc 0
+
 * ------------------------------------------------------------------------------
 * Supply, enable and code
 * ------------------------------------------------------------------------------
@@ -62,12 +67,14 @@ set wr_vecnames
 save v(fb_d) v(fb_l) i(vinj) v(vout) v(vref)
 
 * Domain resistor 1.2 V / I_load; 1e15 ohm stands for no load. The gate case
-* is the heavy load with the gate held by 100 pF.
+* is the heavy load with the gate held by 100 pF, and the engaged case the
+* heavy load with the undershoot detector engaged.
 let failures = 0
-foreach index 1 2 3 4
+foreach index 1 2 3 4 5
   set case = heavy
   set rdomain = 120
   set cgate = 1f
+  set iengage = 0
   if $index = 1
     set case = light
     set rdomain = 12e3
@@ -80,8 +87,13 @@ foreach index 1 2 3 4
     set case = gate
     set cgate = 100p
   end
+  if $index = 5
+    set case = engaged
+    set iengage = 100n
+  end
   alter rload = $rdomain
   alter cgate = $cgate
+  alter iengage dc = $iengage
 
   * operating point
   op

@@ -2,7 +2,7 @@
 * error_amp.spice    two-stage Miller error amplifier of the regulator
 * ------------------------------------------------------------------------------
 
-.subckt error_amp vin gnd en_a en_n inp inn ibias out
+.subckt error_amp vin gnd en_a en_n inp inn ibias out vout
 
 * ------------------------------------------------------------------------------
 * Bias
@@ -19,16 +19,11 @@ xm5    tail  ibias gnd   gnd sky130_fd_pr__nfet_01v8     w=16 l=2 nf=4
 * Soft start
 * ------------------------------------------------------------------------------
 
-* The input pair only engages once its gate reaches about 0.6 V, and a fast
-* reference then makes VOUT catch up in one slew and overshoot. Css behind the
-* tap's 175 kohm and Rss (about 0.17 us, up to 0.25 us with the tap switch at
-* ss, -20 C, 1.62 V) rounds off the last part of the rise. Css also charges
-* through the tap, so it slows vref itself: 2.4 pF held wake-up at 4.45 us at
-* ss, 85 C. 0.6 pF let VOUT peak at 1.256 V at ff, 85 C, no load, once the
-* reference started faster, so it is 0.8 pF. Css sits on the gate, so the
-* gate is a low impedance at the loop's crossover and no margin rests on how
-* lightly it is loaded. Css is held at ground while en is low, because vref
-* floats with every tap open.
+* A fast reference would make VOUT catch up in one slew and overshoot, so Css
+* behind the tap and Rss rounds off the last part of its rise. 0.8 pF sets the
+* light-load wake-up peak against wake-up time. Css also holds the input gate
+* at a low impedance at the loop's crossover, and is discharged while en is
+* low, because vref floats with every tap open.
 xrss   inn   ing   gnd   sky130_fd_pr__res_high_po w=1 l=120
 xcss   ing   gnd   sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * Minimum-width switch: it only discharges Css while off
@@ -109,11 +104,51 @@ xmn6b  nsink nsink gnd   gnd sky130_fd_pr__nfet_01v8     w=2  l=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ------------------------------------------------------------------------------
+* Fast gate driver
+* ------------------------------------------------------------------------------
+
+* VOUT is coupled onto the gates of two detectors that idle in weak inversion,
+* so their current grows about tenfold for each 80 mV that VOUT moves quickly.
+* The current goes into out1 and the sink diode, not onto the pass gate: Cc
+* and Rz hand a current injected at the gate straight back to xm7.
+
+* Detector biases from the replica leg, so they idle only once vref is in range
+xmpb2  nb    rp    vin   vin sky130_fd_pr__pfet_01v8     w=1.5 l=1
++ ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmnb   nb    nb    gnd   gnd sky130_fd_pr__nfet_01v8     w=4  l=1 nf=2
++ ad=0.58 as=1.16 pd=4.58 ps=9.16
+
+* Undershoot detector, 1 Mohm with 1 pF holds a dip for about 1 us
+xrbp   rp    gp    gnd   sky130_fd_pr__res_high_po w=0.35 l=1000
+xcfp   gp    vout  sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* Raises out1, 0.7 uA idle
+xmpd   out1  gp    pls   vin sky130_fd_pr__pfet_01v8     w=1  l=2
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Into the sink diode, so the sink takes twelve times it
+xmpd2  nsink gp    pls   vin sky130_fd_pr__pfet_01v8     w=0.5 l=2
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Limit at about 30 uA for both, so an engaged detector adds slew, not gain
+xmpl   pls   rp    vin   vin sky130_fd_pr__pfet_01v8     w=20 l=1 nf=4
++ ad=2.9 as=4.35 pd=23.16 ps=34.74
+
+* Overshoot detector. 150 kohm keeps the coupling to about 0.15 us, because a
+* longer one reads the rise of VOUT at wake-up as an overshoot and holds the
+* pass gate up (wake-up 6.1 us at ff_rc_high with 500 kohm).
+xrbn   nb    gn    gnd   sky130_fd_pr__res_high_po w=0.35 l=150
+xcfn   gn    vout  sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* Lowers out1, idles at the same 0.7 uA as xmpd, so the two cancel at out1
+xmnd   out1  gn    nls   gnd sky130_fd_pr__nfet_01v8     w=2  l=2
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Limit at about 15 uA
+xmnl   nls   nb    gnd   gnd sky130_fd_pr__nfet_01v8     w=28 l=1 nf=14
++ ad=4.06 as=4.64 pd=36.12 ps=41.28
+
+* ------------------------------------------------------------------------------
 * Power-down
 * ------------------------------------------------------------------------------
 
 * Minimum-length switches that conduct only while en is low; the output one
-* is 2 um because it holds the pass gate, 320 um of PMOS, at VIN.
+* is 2 um because it holds the pass gate, 360 um of PMOS, at VIN.
 
 xsbias ibias en_n  gnd   gnd sky130_fd_pr__nfet_01v8     w=1  l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -126,6 +161,8 @@ xsout1 out1  en_a  vin   vin sky130_fd_pr__pfet_01v8     w=1  l=0.15
 xspg   pg    en_a  vin   vin sky130_fd_pr__pfet_01v8     w=1  l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsrp   rp    en_a  vin   vin sky130_fd_pr__pfet_01v8     w=1  l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsnb   nb    en_n  gnd   gnd sky130_fd_pr__nfet_01v8     w=1  l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Wire-load estimates, output route to the pass gate and the soft-start

@@ -251,7 +251,66 @@ The table gives each case with its fix and the row or test that keeps it.
        b685f0e)
      - row bgr_line_mismatch
 
-3 Not a fault
+3 Load steps from light load
+----------------------------
+
+The landed design was read with its waveforms, and each case below was run
+on a throw-away copy of commit 2eeb39d with `signoff sim`, bgr_core extracted,
+the domain load and a load current that comes on after en. The after-figures
+are the worst of every corner and both temperature ends in `signoff sim` of
+step_light, step_fast and the loop bench on the tree of the driver's commit,
+bgr_core extracted, and in the CI run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - A load step from 0 or 0.1 mA to 10 mA collapses VOUT: 374 mV under
+       from 0 mA at tt, 27 C and 691 mV at ff, 85 C, 1.98 V with 1 us edges,
+       and below 0 V with a 100 ns edge, because the class-A second stage
+       moves the pass gate at 0.4 to 0.9 V/us
+     - serious
+     - Detectors coupled to VOUT that drive out1 and the sink diode. With
+       1 us edges the dip is at most 234.5 mV (ss, 85 C), with a 100 ns
+       edge 446.5 mV from 0.1 mA and 670.1 mV from 0 mA. Not fixed: the
+       rows stand in signoff/pending
+     - bench step_light, rows step_light_under and step_light_recovery;
+       bench step_fast, rows step_fast_under and step_fast_zero_under
+   * - D2
+     - A release from 10 mA to 0 or 0.1 mA overshoots by up to 407 mV
+       (ff_rc_high, 85 C) and stays outside 2% for 10 us, because only the
+       divider's 25 uA discharges 250 pF
+     - serious
+     - The overshoot detector lowers out1; no sink on VOUT. Overshoot at
+       most 321.9 mV with 1 us edges (ff_rc_high, 85 C), time back inside
+       2% at most 7.6 us. Not fixed: the rows stand in signoff/pending
+     - bench step_light, rows step_light_over and step_light_release;
+       bench step_fast, rows step_fast_over and step_fast_zero_over
+   * - S10-1
+     - The planned driver only pulled the pass gate down, so at ff, 85 C,
+       1.98 V a 10 to 0.1 mA release in 100 ns passes +200 mV
+     - serious
+     - Two-sided: the undershoot detector raises out1 and feeds the sink,
+       the overshoot detector lowers out1. A loop case holds the undershoot
+       detector engaged: at least 68.4 deg at tt and ff. The no-load margin
+       rose to 57.5 deg at ff, 85 C
+     - loop bench, rows pm_engaged, pm_noload, pm_heavy, pm_light
+   * - D3
+     - A trim code changed with 200 ns of skew between its bits passes
+       through codes 31 and 0 and moves VOUT by +30.7 and -32.0 mV (tt,
+       27 C, 1 mA, code 16 to 15)
+     - minor
+     - None yet. It belongs with the slope trim, where rail_ctrl changes:
+       hold both codes while en is high, or state when they may change
+     - open; slope_trim in signoff/pending
+
+4 Not a fault
 -------------
 
 The claim that the 20-seed rows run at every corner was checked against the

@@ -232,6 +232,8 @@ Rejection of ripple on VIN at VOUT against frequency, at 0.1 and 10 mA, at -20 a
 
 ## 11 Open items
 
+The error amplifier now carries a fast gate driver that is not yet reflected in the figures of sections 1 to 10, which come from the run before it. Its load-step rows from and to light load, its added quiescent current (9.5 uA) and the rows it moves are given in section 3.6 of the README. The step rows with 1 us and 100 ns edges from and to light load are missed and stand in signoff/pending.
+
 The items below are open and listed in signoff/pending.
 
 | Item | State |

@@ -121,3 +121,13 @@ The reset test now models the pull-down with a pulldown on its en net, and count
 **Noise estimate 20% high.** The reference's noise was first taken at vref loaded by a bare gate, and the estimate over 10 Hz to 10 MHz came to 718 uV rms against 597 uV from the whole regulator at tt (`signoff sim` of noise at tt on commit 4834aca, core extracted). The error amplifier's input is a 120 um res_high_po in front of the soft-start capacitor, which loads the tap at high frequency about as much as the tap's own resistance. The reference run now has the loop in place as its load, and the estimate came to 601 uV (development runs of benches/model.py at tt, 27 C on an uncommitted tree before commit afe0551, core extracted).
 
 **Extracted nets lost their names under a layout fault.** The planted fault that opens the Q2 emitter loop made LVS fail, and the extraction then named the diode nodes net_..., so the model bench could not read node_a and stopped instead of being judged. The layout now labels node_a, node_b and node_q2 in the top cell, and the fault is caught by model_agreement: 44.0 mV in `signoff sim` of model at tt, 85 C on a throw-away copy of the tree before commit afe0551 with the labels and the patch applied, and 44.1 mV at ff_rc_high, 85 C in the CI run of commit 6dfcf8c (core extracted from the faulted layout in both).
+
+## 5 Fast gate driver
+
+Every figure in this section is from `signoff sim` at tt, 27 C with bgr_core extracted, on uncommitted trees before the driver's commit, unless another corner is named. The benches were step_light (1 us edges) and two development decks with 100 ns and 1 us edges from 0 and 0.1 mA. Before the driver, a 0 to 10 mA step with 1 us edges dipped 374 mV, the release overshot 252 mV, and a 0.1 to 10 mA step with a 100 ns edge took VOUT below 0 V.
+
+**Detectors that drove the pass gate.** The first driver coupled VOUT onto the gate of a PMOS that fed the sink diode and onto the gate of an NMOS whose 1:20 mirror pulled the pass gate up. The 1 us dip from 0 mA fell to 165 mV, but the release still overshot 232 mV and the 100 ns step dipped 297 mV. Separate 1:20 mirrors pulling the gate both ways at L = 0.15 um drew 137.6 uA of quiescent current, because drain-induced barrier lowering made one mirror 1:66. At L = 0.5 um, with their idle currents taking over part of the class-A sink, the loop oscillated at about 7 MHz after a 0 to 10 mA step with a 100 ns edge. Without the pull-up it did not, and without the pull-down the sink could no longer hold 10 mA. With the idle currents small and the 27 uA sink kept, the driver was stable but the 100 ns dip was 419 to 509 mV. The cause is that Cc and Rz couple the pass gate to out1, so xm7 returns a current injected at the gate, and the gate moves by about the current over gm7.
+
+**Detectors that drive out1.** The detectors now source into and sink from out1, where a current charges Cc and moves xm7, and the undershoot detector also feeds the sink diode. With the overshoot detector's coupling at 1 us, wake-up took 4.58 to 4.76 us at tt, because the detector reads the rise of VOUT at wake-up as an overshoot. At 0.3 us, a 25 pF Cc and detectors of twice the width, the 1 us steps met their rows at tt and ff (143 mV and 186 mV at ff, 85 C), but wake-up took 5.97 us at ff_rc_high, 85 C, and the unequal detector currents moved VOUT by -5 mV. A 10 pF capacitor that held the overshoot detector off for the first 3 us let VOUT reach 1.449 V at wake-up with no load (ff, -20 C). Without the overshoot detector the light-load wake-up peak reached 1.466 V at ss, -20 C with Cc at 30 pF and 1.617 V with 25 pF, because the undershoot detector's idle current returns to the sink once VOUT stops rising. With the overshoot detector at 0.15 us and Cc at 25 pF it reached 1.275 V at ss, 85 C. The driver kept has Cc at 30 pF and the overshoot detector's coupling at 0.15 us. It meets every row met before at every corner, with the light-load peak at 1.2585 V (ss, 85 C), and misses the new step rows, which stand in signoff/pending with their figures.
+
+**What is left.** A derivative detector cannot tell the rise of VOUT at wake-up from a release, so the overshoot detector is kept short, and a release with 1 us edges is still held mainly by the first stage charging Cc. The 100 ns rows need the pass current to follow the load within about 5 ns, and a detector that idles at under 1 uA needs 150 to 200 mV of VOUT before it delivers 100 uA. Candidates not tried are a sink on VOUT that conducts only above the band, a load-current replica feeding a class-AB second stage, and a detector referred to the regulation level rather than to the recent VOUT.
