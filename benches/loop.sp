@@ -47,10 +47,10 @@ rload   vout 0 12k
 * gate case so that no margin rests on how lightly that gate is loaded
 cgate   xloop.xamp.ing 0 1f
 
-* Pull on the undershoot detector's gate, raised only in the engaged case. 100 nA
-* through its 1 Mohm bias resistor holds the gate 0.1 V down, as a 0.1 to 10 mA
-* step leaves it, so the sink and out1 carry their step-time currents.
-iengage xloop.xamp.gp 0 dc 0
+* Current into the undershoot comparator's output, raised only in the engaged
+* case. 0.3 uA is about half of what it gives with the pair fully steered, so
+* the driver carries its step-time currents at a settled operating point.
+iengage 0 xloop.xamp.un dc 0
 
 * ------------------------------------------------------------------------------
 * Supply, enable and code
@@ -68,7 +68,7 @@ save v(fb_d) v(fb_l) i(vinj) v(vout) v(vref)
 
 * Domain resistor 1.2 V / I_load; 1e15 ohm stands for no load. The gate case
 * is the heavy load with the gate held by 100 pF, and the engaged case the
-* heavy load with the undershoot detector engaged.
+* heavy load with the undershoot comparator engaged.
 let failures = 0
 foreach index 1 2 3 4 5
   set case = heavy
@@ -89,7 +89,7 @@ foreach index 1 2 3 4 5
   end
   if $index = 5
     set case = engaged
-    set iengage = 100n
+    set iengage = 0.3u
   end
   alter rload = $rdomain
   alter cgate = $cgate

@@ -2,7 +2,7 @@
 * error_amp.spice    two-stage Miller error amplifier of the regulator
 * ------------------------------------------------------------------------------
 
-.subckt error_amp vin gnd en_a en_n inp inn ibias out vout
+.subckt error_amp vin gnd en_a en_n inp inn ibias out
 
 * ------------------------------------------------------------------------------
 * Bias
@@ -107,41 +107,53 @@ xmn6b  nsink nsink gnd   gnd sky130_fd_pr__nfet_01v8     w=2  l=1
 * Fast gate driver
 * ------------------------------------------------------------------------------
 
-* VOUT is coupled onto the gates of two detectors that idle in weak inversion,
-* so their current grows about tenfold for each 80 mV that VOUT moves quickly.
-* The current goes into out1 and the sink diode, not onto the pass gate: Cc
-* and Rz hand a current injected at the gate straight back to xm7.
+* Two current comparators on the first stage. Each copies xm2's current with
+* an eighth of xm3 and rectifies it against a fixed share of the tail copy.
+* Once the pair is steered, the excess is mirrored into out1, which charges Cc
+* through Rz, and into the sink bias, so the second stage runs class-AB for as
+* long as the error lasts. Larger copies load pg and cost 5 deg of
+* pm_heavy_gate.
 
-* Detector biases from the replica leg, so they idle only once vref is in range
-xmpb2  nb    rp    vin   vin sky130_fd_pr__pfet_01v8     w=1.5 l=1
-+ ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmnb   nb    nb    gnd   gnd sky130_fd_pr__nfet_01v8     w=4  l=1 nf=2
-+ ad=0.58 as=1.16 pd=4.58 ps=9.16
-
-* Undershoot detector, 1 Mohm with 1 pF holds a dip for about 1 us
-xrbp   rp    gp    gnd   sky130_fd_pr__res_high_po w=0.35 l=1000
-xcfp   gp    vout  sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-* Raises out1, 0.7 uA idle
-xmpd   out1  gp    pls   vin sky130_fd_pr__pfet_01v8     w=1  l=2
+* Overshoot. At balance the copy is in triode and carries what xtho sinks
+* (1.07 uA), so it lets go as soon as xm2's current falls.
+xm3a   ov    pg    vin   vin sky130_fd_pr__pfet_01v8_lvt w=0.75 l=1
++ ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+xtho   ov    ibias gnd   gnd sky130_fd_pr__nfet_01v8     w=0.95 l=2
++ ad=0.2755 as=0.2755 pd=2.48 ps=2.48
+xpod   ov    ov    vin   vin sky130_fd_pr__pfet_01v8     w=1  l=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Into the sink diode, so the sink takes twelve times it
-xmpd2  nsink gp    pls   vin sky130_fd_pr__pfet_01v8     w=0.5 l=2
-+ ad=0.145 as=0.145 pd=1.58 ps=1.58
-* Limit at about 30 uA for both, so an engaged detector adds slew, not gain
-xmpl   pls   rp    vin   vin sky130_fd_pr__pfet_01v8     w=20 l=1 nf=4
-+ ad=2.9 as=4.35 pd=23.16 ps=34.74
+xpom   no    ov    vin   vin sky130_fd_pr__pfet_01v8     w=1  l=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnod   no    no    gnd   gnd sky130_fd_pr__nfet_01v8     w=1  l=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Pulls out1 down, 1:30
+xnob   out1  no    gnd   gnd sky130_fd_pr__nfet_01v8     w=30 l=1 nf=6
++ ad=4.35 as=5.8 pd=31.74 ps=42.32
+* Starves the sink, so that xm7 lifts the pass gate alone
+xnoc   nsink no    gnd   gnd sky130_fd_pr__nfet_01v8     w=4  l=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Overshoot detector. 150 kohm keeps the coupling to about 0.15 us, because a
-* longer one reads the rise of VOUT at wake-up as an overshoot and holds the
-* pass gate up (wake-up 6.1 us at ff_rc_high with 500 kohm).
-xrbn   nb    gn    gnd   sky130_fd_pr__res_high_po w=0.35 l=150
-xcfn   gn    vout  sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-* Lowers out1, idles at the same 0.7 uA as xmpd, so the two cancel at out1
-xmnd   out1  gn    nls   gnd sky130_fd_pr__nfet_01v8     w=2  l=2
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Limit at about 15 uA
-xmnl   nls   nb    gnd   gnd sky130_fd_pr__nfet_01v8     w=28 l=1 nf=14
-+ ad=4.06 as=4.64 pd=36.12 ps=41.28
+* Undershoot. At balance the saturated copy carries 1.56 uA (tt) against the
+* 1.58 uA of xthu, so this comparator idles at its knee and lifts out1 by
+* about 0.7 uA, which moves VOUT by +7 mV before trim. A threshold of 2.25 uA
+* took it off the knee and the 1 us dip from 0 mA grew from 146 to 373 mV.
+xm3b   un    pg    vin   vin sky130_fd_pr__pfet_01v8_lvt w=0.75 l=1
++ ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+xthu   un    ibias gnd   gnd sky130_fd_pr__nfet_01v8     w=1.4 l=2
++ ad=0.406 as=0.406 pd=3.38 ps=3.38
+xnud   un    un    gnd   gnd sky130_fd_pr__nfet_01v8     w=1  l=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnum   pu    un    gnd   gnd sky130_fd_pr__nfet_01v8     w=1  l=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpud   pu    pu    vin   vin sky130_fd_pr__pfet_01v8     w=1  l=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Lifts out1, 1:20
+xpub   out1  pu    vin   vin sky130_fd_pr__pfet_01v8     w=20 l=1 nf=4
++ ad=2.9 as=4.35 pd=21.16 ps=31.74
+* Into the sink diode, 1:10, which the sink multiplies by 12. Four times more
+* took pm_light to 40 deg at ff, 85 C.
+xpuc   nsink pu    vin   vin sky130_fd_pr__pfet_01v8     w=10 l=1 nf=2
++ ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 * ------------------------------------------------------------------------------
 * Power-down
@@ -162,7 +174,13 @@ xspg   pg    en_a  vin   vin sky130_fd_pr__pfet_01v8     w=1  l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsrp   rp    en_a  vin   vin sky130_fd_pr__pfet_01v8     w=1  l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsnb   nb    en_n  gnd   gnd sky130_fd_pr__nfet_01v8     w=1  l=0.15
+xsov   ov    en_a  vin   vin sky130_fd_pr__pfet_01v8     w=1  l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xspu   pu    en_a  vin   vin sky130_fd_pr__pfet_01v8     w=1  l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsun   un    en_n  gnd   gnd sky130_fd_pr__nfet_01v8     w=1  l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsno   no    en_n  gnd   gnd sky130_fd_pr__nfet_01v8     w=1  l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Wire-load estimates, output route to the pass gate and the soft-start

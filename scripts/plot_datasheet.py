@@ -29,9 +29,13 @@ FIGURE_SIZE    = (6.4, 4.0)          # inches at 100 dpi, 640 x 400 px
 DPI            = 100
 WAKE_WINDOW_US = (0.0, 8.0)
 STEP_WINDOW_US = (20.0, 55.0)
+LIGHT_WINDOW_US = (19.0, 36.0)       # 0 to 10 mA and back in both step benches
 MODEL_ERROR_MV = 4.0                 # row model_agreement
 MODEL_HEADER   = ("code", "vout_transistors_v", "vout_model_v")
 TEMP_STYLES    = {-20.0: "-", 27.0: "-", 85.0: "--"}
+
+# step bench from and to light load, edge, colour
+LIGHT_BENCHES  = (("step_light", "1 us edges", "C0"), ("step_fast", "100 ns edges", "C3"))
 
 # loop case or psrr domain resistor, load current, colour
 LOOP_CASES     = (("light", "0.1 mA", "C0"), ("heavy", "10 mA", "C3"))
@@ -321,6 +325,32 @@ def plot_step(runs, commit, output):
     save(figure, output, "load_step", run.caption(temperatures_text(temps)))
 
 
+def plot_light_step(runs, commit, output):
+    figure, axes = new_figure(2)
+    captions = []
+    time_us_min, time_us_max = shown_window = LIGHT_WINDOW_US
+    for bench, edge, colour in LIGHT_BENCHES:
+        run = Run(runs / f"{bench}_tt", bench, commit)
+        temps = []
+        for temp, time_us, wave in waveforms(run, f"{bench}_waveform.txt",
+                                             ("v(vout)", "@iload[current]"), shown_window):
+            temps.append(temp)
+            shown = (time_us >= time_us_min) & (time_us <= time_us_max)
+            axes[0].plot(time_us[shown], wave["v(vout)"][shown], style(temp), color=colour,
+                         label=f"{edge}, {temp:g} C")
+            axes[1].plot(time_us[shown], wave["@iload[current]"][shown] * 1e3, style(temp),
+                         color=colour)
+        captions.append(run.caption(temperatures_text(temps)))
+    axes[0].ticklabel_format(axis="y", useOffset=False)
+    axes[0].set_ylabel("VOUT (V)")
+    axes[1].set_ylabel("load (mA)")
+    axes[1].set_xlabel("time (us)")
+    axes[1].set_xlim(*shown_window)
+    axes[0].set_title("Load step 0 to 10 mA and back")
+    axes[0].legend(fontsize="small", loc="upper right")
+    save(figure, output, "light_step", "; ".join(captions))
+
+
 def plot_loop(runs, commit, output):
     run = Run(runs / "loop_tt", "loop", commit)
     figure, axes = new_figure(2)
@@ -425,7 +455,8 @@ def main():
     parser = argparse.ArgumentParser(description="Draw the datasheet curves as PNGs.")
     parser.add_argument("output", type=Path, help="folder for the PNGs and captions")
     parser.add_argument("--runs", type=Path,
-                        help="folder of the trim_tt, wake_tt, step_tt, loop_tt and psrr_tt runs")
+                        help="folder of the trim_tt, wake_tt, step_tt, step_light_tt, step_fast_tt, "
+                             "loop_tt and psrr_tt runs")
     parser.add_argument("--model-codes", type=Path, nargs="+", default=[],
                         help="model_codes.csv files for the trim-code plot")
     arguments = parser.parse_args()
@@ -436,7 +467,8 @@ def main():
     try:
         if arguments.runs is not None:
             commit = read_commit(arguments.runs)
-            for plot in (plot_temperature, plot_wake, plot_step, plot_loop, plot_psrr):
+            for plot in (plot_temperature, plot_wake, plot_step, plot_light_step, plot_loop,
+                         plot_psrr):
                 plot(arguments.runs, commit, arguments.output)
         if arguments.model_codes:
             plot_codes(arguments.model_codes, arguments.output)

@@ -124,10 +124,27 @@ The reset test now models the pull-down with a pulldown on its en net, and count
 
 ## 5 Fast gate driver
 
-Every figure in this section is from `signoff sim` at tt, 27 C with bgr_core extracted, on uncommitted trees before the driver's commit, unless another corner is named. The benches were step_light (1 us edges) and two development decks with 100 ns and 1 us edges from 0 and 0.1 mA. Before the driver, a 0 to 10 mA step with 1 us edges dipped 374 mV, the release overshot 252 mV, and a 0.1 to 10 mA step with a 100 ns edge took VOUT below 0 V.
+Figures in this section are from `signoff sim` with bgr_core extracted, on uncommitted trees between commits 2eeb39d and 3e0d719 or after 3e0d719, at tt, 27 C unless a corner is named. The benches were step_light and step_fast and two development decks with the same steps. Before any driver, a 0 to 10 mA step with 1 us edges dipped 374 mV at tt, the release overshot 252 mV, and a 0.1 to 10 mA step with a 100 ns edge took VOUT below 0 V.
 
-**Detectors that drove the pass gate.** The first driver coupled VOUT onto the gate of a PMOS that fed the sink diode and onto the gate of an NMOS whose 1:20 mirror pulled the pass gate up. The 1 us dip from 0 mA fell to 165 mV, but the release still overshot 232 mV and the 100 ns step dipped 297 mV. Separate 1:20 mirrors pulling the gate both ways at L = 0.15 um drew 137.6 uA of quiescent current, because drain-induced barrier lowering made one mirror 1:66. At L = 0.5 um, with their idle currents taking over part of the class-A sink, the loop oscillated at about 7 MHz after a 0 to 10 mA step with a 100 ns edge. Without the pull-up it did not, and without the pull-down the sink could no longer hold 10 mA. With the idle currents small and the 27 uA sink kept, the driver was stable but the 100 ns dip was 419 to 509 mV. The cause is that Cc and Rz couple the pass gate to out1, so xm7 returns a current injected at the gate, and the gate moves by about the current over gm7.
+**The Miller stage sets the slew.** Cc and Rz tie the pass gate to out1, so a current injected at the gate comes back through xm7, and the gate moves by about that current over gm7. To move the gate at a rate S, out1 must deliver Cc S through Rz and the stage on the gate side must carry Cc S as well: 15 uA each for a 1 us edge, about 150 uA each for a 100 ns edge, against a first stage of 18 uA and a sink of 27 uA. A driver therefore has to reach both out1 and the second stage. Three topologies were tried.
 
-**Detectors that drive out1.** The detectors now source into and sink from out1, where a current charges Cc and moves xm7, and the undershoot detector also feeds the sink diode. With the overshoot detector's coupling at 1 us, wake-up took 4.58 to 4.76 us at tt, because the detector reads the rise of VOUT at wake-up as an overshoot. At 0.3 us, a 25 pF Cc and detectors of twice the width, the 1 us steps met their rows at tt and ff (143 mV and 186 mV at ff, 85 C), but wake-up took 5.97 us at ff_rc_high, 85 C, and the unequal detector currents moved VOUT by -5 mV. A 10 pF capacitor that held the overshoot detector off for the first 3 us let VOUT reach 1.449 V at wake-up with no load (ff, -20 C). Without the overshoot detector the light-load wake-up peak reached 1.466 V at ss, -20 C with Cc at 30 pF and 1.617 V with 25 pF, because the undershoot detector's idle current returns to the sink once VOUT stops rising. With the overshoot detector at 0.15 us and Cc at 25 pF it reached 1.275 V at ss, 85 C. The driver kept has Cc at 30 pF and the overshoot detector's coupling at 0.15 us. It meets every row met before at every corner, with the light-load peak at 1.2585 V (ss, 85 C), and misses the new step rows, which stand in signoff/pending with their figures.
+**Attempt 1, detectors on the pass gate.** VOUT was coupled through 1 pF onto the gates of a PMOS that fed the sink diode and an NMOS whose 1:20 mirror pulled the gate up. The 1 us dip from 0 mA fell to 165 mV, but the release still overshot 232 mV and the 100 ns step dipped 297 mV. With 1:20 mirrors at L = 0.15 um, drain-induced barrier lowering made one mirror 1:66 and the quiescent current 137.6 uA. At L = 0.5 um, with the mirrors' idle currents replacing part of the class-A sink, the loop oscillated at about 7 MHz after a 0 to 10 mA step with a 100 ns edge. With small idle currents and the 27 uA sink kept, it was stable, and the 100 ns dip was 419 to 509 mV.
 
-**What is left.** A derivative detector cannot tell the rise of VOUT at wake-up from a release, so the overshoot detector is kept short, and a release with 1 us edges is still held mainly by the first stage charging Cc. The 100 ns rows need the pass current to follow the load within about 5 ns, and a detector that idles at under 1 uA needs 150 to 200 mV of VOUT before it delivers 100 uA. Candidates not tried are a sink on VOUT that conducts only above the band, a load-current replica feeding a class-AB second stage, and a detector referred to the regulation level rather than to the recent VOUT.
+**Attempt 2, detectors on out1 and the sink diode.** The same coupled detectors drove out1 both ways and the sink diode on an undershoot. This version was committed as 3e0d719 and passed CI on a fresh clone with every row met before still met, and with the step rows missed at 234.5 mV (1 us dip), 321.9 mV (1 us release) and 376 to 670 mV (100 ns). A detector coupled to VOUT cannot tell the rise of VOUT at wake-up from a release: with the overshoot detector's coupling at 1 us, wake-up took 4.58 to 4.76 us at tt and 6.09 us at ff_rc_high, 85 C, and at 0.15 us it was too short to act on a 1 us release. Detectors of twice the width moved VOUT by -5 mV, because their idle currents into out1 no longer cancelled. Holding the overshoot detector off for the first 3 us after en let VOUT reach 1.449 V at wake-up with no load (ff, -20 C). Without the overshoot detector the light-load wake-up peak reached 1.466 V (ss, -20 C).
+
+**Attempt 3, comparators on the first stage.** The driver kept copies xm2's current and compares it with fixed shares of the tail, so it acts on the error that the loop sees and stays off through a normal wake-up. Its first cut, a high-gain comparator node with 1:12 drive of the sink, oscillated at about 28 MHz after a 1 us step. Current-mode rectifiers with limited mirrors replaced it. Copies of a quarter of xm3 cost 5 deg of pm_heavy_gate, so they are an eighth. A shunt on VOUT driven by the overshoot comparator, and four times the undershoot drive into the sink, each took pm_light to 40 deg at ff, 85 C. With every comparator held off by a small pull-down, or with the undershoot threshold above the copy's standing current, the 1 us dip from 0 mA grew to 284 and 373 mV at ss, 85 C, because a comparator that starts from deep cut-off is slow. The kept sizes leave the undershoot comparator at its knee at balance, which lifts VOUT by about 7 mV before trim and lowers pm_light from 73.5 to 54.9 deg at ff, 85 C.
+
+**What is left.** The 100 ns rows need the pass current to follow the load within about 5 ns, and the comparators act only once the first stage has seen the error and the copies' microamp nodes have moved. In `signoff sim` of the kept driver at every corner, the 100 ns dip from 0.1 mA reaches 316 mV (ss, 85 C) and the release 440 mV (tt, 85 C). Not tried: a sink on VOUT that conducts only above the band without loading the light-load loop, a load-current replica feeding the second stage, and a smaller Cc with another way to hold pm_noload.
+
+**Stretch rows with the driver.** Each attempt below was `signoff sim` of the named benches at tt, ss, ff and ff_rc_high, both temperature ends, on the tree of the kept driver, bgr_core extracted.
+
+| Stretch row | Attempt | Worst figure | Other rows |
+|---|---|---|---|
+| wake-up within 2 us | the kept driver, Css 0.8 pF | 3.50 us (ss, 85 C) | as kept |
+| wake-up within 2 us | Css 0.4 pF | 3.32 us (ss, 85 C) | output noise 808 uV (ff, 85 C) |
+| wake-up within 2 us | no soft start (Css 2 by 2 um) | 3.20 us (ss, 85 C) | output noise 909 uV (ff, 85 C) |
+| 40 dB at 10 kHz | the kept driver | 32.7 dB (ff_rc_high, 85 C) | as kept |
+| 40 dB at 10 kHz | Cc 25 pF | 32.8 dB (ff_rc_high, 85 C) | pm_noload 51.8 deg |
+| 40 dB at 10 kHz | pass device 480 um | 33.0 dB (ff_rc_high, 85 C) | pm_heavy_gate 35.3 deg, missed |
+
+With the driver the light-load wake-up peak no longer limits the soft start (1.207 V at worst without Css), but the wake-up at ss, 85 C is still set by the reference and the pass gate's fall from VIN, and the supply rejection by the reference's own path (section 2). Neither stretch row is in reach of the regulator loop, and the soft start stays at 0.8 pF for its noise.
