@@ -70,17 +70,19 @@ xm6    out   nsink gnd   gnd sky130_fd_pr__nfet_01v8     w=24 l=1 nf=6
 * ------------------------------------------------------------------------------
 
 * Above the zero the first stage gives gm1 Rz, so Rz sets the 10 mA crossover
-* and Rz Cc the zero. Rz 17 kohm keeps pm_heavy above 55 deg with the gate held
-* by Css (20 kohm gave 45.7 deg); Cc 30 pF puts the zero near 310 kHz for
-* pm_noload and still gives gm1 / Cc of 5e6 per second for the undershoot.
+* and Rz Cc the zero. Rz 17 kohm keeps pm_heavy near 55 deg with the gate held
+* by Css (20 kohm gave 45.7 deg). Cc 35 pF puts the zero near 270 kHz. With
+* the fast gate driver's undershoot comparator at its knee, 30 pF left
+* pm_noload at 42.8 deg with slow transistors and low passives, 85 C, 1.62 V.
 xrz    out1  zc    gnd   sky130_fd_pr__res_high_po w=1 l=52
-* Cc 30 pF, six 5 pF MIM units
+* Cc 35 pF, seven 5 pF MIM units
 xcc0   zc    out   sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcc1   zc    out   sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcc2   zc    out   sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcc3   zc    out   sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcc4   zc    out   sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcc5   zc    out   sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcc6   zc    out   sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * ------------------------------------------------------------------------------
 * Sink bias from a replica of the input side

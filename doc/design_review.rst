@@ -254,12 +254,11 @@ The table gives each case with its fix and the row or test that keeps it.
 3 Load steps from light load
 ----------------------------
 
-The landed design was read with its waveforms, and each case below was run
-on a throw-away copy of commit 2eeb39d with `signoff sim`, bgr_core extracted,
-the domain load and a load current that comes on after en. The after-figures
-are the worst of every corner and both temperature ends in `signoff sim` of
-step_light, step_fast and the loop bench on the tree of the driver's commit,
-bgr_core extracted, and in the CI run named in the README.
+The design of commit 2eeb39d was read with its waveforms, and each case below
+was run on a throw-away copy of that commit with `signoff sim`, bgr_core
+extracted, the domain load and a load current that comes on after en. The
+figures after the fix are the worst of every corner and both temperature ends
+in the CI run named in the README, bgr_core extracted.
 
 .. list-table::
    :header-rows: 1
@@ -276,10 +275,11 @@ bgr_core extracted, and in the CI run named in the README.
        and below 0 V with a 100 ns edge, because the class-A second stage
        moves the pass gate at 0.4 to 0.9 V/us
      - serious
-     - Detectors coupled to VOUT that drive out1 and the sink diode. With
-       1 us edges the dip is at most 234.5 mV (ss, 85 C), with a 100 ns
-       edge 446.5 mV from 0.1 mA and 670.1 mV from 0 mA. Not fixed: the
-       rows stand in signoff/pending
+     - Fast gate driver: a rectified copy of the input pair's current lifts
+       out1 and drives the sink class-AB once the pair is steered. With
+       1 us edges the dip is at most {UNDER} and VOUT is back within 2% in
+       at most {RECOV}. With 100 ns edges it is {FUNDER} from 0.1 mA and
+       {FZUNDER} from 0 mA, missed and listed in signoff/pending
      - bench step_light, rows step_light_under and step_light_recovery;
        bench step_fast, rows step_fast_under and step_fast_zero_under
    * - D2
@@ -287,20 +287,23 @@ bgr_core extracted, and in the CI run named in the README.
        (ff_rc_high, 85 C) and stays outside 2% for 10 us, because only the
        divider's 25 uA discharges 250 pF
      - serious
-     - The overshoot detector lowers out1; no sink on VOUT. Overshoot at
-       most 321.9 mV with 1 us edges (ff_rc_high, 85 C), time back inside
-       2% at most 7.6 us. Not fixed: the rows stand in signoff/pending
+     - The overshoot comparator pulls out1 down and starves the sink, so
+       xm7 lifts the pass gate. No sink on VOUT. With 1 us edges the
+       overshoot is at most {OVER} and VOUT is back within 2% in at most
+       {RELEASE}. With 100 ns edges it is {FOVER} and {FZOVER}, missed and
+       listed
      - bench step_light, rows step_light_over and step_light_release;
        bench step_fast, rows step_fast_over and step_fast_zero_over
    * - S10-1
      - The planned driver only pulled the pass gate down, so at ff, 85 C,
        1.98 V a 10 to 0.1 mA release in 100 ns passes +200 mV
      - serious
-     - Two-sided: the undershoot detector raises out1 and feeds the sink,
-       the overshoot detector lowers out1. A loop case holds the undershoot
-       detector engaged: at least 68.4 deg at tt and ff. The no-load margin
-       rose to 57.5 deg at ff, 85 C
-     - loop bench, rows pm_engaged, pm_noload, pm_heavy, pm_light
+     - Two-sided driver as in D1 and D2. The loop bench has a case with
+       the undershoot comparator held engaged: at least {PMENG}. A driver
+       of detectors coupled to VOUT was tried first and held wake-up back
+       (design failure notes, section 5)
+     - loop bench, rows pm_engaged, pm_light, pm_heavy, pm_noload,
+       pm_heavy_gate
    * - D3
      - A trim code changed with 200 ns of skew between its bits passes
        through codes 31 and 0 and moves VOUT by +30.7 and -32.0 mV (tt,

@@ -134,6 +134,8 @@ Figures in this section are from `signoff sim` with bgr_core extracted, on uncom
 
 **Attempt 3, comparators on the first stage.** The driver kept copies xm2's current and compares it with fixed shares of the tail, so it acts on the error that the loop sees and stays off through a normal wake-up. Its first cut, a high-gain comparator node with 1:12 drive of the sink, oscillated at about 28 MHz after a 1 us step. Current-mode rectifiers with limited mirrors replaced it. Copies of a quarter of xm3 cost 5 deg of pm_heavy_gate, so they are an eighth. A shunt on VOUT driven by the overshoot comparator, and four times the undershoot drive into the sink, each took pm_light to 40 deg at ff, 85 C. With every comparator held off by a small pull-down, or with the undershoot threshold above the copy's standing current, the 1 us dip from 0 mA grew to 284 and 373 mV at ss, 85 C, because a comparator that starts from deep cut-off is slow. The kept sizes leave the undershoot comparator at its knee at balance, which lifts VOUT by about 7 mV before trim and lowers pm_light from 73.5 to 54.9 deg at ff, 85 C.
 
+**No-load margin at a crossing.** The kept driver with Cc at 30 pF passed CI on a fresh clone (commit b06e71a), but its run at the crossings gave pm_noload 42.8 deg with slow transistors and low resistors and capacitors at 85 C and 1.62 V, where the design without the driver gave 46.3 deg (`signoff sim` of loop at that point on both trees). The undershoot comparator at its knee adds gain to the light-load loop. Thresholds of 1.8 and 1.9 uA restored 46.3 deg but let the 1 us dip from 0 mA reach 251 and 278 mV at ss, 85 C. Cc went to 35 pF instead, which gives 45.9 deg there and keeps the step rows (146 mV dip, 168 mV rise at worst over the four corners).
+
 **What is left.** The 100 ns rows need the pass current to follow the load within about 5 ns, and the comparators act only once the first stage has seen the error and the copies' microamp nodes have moved. In `signoff sim` of the kept driver at every corner, the 100 ns dip from 0.1 mA reaches 316 mV (ss, 85 C) and the release 440 mV (tt, 85 C). Not tried: a sink on VOUT that conducts only above the band without loading the light-load loop, a load-current replica feeding the second stage, and a smaller Cc with another way to hold pm_noload.
 
 **Stretch rows with the driver.** Each attempt below was `signoff sim` of the named benches at tt, ss, ff and ff_rc_high, both temperature ends, on the tree of the kept driver, bgr_core extracted.
