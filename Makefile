@@ -81,8 +81,11 @@ plots: deps netlist layout
 	$(PYTHON) scripts/plot_datasheet.py build/plots --runs $(RUNS) \
 	  $(if $(MODEL_CODES),--model-codes $(MODEL_CODES))
 
+# signoff sim exits 1 when a row is missed, as the 100 ns load steps are, and
+# the curve is still wanted. A bench that wrote no waveform fails the plot step.
 $(PLOT_RUNS): run-%:
-	signoff sim signoff/prompt_rail.toml $* --corner tt -j 1 --samples 0 --out $(RUNS)/$*_tt
+	signoff sim signoff/prompt_rail.toml $* --corner tt -j 1 --samples 0 --out $(RUNS)/$*_tt \
+	  || echo "== $*: signoff sim exited $$?, so a row was missed or the bench failed"
 
 # ------------------------------------------------------------------------------
 # Trim-yield sweep of the model (build/yield_runs/, not part of check)
