@@ -258,7 +258,7 @@ The design of commit 2eeb39d was read with its waveforms, and each case below
 was run on a throw-away copy of that commit with `signoff sim`, bgr_core
 extracted, the domain load and a load current that comes on after en. The
 figures after the fix are the worst of every corner and both temperature ends
-in the CI run named in the README, bgr_core extracted.
+in the CI run of commit 001ef8f on a fresh clone, bgr_core extracted.
 
 .. list-table::
    :header-rows: 1
@@ -277,11 +277,12 @@ in the CI run named in the README, bgr_core extracted.
      - serious
      - Fast gate driver: a rectified copy of the input pair's current lifts
        out1 and drives the sink class-AB once the pair is steered. With
-       1 us edges the dip is at most {UNDER} and VOUT is back within 2% in
-       at most {RECOV}. With 100 ns edges it is {FUNDER} from 0.1 mA and
-       {FZUNDER} from 0 mA, missed and listed in signoff/pending
+       1 us edges the dip is at most 146.3 mV (ss, 85 C) and VOUT is back within 2% in
+       at most 1.48 us. With 100 ns edges it is 316.6 mV from 0.1 mA and
+       449.4 mV (ss, 85 C) from 0 mA, missed and listed in signoff/pending
      - bench step_light, rows step_light_under and step_light_recovery;
-       bench step_fast, rows step_fast_under and step_fast_zero_under
+       bench step_fast, rows step_fast_under, step_fast_zero_under and
+       step_fast_recovery
    * - D2
      - A release from 10 mA to 0 or 0.1 mA overshoots by up to 407 mV
        (ff_rc_high, 85 C) and stays outside 2% for 10 us, because only the
@@ -289,17 +290,18 @@ in the CI run named in the README, bgr_core extracted.
      - serious
      - The overshoot comparator pulls out1 down and starves the sink, so
        xm7 lifts the pass gate. No sink on VOUT. With 1 us edges the
-       overshoot is at most {OVER} and VOUT is back within 2% in at most
-       {RELEASE}. With 100 ns edges it is {FOVER} and {FZOVER}, missed and
+       overshoot is at most 167.8 mV (ff_rc_high, 85 C) and VOUT is back within 2% in at most
+       3.31 us. With 100 ns edges it is 446.9 mV and 462.6 mV (tt, 85 C), missed and
        listed
      - bench step_light, rows step_light_over and step_light_release;
-       bench step_fast, rows step_fast_over and step_fast_zero_over
+       bench step_fast, rows step_fast_over, step_fast_zero_over and
+       step_fast_release
    * - S10-1
      - The planned driver only pulled the pass gate down, so at ff, 85 C,
        1.98 V a 10 to 0.1 mA release in 100 ns passes +200 mV
      - serious
      - Two-sided driver as in D1 and D2. The loop bench has a case with
-       the undershoot comparator held engaged: at least {PMENG}. A driver
+       the undershoot comparator held engaged: at least 50.7 deg (tt, -20 C). A driver
        of detectors coupled to VOUT was tried first and held wake-up back
        (design failure notes, section 5)
      - loop bench, rows pm_engaged, pm_light, pm_heavy, pm_noload,

@@ -46,7 +46,7 @@ The macro has the pins below. Digital inputs swing between ground and VIN.
 
 ## 3 Results
 
-All figures below are from one CI run, `.ci/run` on a fresh clone of commit b06e71a on 2026-12-25 with an empty HOME (`make check`, which runs pytest and then `signoff run` on signoff/bgr_core.toml and signoff/prompt_rail.toml on 8 cores), unless another run is named. bgr_core is simulated from its drawn layout: extracted with wire resistance ("rc") in signoff/bgr_core.toml, and with capacitance only in every whole-circuit bench. vref_trim, error_amp, pass_device and fb_divider are simulated from their SPICE netlists with junction areas and estimated wire loads, and rail_ctrl from its synthesised gate netlist on the kit's cell netlists. signoff/bgr_core.toml ended SIGNOFF PASS and signoff/prompt_rail.toml SIGNOFF OPEN: 118 pytest cases passed, every locked and project row was met but the four load-step rows with 100 ns edges, which stand in signoff/pending with their figures, and all five planted faults were caught. The two stretch rows were missed. They gate nothing and stand in signoff/pending with their best figures. doc/datasheet.md gives the figures of the run before the fast gate driver (commit 6dfcf8c) with the curves, and names the figures that the driver changed.
+All figures below are from one CI run, `.ci/run` on a fresh clone of commit 001ef8f on 2026-12-25 with an empty HOME (`make check`, which runs pytest and then `signoff run` on signoff/bgr_core.toml and signoff/prompt_rail.toml on 8 cores), unless another run is named. bgr_core is simulated from its drawn layout: extracted with wire resistance ("rc") in signoff/bgr_core.toml, and with capacitance only in every whole-circuit bench. vref_trim, error_amp, pass_device and fb_divider are simulated from their SPICE netlists with junction areas and estimated wire loads, and rail_ctrl from its synthesised gate netlist on the kit's cell netlists. signoff/bgr_core.toml ended SIGNOFF PASS and signoff/prompt_rail.toml SIGNOFF OPEN: 118 pytest cases passed, every locked and project row was met but the four load-step rows with 100 ns edges, which stand in signoff/pending with their figures, and all five planted faults were caught. The two stretch rows were missed. They gate nothing and stand in signoff/pending with their best figures. The rows step_fast_recovery and step_fast_release were added after that run, from figures that its step_fast bench printed, and the first of them is missed and listed too. doc/datasheet.md gives the same figures with the curves, the noise contributors and the trim procedure.
 
 ### 3.1 Rows
 
@@ -58,29 +58,31 @@ The table gives every row at its limit. Typical is the tt corner at -20 and 85 C
 | VOUT from EN, code 16, 1 mA, every corner | 1.146 to 1.254 V | 1.205 / 1.205 V | 1.202 V | ff_rc_high, 85 C | extracted |
 | VOUT after trim, lowest over -20 to 85 C and 1.62 to 1.98 V | at least 1.176 V | 1.195 V | 1.190 V | ff | extracted |
 | VOUT after trim, highest | at most 1.224 V | 1.201 V | 1.201 V | ss | extracted |
-| VOUT after trim, lowest, 20 seeds at tt | at least 1.176 V | | 1.191 V | seed 11 | extracted |
-| VOUT after trim, highest, 20 seeds at tt | at most 1.224 V | | 1.204 V | seed 14 | extracted |
+| VOUT after trim, lowest, 20 seeds at tt | at least 1.176 V | | 1.192 V | seed 16 | extracted |
+| VOUT after trim, highest, 20 seeds at tt | at most 1.224 V | | 1.204 V | seed 2 | extracted |
 | Load regulation, 0.1 to 10 mA at 1.62 V | at most 15 mV | 0.39 / 0.73 mV | 1.35 mV | ff, 85 C | extracted |
-| Undershoot, 1 to 10 mA in 1 us | at most 200 mV | 36.5 / 49.2 mV | 62.7 mV | ss, 85 C | extracted |
-| Overshoot, 10 to 1 mA in 1 us (project) | at most 200 mV | 82.4 / 121.5 mV | 123.8 mV | ff_rc_high, 85 C | extracted |
-| Dip, 0 or 0.1 to 10 mA in 1 us (project) | at most 200 mV | 79.7 / 118.5 mV | 145.6 mV | ss, 85 C | extracted |
-| Rise, 10 to 0 or 0.1 mA in 1 us (project) | at most 200 mV | 162.6 / 148.8 mV | 169.7 mV | ss, -20 C | extracted |
-| Back within 2% after a rising 1 us edge from light load (project) | at most 2 us | 0.46 / 0.76 us | 1.17 us | ss, 85 C | extracted |
-| Back within 2% after a falling 1 us edge to light load (project) | at most 10 us | 2.96 / 2.56 us | 3.80 us | ss, -20 C | extracted |
-| Dip, 0.1 to 10 mA in 100 ns (project) | at most 200 mV | 145.2 / 242.1 mV | 315.6 mV | ss, 85 C | extracted, missed |
-| Rise, 10 to 0.1 mA in 100 ns (project) | at most 200 mV | 305.3 / 439.9 mV | 439.9 mV | tt, 85 C | extracted, missed |
-| Dip, 0 to 10 mA in 100 ns (project) | at most 200 mV | 208.4 / 325.2 mV | 447.9 mV | ss, 85 C | extracted, missed |
-| Rise, 10 to 0 mA in 100 ns (project) | at most 200 mV | 320.7 / 455.6 mV | 455.6 mV | tt, 85 C | extracted, missed |
-| Wake-up, EN to VOUT within 2%, 10 mA | at most 5 us | 2.43 / 2.58 us | 3.50 us | ss, 85 C | extracted |
-| Wake-up, stretch row | at most 2 us | 2.43 / 2.58 us | 3.50 us | ss, 85 C | extracted, missed |
-| Wake-up at 0 and 0.1 mA, last entry into 2% (project) | at most 5 us | 1.94 / 1.93 us | 2.77 us | ss, -20 C | extracted |
+| Undershoot, 1 to 10 mA in 1 us | at most 200 mV | 40.3 / 53.9 mV | 68.0 mV | ss, 85 C | extracted |
+| Overshoot, 10 to 1 mA in 1 us (project) | at most 200 mV | 91.3 / 117.2 mV | 123.7 mV | ff_rc_high, 85 C | extracted |
+| Dip, 0 or 0.1 to 10 mA in 1 us (project) | at most 200 mV | 80.0 / 119.2 mV | 146.3 mV | ss, 85 C | extracted |
+| Rise, 10 to 0 or 0.1 mA in 1 us (project) | at most 200 mV | 164.4 / 155.6 mV | 167.8 mV | ff_rc_high, 85 C | extracted |
+| Back within 2% after a rising 1 us edge from light load (project) | at most 2 us | 0.63 / 0.99 us | 1.48 us | ss, 85 C | extracted |
+| Back within 2% after a falling 1 us edge to light load (project) | at most 10 us | 2.84 / 2.47 us | 3.31 us | ss, 85 C | extracted |
+| Dip, 0.1 to 10 mA in 100 ns (project) | at most 200 mV | 145.8 / 242.7 mV | 316.6 mV | ss, 85 C | extracted, missed |
+| Rise, 10 to 0.1 mA in 100 ns (project) | at most 200 mV | 312.0 / 446.9 mV | 446.9 mV | tt, 85 C | extracted, missed |
+| Dip, 0 to 10 mA in 100 ns (project) | at most 200 mV | 208.9 / 326.2 mV | 449.4 mV | ss, 85 C | extracted, missed |
+| Rise, 10 to 0 mA in 100 ns (project) | at most 200 mV | 327.4 / 462.6 mV | 462.6 mV | tt, 85 C | extracted, missed |
+| Back within 2% after a rising 100 ns edge from light load (project) | at most 2 us | 1.21 / 1.59 us | 2.09 us | ss, 85 C | extracted, missed |
+| Back within 2% after a falling 100 ns edge to light load (project) | at most 10 us | 6.24 / 7.67 us | 8.93 us | ss, 85 C | extracted |
+| Wake-up, EN to VOUT within 2%, 10 mA | at most 5 us | 2.65 / 2.85 us | 3.85 us | ss, 85 C | extracted |
+| Wake-up, stretch row | at most 2 us | 2.65 / 2.85 us | 3.85 us | ss, 85 C | extracted, missed |
+| Wake-up at 0 and 0.1 mA, last entry into 2% (project) | at most 5 us | 2.07 / 2.05 us | 2.92 us | ss, -20 C | extracted |
 | VOUT peak at wake-up, 0 and 0.1 mA (project) | at most 1.26 V | 1.205 / 1.205 V | 1.207 V | ff_rc_high, -20 C | extracted |
-| Re-wake after EN low for 50 ns, 200 ns and 1 us (project) | at most 5 us | 2.28 / 2.41 us | 3.19 us | ss, 85 C | extracted |
-| Phase margin, 0.1 mA, 200 pF | at least 45 deg | 61.5 / 57.1 deg | 54.9 deg | ff, 85 C | extracted |
-| Phase margin, 10 mA, 200 pF | at least 45 deg | 54.5 / 69.1 deg | 54.5 deg | tt, -20 C | extracted |
-| Phase margin, divider load only (project) | at least 45 deg | 64.4 / 58.9 deg | 55.2 deg | ss, 85 C | extracted |
-| Phase margin, 10 mA, 100 pF on the reference input (project) | at least 45 deg | 50.3 / 65.5 deg | 50.3 deg | tt, -20 C | extracted |
-| Phase margin, 10 mA, undershoot comparator held engaged (project) | at least 45 deg | 50.6 / 60.2 deg | 50.6 deg | tt, -20 C | extracted |
+| Re-wake after EN low for 50 ns, 200 ns and 1 us (project) | at most 5 us | 2.43 / 2.60 us | 3.40 us | ss, 85 C | extracted |
+| Phase margin, 0.1 mA, 200 pF | at least 45 deg | 62.2 / 58.1 deg | 55.9 deg | ff, 85 C | extracted |
+| Phase margin, 10 mA, 200 pF | at least 45 deg | 54.6 / 69.2 deg | 54.6 deg | tt, -20 C | extracted |
+| Phase margin, divider load only (project) | at least 45 deg | 66.6 / 61.3 deg | 57.9 deg | ss, 85 C | extracted |
+| Phase margin, 10 mA, 100 pF on the reference input (project) | at least 45 deg | 50.4 / 65.6 deg | 50.4 deg | tt, -20 C | extracted |
+| Phase margin, 10 mA, undershoot comparator held engaged (project) | at least 45 deg | 50.7 / 60.4 deg | 50.7 deg | tt, -20 C | extracted |
 | Phase margin of A1's loop | at least 45 deg | 60.5 / 66.3 deg | 58.8 deg | ss, -20 C | extracted |
 | Reference after a 1 ms VIN ramp, dead starts and a brown-out | 0.76 to 0.84 V | 0.7986 / 0.7990 V | 0.7930 V | ff_rc_high, 85 C | extracted |
 | Reference after the VIN ramp, 20 seeds at ss (project) | 0.76 to 0.84 V | | 0.7839 V | seed 19 | extracted |
@@ -92,15 +94,15 @@ The table gives every row at its limit. Typical is the tt corner at -20 and 85 C
 | Power-down current, EN low | at most 2 uA | | 0.0117 uA | ff, 85 C | extracted |
 | VOUT with EN open after a VIN ramp (project) | at most 0.1 V | 0.03 / 0.3 uV | 2.4 uV | ff, 85 C | extracted |
 | EN level when open, during and after the ramp (project) | at most 0.1 V | 1.5 / 1.5 mV | 1.6 mV | ff_rc_high, 85 C | extracted |
-| Supply rejection at 10 kHz, worst of 0.1 and 10 mA, stretch row | at least 40 dB | 42.1 / 37.4 dB | 32.7 dB | ff_rc_high, 85 C | extracted, missed |
-| Output noise, 10 Hz to 10 MHz, 1 mA (project, from .noise) | at most 1 mV rms | 588 / 700 uV | 738 uV | ff, 85 C | extracted |
+| Supply rejection at 10 kHz, worst of 0.1 and 10 mA, stretch row | at least 40 dB | 41.9 / 37.3 dB | 32.5 dB | ff_rc_high, 85 C | extracted, missed |
+| Output noise, 10 Hz to 10 MHz, 1 mA (project, from .noise) | at most 1 mV rms | 588 / 700 uV | 737 uV | ff, 85 C | extracted |
 | Model against transistors, largest VOUT difference over 32 codes | at most 4 mV | 0.80 / 0.62 mV | 0.82 mV | ss, -20 C | model and extracted |
 | Reference level at code 16, 27 C | 0.788 to 0.812 V | 0.7993 V | 0.7981 V | ff | extracted rc |
 | Reference span over -20 to 85 C at code 16 | at most 1.0% | 0.22% | 0.57% | ff | extracted rc |
 
 The logic rows were met in the same run: the decode testbench found 0 failures and the reset test 0 unknown outputs (RTL and gate netlist in Icarus), and the stock OpenROAD flow routed rail_ctrl with 0 violations and a worst slack of 8.69 ns (setup) and 8.46 ns (hold) over the slow and fast corners with a 5% derate against a 20 ns virtual clock.
 
-Several margins are thin: pass_gate_headroom (16 mV), pm_heavy_gate (5.3 deg) and step_light_over (30 mV).
+Several margins are thin: pass_gate_headroom (16 mV), pm_heavy_gate (5.4 deg), pm_engaged (5.7 deg) and step_light_over (32 mV).
 
 The core measures 227 by 303 um (68,809 um2, the figure bgr_core.area_um2 of the same run).
 
@@ -115,8 +117,8 @@ Each fault is a patch in tests/faults/ that the sign-off applies to a copy of th
 | Fault | Slip | Caught by |
 |---|---|---|
 | mirror_half_miswired | one half of the output mirror leg wired to node_b_d in the layout script | lvs of bgr_core (signoff/bgr_core.toml) |
-| cc_units_dropped | the compensation capacitor left at two of its seven units | pm_noload, 27.4 deg at ff, 85 C |
-| q2_loop_open | the met2 loop over the Q2 emitters left open, so Q2 is seven units | model_agreement, 44.1 mV at ff_rc_high, 85 C |
+| cc_units_dropped | the compensation capacitor left at two of its seven units | pm_noload, 32.4 deg at ss, 85 C |
+| q2_loop_open | the met2 loop over the Q2 emitters left open, so Q2 is seven units | model_agreement, 43.8 mV at ff_rc_high, 85 C |
 | decode_ungated | the tap decode without its gating by en | logic_bench, 128 mismatches |
 | clock_period_us | the virtual clock's period written as 0.02 | logic_setup_slack, -2.30 ns |
 
@@ -130,11 +132,11 @@ The trim bench measures VOUT at 27 C, 1.8 V and 1 mA at code 16, searches the co
 | ss | +0.58% | -0.02% | 14 |
 | ff | +0.47% | -0.13% | 14 |
 | ff_rc_high | +0.81% | -0.09% | 13 |
-| 20 seeds at tt, mean | +0.07% | -0.00% | 9 to 27 |
-| 20 seeds at tt, one sigma | 1.07% | 0.09% | |
-| 20 seeds at tt, worst | -3.15% (seed 6) | -0.15% (seed 4) | 27 and 16 |
+| 20 seeds at tt, mean | +0.11% | -0.01% | 7 to 29 |
+| 20 seeds at tt, one sigma | 1.29% | 0.08% | |
+| 20 seeds at tt, worst | -3.68% (seed 6) | -0.14% (seed 15) | 29 and 15 |
 
-About +0.6% of the error before trim at the corners is the fast gate driver's undershoot comparator, which idles at its knee and lifts VOUT by about 7 mV (design failure notes, section 5). Seed 6 lies 1.15 points inside the trim's reach. Without it the 19 other seeds span -1.27% to +2.16% (one sigma 0.78%).
+About +0.6% of the error before trim at the corners is the fast gate driver's undershoot comparator, which idles at its knee and lifts VOUT by about 7 mV (design failure notes, section 5). Seed 6 lies 0.62 points inside the trim's reach. Without it the 19 other seeds span -1.34% to +2.73% (one sigma 0.95%). The spread is wider than before the driver (0.85% one sigma without the worst seed in the CI run of 6dfcf8c), because the comparator's small copy and threshold devices add to the error amplifier's offset.
 
 `make yield` was run once, on a clean clone of commit 6dfcf8c with seed 1 (6 min 33 s on two cores), before the fast gate driver, and was not run again on the driver. It runs the model bench at 27 C at tt, ss and ff, then draws 2,000 mismatch samples a corner through the model, trims each with the production routine at 27 C and 1.8 V, and sweeps it over -20 to 85 C in 5 C steps at VIN 1.62, 1.8 and 1.98 V. The table gives its figures, all from the model. No draw failed and none was out of the trim's reach.
 
@@ -156,21 +158,31 @@ The reference's line shift from 1.62 to 1.98 V (`signoff sim` of bgr_line withou
 
 ### 3.5 Run time
 
-The CI run of commit 6dfcf8c took 1,194 s of wall time on 8 cores (aim 30 minutes): 560 s for the rows of signoff/prompt_rail.toml and 506 s for its four faults. The slowest bench runs were the model command, 109 to 122 s a corner and temperature (the spans of the files each run wrote), which is also the bench of the fault q2_loop_open.
+The CI run of commit 001ef8f took 1,452 s of wall time on 8 cores (aim 30 minutes): 718 s for the rows of signoff/prompt_rail.toml and 629 s for its four faults. The step benches step_light and step_fast, new with the fast gate driver, run at every corner and both temperature ends. Before them, the CI run of commit 6dfcf8c took 1,194 s.
 
 ### 3.6 Fast gate driver and load steps from light load
 
-A load step from 0 or 0.1 mA to 10 mA, or back, must move the pass gate by about 0.5 V. The error amplifier's second stage sinks a fixed 27 uA and drives the gate behind the 30 pF Miller capacitor, so before the driver the gate moved at 0.4 to 0.9 V/us and a 0 to 10 mA step with 1 us edges dipped by up to 691 mV. The driver copies the current of the input pair's xm2 with two small mirrors and rectifies each copy against a fixed share of the tail. Once the pair is steered by an undershoot, the excess lifts the first stage's output and feeds the sink's bias, so the second stage pulls the gate down class-AB. Once it is steered by an overshoot, the excess pulls the first stage's output down and starves the sink, so the second stage's PMOS lifts the gate. The driver adds {IQADD} of quiescent current ({IQ} at tt, 27 C, against 95.1 uA before it). Its undershoot comparator idles at its knee, which lifts VOUT by about 7 mV before trim.
+A load step from 0 or 0.1 mA to 10 mA, or back, must move the pass gate by about 0.5 V. The error amplifier's second stage sinks a fixed 27 uA and drives the gate behind the Miller capacitor, so without a driver the gate moved at 0.4 to 0.9 V/us and a 0 to 10 mA step with 1 us edges dipped by up to 691 mV (review runs on a copy of commit 2eeb39d). The driver copies the current of the input pair's xm2 with two small mirrors and rectifies each copy against a fixed share of the tail. Once the pair is steered by an undershoot, the excess lifts the first stage's output and feeds the sink's bias, so the second stage pulls the gate down class-AB. Once it is steered by an overshoot, the excess pulls the first stage's output down and starves the sink, so the second stage's PMOS lifts the gate. Cc went from 30 to 35 pF with the driver (design failure notes, section 5).
 
-The table gives the load-step rows and the rows that the driver moves most, from the CI run of commit {COMMIT} on a fresh clone (`.ci/run`, empty HOME, 8 cores, {CITIME} s), with bgr_core extracted. Each is the worst over tt, ss, ff and ff_rc_high at both temperature ends. The last column is the worst figure before the driver, from the CI run of 6dfcf8c or, for the new rows, from runs on a copy of commit 2eeb39d.
+The driver adds 8.0 uA of quiescent current (103.1 uA at tt, 27 C, against 95.1 uA before it). Its undershoot comparator idles at its knee, which lifts VOUT by about 7 mV before trim, makes the threshold device the loop's largest noise source (datasheet, section 6) and widens the error amplifier's offset spread. The table gives the rows that the driver moves most, from the CI run of section 3, against the worst figure before the driver (the CI run of 6dfcf8c, or runs on a copy of commit 2eeb39d for the new rows).
 
-| Row | Figure | Limit | Worst | Where | Before |
-|---|---|---|---|---|---|
-{TABLE}
+| Row | Worst before | Worst with the driver |
+|---|---|---|
+| Dip, 0 or 0.1 to 10 mA in 1 us | 691 mV | 146.3 mV (ss, 85 C) |
+| Rise, 10 to 0 or 0.1 mA in 1 us | 407 mV | 167.8 mV (ff_rc_high, 85 C) |
+| Dip, 0.1 to 10 mA in 100 ns | below 0 V | 316.6 mV (ss, 85 C), missed |
+| Undershoot, 1 to 10 mA in 1 us | 132.4 mV | 68.0 mV (ss, 85 C) |
+| Overshoot, 10 to 1 mA in 1 us | 188.5 mV | 123.7 mV (ff_rc_high, 85 C) |
+| Phase margin, divider load only | 46.8 deg | 57.9 deg (ss, 85 C) |
+| Phase margin, 0.1 mA | 73.5 deg | 55.9 deg (ff, 85 C) |
+| Wake-up at 10 mA | 3.55 us | 3.85 us (ss, 85 C) |
+| VOUT peak at wake-up, 0 and 0.1 mA | 1.250 V | 1.207 V (ff_rc_high, -20 C) |
+| Output noise, 10 Hz to 10 MHz | 674 uV | 737 uV (ff, 85 C) |
+| Supply rejection at 10 kHz (stretch row) | 35.0 dB | 32.5 dB (ff_rc_high, 85 C) |
 
-The four rows with 100 ns edges are missed and stand in signoff/pending with their figures, and doc/failures.md (section 5) records the three driver topologies tried and the stretch-row attempts made with the driver. Section 3.1 gives the other rows from the run before the driver. In the same CI run every locked and project row but the four was met, the planted fault cc_units_dropped was still caught by pm_noload, and the trim and mismatch rows were met.
+The four step rows with 100 ns edges and the time back within 2% after a rising 100 ns edge are missed and stand in signoff/pending with their figures. doc/failures.md (section 5) records the three driver topologies tried and the stretch-row attempts made with the driver.
 
-The step benches were also run at the crossings outside CI on the tree of commit {COMMIT}, bgr_core extracted (`signoff sim` of step_light and step_fast): ss at -20 C and 1.62 V, ff at 85 C and 1.62 V, and slow transistors with low resistors and capacitors at both temperature ends at 1.62 and 1.98 V. The rows with 1 us edges were met at each, the worst being a dip of 175.0 mV and an overshoot of 159.4 mV, both with slow transistors and low passives (85 C and -20 C, 1.62 V). The rows with 100 ns edges were missed at each, up to 612.9 mV (0 to 10 mA, slow transistors with low passives, 85 C, 1.62 V).
+The benches that the driver touches were run at the crossings outside CI on the circuits of commit 001ef8f, bgr_core extracted (`signoff sim` of top, loop, step, step_light, step_fast, wake, wake_light, rewake, load and psrr): slow transistors with low resistors and capacitors at both temperature ends at 1.62 and 1.98 V, ff at 85 C and 1.62 V, ss at both temperature ends at 1.62 and 1.98 V, and ff_rc_high at both temperature ends at 1.98 V. Every locked and project row met in CI was met there but one. pm_engaged read 43.9 deg with fast transistors and high passives at -20 C and 1.98 V, and stands in signoff/pending with four attempts (design failure notes, section 5). The thinnest of the rest were pm_noload at 45.9 deg and the 1 us dip at 176.3 mV (slow transistors with low passives, 85 C, 1.62 V), pm_heavy_gate at 45.5 deg (ss, -20 C, 1.98 V) and wake-up at 3.85 us (ss, 85 C, 1.62 V). The rows with 100 ns edges were missed at every crossing but one (the dip from 0.1 mA, 189.3 mV with fast transistors and high passives, 85 C, 1.98 V), up to 616.8 mV. Supply rejection fell to 30.8 dB at ff, 85 C, 1.62 V.
 
 ## 4 Use
 

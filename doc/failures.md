@@ -136,9 +136,21 @@ Figures in this section are from `signoff sim` with bgr_core extracted, on uncom
 
 **No-load margin at a crossing.** The kept driver with Cc at 30 pF passed CI on a fresh clone (commit b06e71a), but its run at the crossings gave pm_noload 42.8 deg with slow transistors and low resistors and capacitors at 85 C and 1.62 V, where the design without the driver gave 46.3 deg (`signoff sim` of loop at that point on both trees). The undershoot comparator at its knee adds gain to the light-load loop. Thresholds of 1.8 and 1.9 uA restored 46.3 deg but let the 1 us dip from 0 mA reach 251 and 278 mV at ss, 85 C. Cc went to 35 pF instead, which gives 45.9 deg there and keeps the step rows (146 mV dip, 168 mV rise at worst over the four corners).
 
-**What is left.** The 100 ns rows need the pass current to follow the load within about 5 ns, and the comparators act only once the first stage has seen the error and the copies' microamp nodes have moved. In `signoff sim` of the kept driver at every corner, the 100 ns dip from 0.1 mA reaches 316 mV (ss, 85 C) and the release 440 mV (tt, 85 C). Not tried: a sink on VOUT that conducts only above the band without loading the light-load loop, a load-current replica feeding the second stage, and a smaller Cc with another way to hold pm_noload.
+**Engaged margin at another crossing.** The crossing runs of commit 001ef8f gave pm_engaged 43.9 deg with fast transistors and high resistors and capacitors at -20 C and 1.98 V (`signoff sim` of loop), where pm_heavy_gate is 46.3 deg. The two crossings pull Rz and Cc opposite ways, as the table shows (`signoff sim` of loop at both points on uncommitted trees).
 
-**Stretch rows with the driver.** Each attempt below was `signoff sim` of the named benches at tt, ss, ff and ff_rc_high, both temperature ends, on the tree of the kept driver, bgr_core extracted.
+| Change | pm_engaged, fast, high passives, -20 C, 1.98 V | pm_noload, slow, low passives, 85 C, 1.62 V |
+|---|---|---|
+| as kept (Rz 17 kohm, Cc 35 pF) | 43.9 deg | 45.9 deg |
+| out1 drive 1:15 | 42.0 deg | |
+| sink drive 1:5 | 42.4 deg | |
+| Rz 15 kohm | 47.9 deg | 40.7 deg |
+| Rz 15 kohm, Cc 40 pF | 48.0 deg | 43.3 deg |
+
+The design stays as kept, and the crossing is listed in signoff/pending.
+
+**What is left.** The 100 ns rows need the pass current to follow the load within about 5 ns, and the comparators act only once the first stage has seen the error and the copies' microamp nodes have moved. In the CI run of commit 001ef8f the 100 ns dip from 0.1 mA reaches 316.6 mV (ss, 85 C) and the release 446.9 mV (tt, 85 C), and VOUT is back within 2% 2.09 us after the end of a rising 100 ns edge (ss, 85 C), against 2 us. That last figure was only measured on the kept driver. After a release the overshoot comparator leaves the pass gate near VIN, so once the divider has brought VOUT back, the loop must pull the gate down from there and VOUT dips below its band (to 1.014 V at tt, -20 C after a 100 ns release and 1.151 V after a 1 us one, in `make plots` on commit 27d470b). Not tried: a sink on VOUT that conducts only above the band without loading the light-load loop, a load-current replica feeding the second stage, and a smaller Cc with another way to hold pm_noload.
+
+**Stretch rows with the driver.** Each attempt below was `signoff sim` of the named benches at tt, ss, ff and ff_rc_high, both temperature ends, on the tree of the kept driver with Cc at 30 pF (commit b06e71a), bgr_core extracted. With Cc at 35 pF the CI run of commit 001ef8f gave 3.85 us and 32.5 dB.
 
 | Stretch row | Attempt | Worst figure | Other rows |
 |---|---|---|---|
