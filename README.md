@@ -180,9 +180,9 @@ The driver adds 8.0 uA of quiescent current (103.1 uA at tt, 27 C, against 95.1 
 | Output noise, 10 Hz to 10 MHz | 674 uV | 737 uV (ff, 85 C) |
 | Supply rejection at 10 kHz (stretch row) | 35.0 dB | 32.5 dB (ff_rc_high, 85 C) |
 
-The four step rows with 100 ns edges and the time back within 2% after a rising 100 ns edge are missed and stand in signoff/pending with their figures. doc/failures.md (section 5) records the three driver topologies tried and the stretch-row attempts made with the driver.
+The four step rows with 100 ns edges and the time back within 2% after a rising 100 ns edge are missed and stand in signoff/pending with their figures. doc/failures.md (section 5) records the three driver topologies tried, the stretch-row attempts made with the driver, and a sweep of standard and low-Vt pass devices, after which the 360 um hvt device was kept.
 
-The benches that the driver touches were run at the crossings outside CI on the circuits of commit 001ef8f, bgr_core extracted (`signoff sim` of top, loop, step, step_light, step_fast, wake, wake_light, rewake, load and psrr): slow transistors with low resistors and capacitors at both temperature ends at 1.62 and 1.98 V, ff at 85 C and 1.62 V, ss at both temperature ends at 1.62 and 1.98 V, and ff_rc_high at both temperature ends at 1.98 V. Every locked and project row met in CI was met there but one. pm_engaged read 43.9 deg with fast transistors and high passives at -20 C and 1.98 V, and stands in signoff/pending with four attempts (design failure notes, section 5). The thinnest of the rest were pm_noload at 45.9 deg and the 1 us dip at 176.3 mV (slow transistors with low passives, 85 C, 1.62 V), pm_heavy_gate at 45.5 deg (ss, -20 C, 1.98 V) and wake-up at 3.85 us (ss, 85 C, 1.62 V). The rows with 100 ns edges were missed at every crossing but one (the dip from 0.1 mA, 189.3 mV with fast transistors and high passives, 85 C, 1.98 V), up to 616.8 mV. Supply rejection fell to 30.8 dB at ff, 85 C, 1.62 V.
+The benches that the driver touches were run at the crossings outside CI on the circuits of commit 001ef8f, bgr_core extracted (`signoff sim` of top, loop, step, step_light, step_fast, wake, wake_light, rewake, load and psrr): slow transistors with low resistors and capacitors at both temperature ends at 1.62 and 1.98 V, ff at 85 C and 1.62 V, ss at both temperature ends at 1.62 and 1.98 V, and ff_rc_high at both temperature ends at 1.98 V. Every locked and project row met in CI was met there but one. pm_engaged read 43.9 deg with fast transistors and high passives at -20 C and 1.98 V, and stands in signoff/pending with four attempts (design failure notes, section 5). The thinnest of the rest were pm_noload at 45.9 deg and the 1 us dip at 176.3 mV (slow transistors with low passives, 85 C, 1.62 V), pm_heavy_gate at 45.5 deg (ss, -20 C, 1.98 V) and wake-up at 3.85 us (ss, 85 C, 1.62 V). Of the rows with 100 ns edges, both rises were missed at every crossing (up to 470.3 mV to 0 mA at ss, 85 C, 1.98 V), and the dips were missed at most points, up to 616.8 mV from 0 mA with slow transistors and low passives at 85 C and 1.62 V, and met at a few, down to 129.0 mV from 0.1 mA with fast transistors and high passives at -20 C and 1.98 V. Supply rejection fell to 30.8 dB at ff, 85 C, 1.62 V.
 
 ## 4 Use
 

@@ -148,7 +148,9 @@ Figures in this section are from `signoff sim` with bgr_core extracted, on uncom
 
 The design stays as kept, and the crossing is listed in signoff/pending.
 
-**What is left.** The 100 ns rows need the pass current to follow the load within about 5 ns, and the comparators act only once the first stage has seen the error and the copies' microamp nodes have moved. In the CI run of commit 001ef8f the 100 ns dip from 0.1 mA reaches 316.6 mV (ss, 85 C) and the release 446.9 mV (tt, 85 C), and VOUT is back within 2% 2.09 us after the end of a rising 100 ns edge (ss, 85 C), against 2 us. That last figure was only measured on the kept driver. After a release the overshoot comparator leaves the pass gate near VIN, so once the divider has brought VOUT back, the loop must pull the gate down from there and VOUT dips below its band (to 1.014 V at tt, -20 C after a 100 ns release and 1.151 V after a 1 us one, in `make plots` on commit 27d470b). Not tried: a sink on VOUT that conducts only above the band without loading the light-load loop, a load-current replica feeding the second stage, and a smaller Cc with another way to hold pm_noload.
+**Pass device flavour.** The pass device sweep was repeated with the standard and low-Vt PMOS (copies of benches/pass_sweep.sp with the device name changed, `signoff sim` at ss and ff on the tree of commit 67dd188). pfet_01v8 of 240 um at 0.15 um drives 10.69 mA at ss, -20 C with a third less gate area than the 360 um hvt device, and leaks 0.65 uA at ff, 85 C, 1.98 V, most of the pass device's 0.8 uA share of the power-down row. At 0.18 um it needs the hvt device's gate area for the same drive. pfet_01v8_lvt leaks 18 uA at 0.35 um and 2.8 uA at 0.5 um. The gate's own charge is small next to what Cc needs during a step, so the hvt device was kept and the standard-Vt one was not simulated in the regulator.
+
+**What is left.** The 100 ns rows need the pass current to follow the load within about 5 ns, and the comparators act only once the first stage has seen the error and the copies' microamp nodes have moved. In the CI run of commit 001ef8f the 100 ns dip from 0.1 mA reaches 316.6 mV (ss, 85 C) and the release 446.9 mV (tt, 85 C), and VOUT is back within 2% 2.09 us after the end of a rising 100 ns edge (ss, 85 C), against 2 us. The same figure was 2.14 us with the second topology and 1.78 us with the kept driver at Cc 30 pF (`signoff sim` of step_fast at every corner on uncommitted trees with the drivers of commits 3e0d719 and b06e71a), and the larger Cc costs it. After a release the overshoot comparator leaves the pass gate near VIN, so once the divider has brought VOUT back, the loop must pull the gate down from there and VOUT dips below its band (to 1.014 V at tt, -20 C after a 100 ns release and 1.151 V after a 1 us one, in `make plots` on commit 27d470b). Not tried: a sink on VOUT that conducts only above the band without loading the light-load loop, a load-current replica feeding the second stage, and a smaller Cc with another way to hold pm_noload.
 
 **Stretch rows with the driver.** Each attempt below was `signoff sim` of the named benches at tt, ss, ff and ff_rc_high, both temperature ends, on the tree of the kept driver with Cc at 30 pF (commit b06e71a), bgr_core extracted. With Cc at 35 pF the CI run of commit 001ef8f gave 3.85 us and 32.5 dB.
 
