@@ -118,10 +118,13 @@ xmn6b  nsink nsink gnd   gnd sky130_fd_pr__nfet_01v8     w=2  l=1
 
 * Overshoot. At balance the copy is in triode and carries what xtho sinks
 * (1.07 uA), so it lets go as soon as xm2's current falls.
+* Copy of xm2's current, an eighth of xm3 at its length
 xm3a   ov    pg    vin   vin sky130_fd_pr__pfet_01v8_lvt w=0.75 l=1
 + ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+* Threshold, 0.95/4 of the bias diode at its length
 xtho   ov    ibias gnd   gnd sky130_fd_pr__nfet_01v8     w=0.95 l=2
 + ad=0.2755 as=0.2755 pd=2.48 ps=2.48
+* Rectifier and 1:1 turn to an NMOS mirror, small for a fast node at 1 uA
 xpod   ov    ov    vin   vin sky130_fd_pr__pfet_01v8     w=1  l=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpom   no    ov    vin   vin sky130_fd_pr__pfet_01v8     w=1  l=1
@@ -131,7 +134,8 @@ xnod   no    no    gnd   gnd sky130_fd_pr__nfet_01v8     w=1  l=1
 * Pulls out1 down, 1:30
 xnob   out1  no    gnd   gnd sky130_fd_pr__nfet_01v8     w=30 l=1 nf=6
 + ad=4.35 as=5.8 pd=31.74 ps=42.32
-* Starves the sink, so that xm7 lifts the pass gate alone
+* Starves the sink, so that xm7 lifts the pass gate alone; 1:4 takes more
+* than the sink diode's standing current
 xnoc   nsink no    gnd   gnd sky130_fd_pr__nfet_01v8     w=4  l=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -139,10 +143,13 @@ xnoc   nsink no    gnd   gnd sky130_fd_pr__nfet_01v8     w=4  l=1
 * 1.58 uA of xthu, so this comparator idles at its knee and lifts out1 by
 * about 0.7 uA, which moves VOUT by +7 mV before trim. A threshold of 2.25 uA
 * took it off the knee and the 1 us dip from 0 mA grew from 146 to 373 mV.
+* Copy of xm2's current, an eighth of xm3 at its length
 xm3b   un    pg    vin   vin sky130_fd_pr__pfet_01v8_lvt w=0.75 l=1
 + ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+* Threshold, 1.4/4 of the bias diode at its length
 xthu   un    ibias gnd   gnd sky130_fd_pr__nfet_01v8     w=1.4 l=2
 + ad=0.406 as=0.406 pd=3.38 ps=3.38
+* Rectifier and 1:1 turn to a PMOS mirror, small for a fast node at 1 uA
 xnud   un    un    gnd   gnd sky130_fd_pr__nfet_01v8     w=1  l=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnum   pu    un    gnd   gnd sky130_fd_pr__nfet_01v8     w=1  l=1

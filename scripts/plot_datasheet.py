@@ -304,6 +304,24 @@ def plot_wake(runs, commit, output):
     save(figure, output, "wake_up", run.caption(temperatures_text(temps)))
 
 
+def plot_load(axes, time_us, wave, window, temp, label, colour=None):
+    """VOUT and load current of one step waveform inside the window."""
+    shown = (time_us >= window[0]) & (time_us <= window[1])
+    axes[0].plot(time_us[shown], wave["v(vout)"][shown], style(temp), color=colour, label=label)
+    axes[1].plot(time_us[shown], wave["@iload[current]"][shown] * 1e3, style(temp),
+                 color=colour)
+
+
+def finish_load(axes, window, title):
+    axes[0].ticklabel_format(axis="y", useOffset=False)
+    axes[0].set_ylabel("VOUT (V)")
+    axes[1].set_ylabel("load (mA)")
+    axes[1].set_xlabel("time (us)")
+    axes[1].set_xlim(*window)
+    axes[0].set_title(title)
+    axes[0].legend(fontsize="small", loc="upper right")
+
+
 def plot_step(runs, commit, output):
     run = Run(runs / "step_tt", "step", commit)
     figure, axes = new_figure(2)
@@ -312,42 +330,23 @@ def plot_step(runs, commit, output):
                                          ("v(vout)", "@iload[current]"), STEP_WINDOW_US):
         temps.append(temp)
         # only the steps, not the wake-up before them
-        shown = (time_us >= STEP_WINDOW_US[0]) & (time_us <= STEP_WINDOW_US[1])
-        axes[0].plot(time_us[shown], wave["v(vout)"][shown], style(temp), label=f"{temp:g} C")
-        axes[1].plot(time_us[shown], wave["@iload[current]"][shown] * 1e3, style(temp))
-    axes[0].ticklabel_format(axis="y", useOffset=False)
-    axes[0].set_ylabel("VOUT (V)")
-    axes[1].set_ylabel("load (mA)")
-    axes[1].set_xlabel("time (us)")
-    axes[1].set_xlim(*STEP_WINDOW_US)
-    axes[0].set_title("Load step 1 to 10 mA and back, 1 us edges")
-    axes[0].legend(fontsize="small", loc="upper right")
+        plot_load(axes, time_us, wave, STEP_WINDOW_US, temp, f"{temp:g} C")
+    finish_load(axes, STEP_WINDOW_US, "Load step 1 to 10 mA and back, 1 us edges")
     save(figure, output, "load_step", run.caption(temperatures_text(temps)))
 
 
 def plot_light_step(runs, commit, output):
     figure, axes = new_figure(2)
     captions = []
-    time_us_min, time_us_max = shown_window = LIGHT_WINDOW_US
     for bench, edge, colour in LIGHT_BENCHES:
         run = Run(runs / f"{bench}_tt", bench, commit)
         temps = []
         for temp, time_us, wave in waveforms(run, f"{bench}_waveform.txt",
-                                             ("v(vout)", "@iload[current]"), shown_window):
+                                             ("v(vout)", "@iload[current]"), LIGHT_WINDOW_US):
             temps.append(temp)
-            shown = (time_us >= time_us_min) & (time_us <= time_us_max)
-            axes[0].plot(time_us[shown], wave["v(vout)"][shown], style(temp), color=colour,
-                         label=f"{edge}, {temp:g} C")
-            axes[1].plot(time_us[shown], wave["@iload[current]"][shown] * 1e3, style(temp),
-                         color=colour)
+            plot_load(axes, time_us, wave, LIGHT_WINDOW_US, temp, f"{edge}, {temp:g} C", colour)
         captions.append(run.caption(temperatures_text(temps)))
-    axes[0].ticklabel_format(axis="y", useOffset=False)
-    axes[0].set_ylabel("VOUT (V)")
-    axes[1].set_ylabel("load (mA)")
-    axes[1].set_xlabel("time (us)")
-    axes[1].set_xlim(*shown_window)
-    axes[0].set_title("Load step 0 to 10 mA and back")
-    axes[0].legend(fontsize="small", loc="upper right")
+    finish_load(axes, LIGHT_WINDOW_US, "Load step 0 to 10 mA and back")
     save(figure, output, "light_step", "; ".join(captions))
 
 

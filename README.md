@@ -164,7 +164,7 @@ The CI run of commit 001ef8f took 1,452 s of wall time on 8 cores (aim 30 minute
 
 A load step from 0 or 0.1 mA to 10 mA, or back, must move the pass gate by about 0.5 V. The error amplifier's second stage sinks a fixed 27 uA and drives the gate behind the Miller capacitor, so without a driver the gate moved at 0.4 to 0.9 V/us and a 0 to 10 mA step with 1 us edges dipped by up to 691 mV (review runs on a copy of commit 2eeb39d). The driver copies the current of the input pair's xm2 with two small mirrors and rectifies each copy against a fixed share of the tail. Once the pair is steered by an undershoot, the excess lifts the first stage's output and feeds the sink's bias, so the second stage pulls the gate down class-AB. Once it is steered by an overshoot, the excess pulls the first stage's output down and starves the sink, so the second stage's PMOS lifts the gate. Cc went from 30 to 35 pF with the driver (design failure notes, section 5).
 
-The driver adds 8.0 uA of quiescent current (103.1 uA at tt, 27 C, against 95.1 uA before it). Its undershoot comparator idles at its knee, which lifts VOUT by about 7 mV before trim, makes the threshold device the loop's largest noise source (datasheet, section 6) and widens the error amplifier's offset spread. The table gives the rows that the driver moves most, from the CI run of section 3, against the worst figure before the driver (the CI run of 6dfcf8c, or runs on a copy of commit 2eeb39d for the new rows).
+The driver adds 8.0 uA of quiescent current (103.1 uA at tt, 27 C, against 95.1 uA before it). Its undershoot comparator idles at its knee, which lifts VOUT by about 7 mV before trim, makes the threshold device the loop's largest noise source (datasheet, section 6) and widens the error amplifier's offset spread. The table gives the rows that the driver moves most, from the CI run of section 3 (bgr_core extracted, the other blocks as schematics), against the worst figure before the driver (the CI run of 6dfcf8c, or runs on a copy of commit 2eeb39d for the new rows).
 
 | Row | Worst before | Worst with the driver |
 |---|---|---|
