@@ -2,7 +2,6 @@
 # Makefile    build, simulate and sign off prompt-rail
 # ------------------------------------------------------------------------------
 
-PYTHON      ?= python3
 KLAYOUT_PY  ?= $(or $(PYTHON_EXE),python3)
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 NETLIST     := build/rail_ctrl/rail_ctrl.spice
@@ -24,8 +23,22 @@ all: netlist layout
 # ------------------------------------------------------------------------------
 # Set-up
 # ------------------------------------------------------------------------------
-deps:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
+# A distribution's python3 is marked externally managed and refuses pip, so the
+# packages go into a virtual environment under build/. Its bin folder leads PATH
+# in every recipe, because the benches and their post commands call python3.
+SYSTEM_PYTHON := $(shell command -v python3)
+VENV          := $(abspath build/venv)
+PYTHON        := $(VENV)/bin/python3
+PACKAGES      := numpy scipy matplotlib pytest
+export PATH   := $(VENV)/bin:$(PATH)
+
+deps: $(VENV)/packages.txt
+
+$(VENV)/packages.txt:
+	@test -n "$(SYSTEM_PYTHON)" || { echo "error: no python3 on PATH"; exit 1; }
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PACKAGES)
+	$(PYTHON) -m pip freeze > $@
 
 # ------------------------------------------------------------------------------
 # Control logic onto the kit's cells
@@ -49,10 +62,10 @@ $(LAYOUT): layout/bgr_core.py
 test: deps
 	$(PYTHON) -m pytest -q
 
-logic: netlist
+logic: deps netlist
 	$(PYTHON) benches/logic.py
 
-flow:
+flow: deps
 	$(PYTHON) benches/flow.py
 
 sim: deps netlist layout
@@ -105,7 +118,7 @@ yield: deps netlist layout
 $(YIELD_BENCH): yield-%:
 	signoff sim signoff/prompt_rail.toml model --corner $* --at temp=27 -j 1 --out $(YIELD_RUNS)/$*
 
-signoff: netlist layout
+signoff: deps netlist layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
