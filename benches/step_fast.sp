@@ -173,6 +173,28 @@ echo "under_mv = $&under_mv"
 echo "over_mv = $&over_mv"
 echo "recovery_us = $&recovery_us"
 echo "release_us = $&release_us"
+* ------------------------------------------------------------------------------
+* Lowest VOUT after each release
+* ------------------------------------------------------------------------------
+* Referred to a part whose settled level after the release is 1.200 V, so that
+* the figure compares with the band of a trimmed part.
+let low_zero  = -999
+let low_light = -999
+meas tran low_zero  min v(vout) from=30u to=45u
+meas tran low_light min v(vout) from=65u to=80u
+if low_zero = -999 or low_light = -999
+  echo "error: release lows not measured"
+  quit 1
+end
+let release_low_zero_v  = 1.2*low_zero/v_zero2
+let release_low_light_v = 1.2*low_light/v_light2
+let release_low_v = release_low_zero_v
+if release_low_light_v < release_low_v
+  let release_low_v = release_low_light_v
+end
+echo "release_low_zero_v = $&release_low_zero_v"
+echo "release_low_light_v = $&release_low_light_v"
+echo "release_low_v = $&release_low_v"
 .endc
 
 .end

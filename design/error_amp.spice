@@ -70,12 +70,12 @@ xm6    out   nsink gnd   gnd sky130_fd_pr__nfet_01v8     w=24 l=1 nf=6
 * ------------------------------------------------------------------------------
 
 * Above the zero the first stage gives gm1 Rz, so Rz sets the 10 mA crossover
-* and Rz Cc the zero. Rz 17 kohm keeps pm_heavy near 55 deg with the gate held
-* by Css (20 kohm gave 45.7 deg). Cc 35 pF puts the zero near 270 kHz. With
-* the fast gate driver's undershoot comparator at its knee, 30 pF left
-* pm_noload at 42.8 deg with slow transistors and low passives, 85 C, 1.62 V.
-xrz    out1  zc    gnd   sky130_fd_pr__res_high_po w=1 l=52
-* Cc 35 pF, seven 5 pF MIM units
+* and Rz Cc the zero. Rz 15 kohm keeps pm_heavy_gate above 50 deg at -20 C and
+* 1.98 V, where 17 kohm left 41 deg once the comparators' copies were enlarged.
+* Cc 40 pF keeps the zero near 265 kHz for the no-load margin at low
+* resistors (35 pF with 15 kohm gave 44.9 deg at ff, -20 C, 1.62 V).
+xrz    out1  zc    gnd   sky130_fd_pr__res_high_po w=1 l=46
+* Cc 40 pF, eight 5 pF MIM units
 xcc0   zc    out   sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcc1   zc    out   sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcc2   zc    out   sky130_fd_pr__cap_mim_m3_1 w=50 l=50
@@ -83,6 +83,7 @@ xcc3   zc    out   sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcc4   zc    out   sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcc5   zc    out   sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcc6   zc    out   sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcc7   zc    out   sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * ------------------------------------------------------------------------------
 * Sink bias from a replica of the input side
@@ -113,17 +114,20 @@ xmn6b  nsink nsink gnd   gnd sky130_fd_pr__nfet_01v8     w=2  l=1
 * an eighth of xm3 and rectifies it against a fixed share of the tail copy.
 * Once the pair is steered, the excess is mirrored into out1, which charges Cc
 * through Rz, and into the sink bias, so the second stage runs class-AB for as
-* long as the error lasts. Larger copies load pg and cost 5 deg of
-* pm_heavy_gate.
+* long as the error lasts. The copies and thresholds are four times the area
+* of the first cut at the same ratios, because at 0.75 um2 the copy's mismatch
+* moved the overshoot trip point by more than its margin (seed 1 at ss, -20 C
+* rose 197 mV on a release). Their extra load on pg is paid for by Rz.
 
 * Overshoot. At balance the copy is in triode and carries what xtho sinks
-* (1.07 uA), so it lets go as soon as xm2's current falls.
-* Copy of xm2's current, an eighth of xm3 at its length
-xm3a   ov    pg    vin   vin sky130_fd_pr__pfet_01v8_lvt w=0.75 l=1
-+ ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-* Threshold, 0.95/4 of the bias diode at its length
-xtho   ov    ibias gnd   gnd sky130_fd_pr__nfet_01v8     w=0.95 l=2
-+ ad=0.2755 as=0.2755 pd=2.48 ps=2.48
+* (1.03 uA at tt against 1.19 uA saturated), so it trips once xm2's current
+* has fallen by about 14%.
+* Copy of xm2's current, an eighth of xm3 at twice its length
+xm3a   ov    pg    vin   vin sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2
++ ad=0.435 as=0.435 pd=3.58 ps=3.58
+* Threshold, 1.6 um at 4 um against the bias diode's 4 um at 2 um
+xtho   ov    ibias gnd   gnd sky130_fd_pr__nfet_01v8     w=1.6 l=4
++ ad=0.464 as=0.464 pd=3.78 ps=3.78
 * Rectifier and 1:1 turn to an NMOS mirror, small for a fast node at 1 uA
 xpod   ov    ov    vin   vin sky130_fd_pr__pfet_01v8     w=1  l=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -139,16 +143,16 @@ xnob   out1  no    gnd   gnd sky130_fd_pr__nfet_01v8     w=30 l=1 nf=6
 xnoc   nsink no    gnd   gnd sky130_fd_pr__nfet_01v8     w=4  l=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Undershoot. At balance the saturated copy carries 1.56 uA (tt) against the
-* 1.58 uA of xthu, so this comparator idles at its knee and lifts out1 by
-* about 0.7 uA, which moves VOUT by +7 mV before trim. A threshold of 2.25 uA
-* took it off the knee and the 1 us dip from 0 mA grew from 146 to 373 mV.
-* Copy of xm2's current, an eighth of xm3 at its length
-xm3b   un    pg    vin   vin sky130_fd_pr__pfet_01v8_lvt w=0.75 l=1
-+ ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-* Threshold, 1.4/4 of the bias diode at its length
-xthu   un    ibias gnd   gnd sky130_fd_pr__nfet_01v8     w=1.4 l=2
-+ ad=0.406 as=0.406 pd=3.38 ps=3.38
+* Undershoot. At balance the saturated copy carries 1.19 uA (tt) against the
+* 1.12 uA of xthu, so this comparator idles at its knee with 0.06 uA in its
+* rectifier. A comparator that starts from cut-off is slow: a threshold above
+* the copy's current let the 1 us dip from 0 mA grow from 146 to 373 mV.
+* Copy of xm2's current, an eighth of xm3 at twice its length
+xm3b   un    pg    vin   vin sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2
++ ad=0.435 as=0.435 pd=3.58 ps=3.58
+* Threshold, 1.8 um at 4 um against the bias diode's 4 um at 2 um
+xthu   un    ibias gnd   gnd sky130_fd_pr__nfet_01v8     w=1.8 l=4
++ ad=0.522 as=0.522 pd=3.98 ps=3.98
 * Rectifier and 1:1 turn to a PMOS mirror, small for a fast node at 1 uA
 xnud   un    un    gnd   gnd sky130_fd_pr__nfet_01v8     w=1  l=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -163,6 +167,53 @@ xpub   out1  pu    vin   vin sky130_fd_pr__pfet_01v8     w=20 l=1 nf=4
 * took pm_light to 40 deg at ff, 85 C.
 xpuc   nsink pu    vin   vin sky130_fd_pr__pfet_01v8     w=10 l=1 nf=2
 + ad=1.45 as=2.9 pd=10.58 ps=21.16
+
+* ------------------------------------------------------------------------------
+* Gate clamp
+* ------------------------------------------------------------------------------
+
+* After a release the overshoot comparator and the steered pair would take the
+* pass gate to VIN, and the loop then slews it back 0.5 V while the divider
+* drains VOUT below its band. A replica of the pass device keeps the pass
+* current above a few microamps instead: once the replica carries less than its
+* threshold, the deficit cancels the overshoot comparator and lifts out1, so
+* the gate stops just above its no-load level. At rest the replica carries
+* three times the threshold or more, so the clamp stays out of the loop.
+* Replica, two 10 um fingers of the pass device, 1:18
+xcr    rs    out   vin   vin sky130_fd_pr__pfet_01v8_hvt w=20 l=0.15 nf=2
++ ad=2.9 as=5.8 pd=20.58 ps=41.16
+* Armed by fb, so the clamp stays off while VOUT rises at wake-up. Unarmed, it
+* held out1 at VIN there, the boosted sink took the gate down unopposed and
+* VOUT peaked at 1.43 V with no load (ff, -20 C).
+xca    rs    inp   ca    gnd sky130_fd_pr__nfet_01v8     w=1  l=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Threshold 0.45 uA, so the clamp engages below about 8 uA of pass current.
+* At 0.3 uA the gate settled 0.11 V above its no-load level at ss, 85 C and
+* release_dip read 1.180 V.
+xcs    ca    ibias gnd   gnd sky130_fd_pr__nfet_01v8     w=1.5 l=8
++ ad=0.435 as=0.435 pd=3.58 ps=3.58
+* Rectifier of the deficit
+xcd    rs    rs    vin   vin sky130_fd_pr__pfet_01v8     w=1  l=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Into out1 through two turns, 1:4 and 1:30, to outpull the steered pair's
+* 18 uA while rs stays a light node. Every mirror of the clamp is made of 1 um
+* fingers, because at a few hundred nanoamps the kit's width bins differ in
+* threshold enough to halve a ratio.
+xc1    cn    rs    vin   vin sky130_fd_pr__pfet_01v8     w=4  l=1 nf=4
++ ad=0.58 as=0.87 pd=5.16 ps=7.74
+xcnd   cn    cn    gnd   gnd sky130_fd_pr__nfet_01v8     w=1  l=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcnm   cp    cn    gnd   gnd sky130_fd_pr__nfet_01v8     w=1  l=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Steals the overshoot comparator's output, 1:2 of cn, more than it can give.
+* Injected into ov, the same current made the clamp and the comparator toggle
+* at about 5 MHz with VOUT held 0.2 V high (ff, -20 C, wake-up).
+xcno   no    cn    gnd   gnd sky130_fd_pr__nfet_01v8     w=2  l=1 nf=2
++ ad=0.29 as=0.58 pd=2.58 ps=5.16
+xcpd   cp    cp    vin   vin sky130_fd_pr__pfet_01v8     w=1  l=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcq    out1  cp    vin   vin sky130_fd_pr__pfet_01v8     w=30 l=1 nf=30
++ ad=4.35 as=4.64 pd=38.7 ps=41.28
 
 * ------------------------------------------------------------------------------
 * Power-down
@@ -190,6 +241,12 @@ xspu   pu    en_a  vin   vin sky130_fd_pr__pfet_01v8     w=1  l=0.15
 xsun   un    en_n  gnd   gnd sky130_fd_pr__nfet_01v8     w=1  l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsno   no    en_n  gnd   gnd sky130_fd_pr__nfet_01v8     w=1  l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsrs   rs    en_a  vin   vin sky130_fd_pr__pfet_01v8     w=1  l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xscp   cp    en_a  vin   vin sky130_fd_pr__pfet_01v8     w=1  l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xscn   cn    en_n  gnd   gnd sky130_fd_pr__nfet_01v8     w=1  l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Wire-load estimates, output route to the pass gate and the soft-start
