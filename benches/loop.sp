@@ -1,11 +1,12 @@
 Regulator loop gain by double injection
 * ------------------------------------------------------------------------------
-* loop.sp    regulator loop gain at 0.1 mA, 10 mA and no load
+* loop.sp    regulator and shunt loop gain at 0.1 mA, 10 mA and no load
 * ------------------------------------------------------------------------------
 
 .include design/bgr_core.spice
 .include design/vref_trim.spice
 .include design/error_amp.spice
+.include design/vout_shunt.spice
 .include design/pass_device.spice
 .include design/fb_divider.spice
 .include design/ldo_loop.spice
@@ -52,6 +53,11 @@ cgate   xloop.xamp.ing 0 1f
 * the driver carries its step-time currents at a settled operating point.
 iengage 0 xloop.xamp.un dc 0
 
+* Current forced into VOUT at no load, raised only in the shunt case. The pass
+* device is then off and the shunt carries 1 mA in its own loop, whose input
+* is fb_amp as well.
+iforce  0 vout dc 0
+
 * ------------------------------------------------------------------------------
 * Supply, enable and code
 * ------------------------------------------------------------------------------
@@ -67,14 +73,16 @@ set wr_vecnames
 save v(fb_d) v(fb_l) i(vinj) v(vout) v(vref)
 
 * Domain resistor 1.2 V / I_load; 1e15 ohm stands for no load. The gate case
-* is the heavy load with the gate held by 100 pF, and the engaged case the
-* heavy load with the undershoot comparator engaged.
+* is the heavy load with the gate held by 100 pF, the engaged case the heavy
+* load with the undershoot comparator engaged, and the shunt case no load with
+* 1 mA forced into VOUT.
 let failures = 0
-foreach index 1 2 3 4 5
+foreach index 1 2 3 4 5 6
   set case = heavy
   set rdomain = 120
   set cgate = 1f
   set iengage = 0
+  set iforce = 0
   if $index = 1
     set case = light
     set rdomain = 12e3
@@ -91,9 +99,15 @@ foreach index 1 2 3 4 5
     set case = engaged
     set iengage = 0.3u
   end
+  if $index = 6
+    set case = shunt
+    set rdomain = 1e15
+    set iforce = 1m
+  end
   alter rload = $rdomain
   alter cgate = $cgate
   alter iengage dc = $iengage
+  alter iforce dc = $iforce
 
   * operating point
   op

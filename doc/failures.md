@@ -164,3 +164,19 @@ The design stays as kept, and the crossing is listed in signoff/pending.
 | 40 dB at 10 kHz | pass device 480 um | 33.0 dB (ff_rc_high, 85 C) | pm_heavy_gate 35.3 deg, missed |
 
 With the driver the light-load wake-up peak no longer limits the soft start (1.207 V at worst without Css), but the wake-up at ss, 85 C is still set by the reference and the pass gate's fall from VIN, and the supply rejection by the reference's own path (section 2). Neither stretch row is in reach of the regulator loop, and the soft start stays at 0.8 pF for its noise.
+
+## 6 Shunt on VOUT
+
+Figures in this section are from a development deck that copies the whole circuit of step_fast (bgr_core extracted, the other blocks schematic) with one 10 to 0 mA release in 100 ns after 7 us at 10 mA, run by hand at tt, 85 C unless a corner is named, and from loop decks with a DC current forced into VOUT at no load, all on uncommitted trees after commit b2ed380. In that deck the release overshot 439.7 mV without a shunt. An ideal shunt of 10, 30 and 100 mS above 1.247 V gave 239, 157 and 95 mV, with at most 2.0, 3.4 and 5.2 mA in it, so the shunt has to reach a few milliamps within about 50 ns of the trip.
+
+**No floor on the drive node.** The first cut already had the kept structure (pair with a 1:2 threshold, Miller capacitor of 0.3 pF onto the output y, NMOS stage, 1:4 PMOS turn, 1:100 shunt mirror). The release overshot 239.4 mV. At rest the pair pulled y to 0.33 V, and y took 70 ns to climb the 0.3 V to the turn-on of xmn before the shunt conducted.
+
+**Floor fed from the pair.** A source follower held y at the gate-source voltage of a copy of xmn, fed from the pair's mirror node. The overshoot fell to 148 mV, and to 106 mV with a wider xmn and a true 1:4 turn, but the floor rose from 1.20 to 1.30 V as the pair tripped and held y from below, and the shunt loop resonated near 18 MHz with 0.1 mA in the shunt: -21.8 deg of margin at ff, -20 C. With a dead zone of only three times the idle current, the shunt also took 0.1 mA at 1.2225 V, 1.45% over the level, because the floor's current, and so y, follows the pair's current at rest. The floor now has its own reference and the dead zone is twelve times the idle current.
+
+**Nulling resistor.** 60 kohm in series with the Miller capacitor raised the margin at 1 and 5 mA to 78 to 102 deg, but the zero lifted the loop gain through the resonance at 0.1 mA, which stayed at -21 deg (ff, -20 C), and at -44 deg once the floor had its own reference. The resistor was dropped.
+
+**Miller capacitor of 0.3 pF.** With the kept floor and drive, 0.3 pF gave 184.5 mV at ss, 85 C, 6 mV under 0.5 pF, but left 9 deg (ff, 85 C) and -43 deg (ff, -20 C) of margin with the shunt at 0.1 mA. 0.8 pF gave 71 to 76 deg at every current at ff, -20 C and 184.9 mV at tt, 85 C. 0.5 pF is kept.
+
+**Larger shunt and more drive.** A 1:200 shunt (100 um) slowed its gate node, overshot 220.5 mV at ss, 85 C and left -85 deg at 0.1 mA (ff, -20 C). A 1:8 turn with a 9 uA dead zone overshot 183.8 mV at ss, 85 C, 7 mV under the kept 1:4, but left -35 deg at 0.1 mA. A 30 kohm source resistor on the 1:4 turn's diode made it super-linear and left -46 deg. Each raises the shunt's gain at small currents faster than its gate node speeds up.
+
+**Threshold against speed.** A 1:2 pair with xmn idling at a sixth of the floor current overshot 187.5 mV at ss, 85 C, but clamped at 1.2328 V with 0.1 mA (ff, -20 C), 2.3% over the level, because the threshold is proportional to absolute temperature. The kept 4:9 pair trips at 3.1% (ff, -20 C) and overshoots 193 mV at ss, 85 C in the development deck. Pair units of 2 by 2 um took 1.5 deg more of pm_heavy_gate and pm_engaged from the main loop at tt, -20 C through the load on fb; the kept units are 1 by 2 um.
