@@ -180,3 +180,5 @@ Figures in this section are from a development deck that copies the whole circui
 **Larger shunt and more drive.** A 1:200 shunt (100 um) slowed its gate node, overshot 220.5 mV at ss, 85 C and left -85 deg at 0.1 mA (ff, -20 C). A 1:8 turn with a 9 uA dead zone overshot 183.8 mV at ss, 85 C, 7 mV under the kept 1:4, but left -35 deg at 0.1 mA. A 30 kohm source resistor on the 1:4 turn's diode made it super-linear and left -46 deg. Each raises the shunt's gain at small currents faster than its gate node speeds up.
 
 **Threshold against speed.** A 1:2 pair with xmn idling at a sixth of the floor current overshot 187.5 mV at ss, 85 C, but clamped at 1.2328 V with 0.1 mA (ff, -20 C), 2.3% over the level, because the threshold is proportional to absolute temperature. The kept 4:9 pair trips at 3.1% (ff, -20 C) and overshoots 193 mV at ss, 85 C in the development deck. Pair units of 2 by 2 um took 1.5 deg more of pm_heavy_gate and pm_engaged from the main loop at tt, -20 C through the load on fb; the kept units are 1 by 2 um.
+
+**Kept shunt.** `signoff sim` of step_fast at tt, ss, ff and ff_rc_high, both temperature ends, on the committed tree gave 96.3 to 192.7 mV for the 100 ns releases (worst at ss, 85 C, 404.6 mV before the shunt), and the lowest VOUT after a release rose from 1.010 to 1.193 V at worst. The 100 ns dips grew by up to 14 mV (463.7 mV from 0 mA at ss, 85 C), because the pair's gates load fb. The shunt holds VOUT at 3 to 5% over its level until the pass gate has turned off, so the 1 us releases now take up to 4.96 us (ff_rc_high, 85 C) to re-enter the 2% band, against 3.31 us before.
