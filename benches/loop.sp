@@ -6,7 +6,6 @@ Regulator loop gain by double injection
 .include design/bgr_core.spice
 .include design/vref_trim.spice
 .include design/error_amp.spice
-.include design/vout_shunt.spice
 .include design/pass_device.spice
 .include design/fb_divider.spice
 .include design/ldo_loop.spice

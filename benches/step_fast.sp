@@ -11,10 +11,10 @@ xdut vin en trim0 trim1 trim2 trim3 trim4 vout 0 prompt_rail
 xload vout 0 domain_load
 
 * Load steps
-* 0 to 10 mA at 20 us and back at 30 us, then 0.1 to 10 mA at 55 us and back
-* at 65 us, each edge 100 ns. The load stays off until en has come up.
-iload vout 0 pwl(0 0 20u 0 20.1u 10m 30u 10m 30.1u 0 45u 0 46u 0.1m
-+                55u 0.1m 55.1u 10m 65u 10m 65.1u 0.1m 80u 0.1m)
+* 0 to 10 mA at 10 us and back at 18 us, then 0.1 to 10 mA at 38 us and back
+* at 46 us, each edge 100 ns. The load stays off until en has come up.
+iload vout 0 pwl(0 0 10u 0 10.1u 10m 18u 10m 18.1u 0 32u 0 33u 0.1m
++                38u 0.1m 38.1u 10m 46u 10m 46.1u 0.1m 60u 0.1m)
 
 * ------------------------------------------------------------------------------
 * Supply, en rising at 1 us, code 16
@@ -31,7 +31,7 @@ rtrim4  vin      trim4 1k
 .control
 set num_threads=1
 save v(vout) v(xdut.xloop.gate) @iload[current]
-tran 2n 80u 0 5n
+tran 2n 60u 0 5n
 set wr_singlescale
 set wr_vecnames
 wrdata step_fast_waveform.txt v(vout) v(xdut.xloop.gate) @iload[current]
@@ -45,12 +45,12 @@ let v_zero2  = -999
 let v_light  = -999
 let v_heavy2 = -999
 let v_light2 = -999
-meas tran v_zero   avg v(vout) from=18u to=20u
-meas tran v_heavy1 avg v(vout) from=28u to=30u
-meas tran v_zero2  avg v(vout) from=43u to=45u
-meas tran v_light  avg v(vout) from=53u to=55u
-meas tran v_heavy2 avg v(vout) from=63u to=65u
-meas tran v_light2 avg v(vout) from=78u to=80u
+meas tran v_zero   avg v(vout) from=8u to=10u
+meas tran v_heavy1 avg v(vout) from=16u to=18u
+meas tran v_zero2  avg v(vout) from=30u to=32u
+meas tran v_light  avg v(vout) from=36u to=38u
+meas tran v_heavy2 avg v(vout) from=44u to=46u
+meas tran v_light2 avg v(vout) from=58u to=60u
 if v_zero = -999 or v_heavy1 = -999 or v_zero2 = -999 or v_light = -999 or v_heavy2 = -999 or v_light2 = -999
   echo "error: settled levels not measured"
   quit 1
@@ -67,10 +67,10 @@ let min_zero  = -999
 let max_zero  = -999
 let min_light = -999
 let max_light = -999
-meas tran min_zero  min v(vout) from=20u to=30u
-meas tran max_zero  max v(vout) from=30u to=45u
-meas tran min_light min v(vout) from=55u to=65u
-meas tran max_light max v(vout) from=65u to=80u
+meas tran min_zero  min v(vout) from=10u to=18u
+meas tran max_zero  max v(vout) from=18u to=32u
+meas tran min_light min v(vout) from=38u to=46u
+meas tran max_light max v(vout) from=46u to=60u
 if min_zero = -999 or max_zero = -999 or min_light = -999 or max_light = -999
   echo "error: step extremes not measured"
   quit 1
@@ -95,8 +95,8 @@ let recovery = vector(4)
 let edge_end = vector(4)
 let hold_end = vector(4)
 let level    = vector(4)
-compose edge_end values 20.1u 30.1u 55.1u 65.1u
-compose hold_end values 30u 45u 65u 80u
+compose edge_end values 10.1u 18.1u 38.1u 46.1u
+compose hold_end values 18u 32u 46u 60u
 let level[0] = v_heavy1
 let level[1] = v_zero2
 let level[2] = v_heavy2
@@ -180,8 +180,8 @@ echo "release_us = $&release_us"
 * the figure compares with the band of a trimmed part.
 let low_zero  = -999
 let low_light = -999
-meas tran low_zero  min v(vout) from=30u to=45u
-meas tran low_light min v(vout) from=65u to=80u
+meas tran low_zero  min v(vout) from=18u to=32u
+meas tran low_light min v(vout) from=46u to=60u
 if low_zero = -999 or low_light = -999
   echo "error: release lows not measured"
   quit 1

@@ -2,7 +2,7 @@
 * error_amp.spice    two-stage Miller error amplifier of the regulator
 * ------------------------------------------------------------------------------
 
-.subckt error_amp vin gnd en_a en_n inp inn ibias out
+.subckt error_amp vin gnd en_a en_n inp inn ibias out vout
 
 * ------------------------------------------------------------------------------
 * Bias
@@ -207,13 +207,130 @@ xcnm   cp    cn    gnd   gnd sky130_fd_pr__nfet_01v8     w=1  l=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Steals the overshoot comparator's output, 1:2 of cn, more than it can give.
 * Injected into ov, the same current made the clamp and the comparator toggle
-* at about 5 MHz with VOUT held 0.2 V high (ff, -20 C, wake-up).
+* at 3 to 5 MHz with VOUT held 0.2 V high (ff, -20 C, wake-up).
 xcno   no    cn    gnd   gnd sky130_fd_pr__nfet_01v8     w=2  l=1 nf=2
 + ad=0.29 as=0.58 pd=2.58 ps=5.16
 xcpd   cp    cp    vin   vin sky130_fd_pr__pfet_01v8     w=1  l=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcq    out1  cp    vin   vin sky130_fd_pr__pfet_01v8     w=30 l=1 nf=30
 + ad=4.35 as=4.64 pd=38.7 ps=41.28
+
+* ------------------------------------------------------------------------------
+* VOUT shunt
+* ------------------------------------------------------------------------------
+
+* The macro cannot otherwise sink current, so after a 100 ns release VOUT rose
+* 460 mV while the pass gate rose through Cc. A 1:100 NMOS shunt on VOUT,
+* driven class-AB from its own pair on fb and vref, conducts only once VOUT is
+* 3 to 4% over its level and is off at rest and at power-down.
+
+* Threshold pair
+
+* Half of the bias diode, 2.25 uA: enough for sy to follow fb within the
+* release, and the whole shunt stays under 4 uA at rest
+xmt    stail ibias gnd   gnd sky130_fd_pr__nfet_01v8     w=2  l=2
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Four units on fb against nine on vref put the trip at n Vt ln(9/4), about
+* 24 mV on fb at -20 C and 34 mV at 85 C (3 to 4% of VOUT). The units are
+* separate instances so that each draws its own mismatch. 1 by 2 um units
+* load fb with 26 um2 of gate; 2 by 2 um units took 1.5 deg more of
+* pm_heavy_gate and pm_engaged at tt, -20 C.
+xma1   spa   inp   stail gnd sky130_fd_pr__nfet_01v8_lvt w=1  l=2
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xma2   spa   inp   stail gnd sky130_fd_pr__nfet_01v8_lvt w=1  l=2
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xma3   spa   inp   stail gnd sky130_fd_pr__nfet_01v8_lvt w=1  l=2
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xma4   spa   inp   stail gnd sky130_fd_pr__nfet_01v8_lvt w=1  l=2
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmb1   sy    inn   stail gnd sky130_fd_pr__nfet_01v8_lvt w=1  l=2
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmb2   sy    inn   stail gnd sky130_fd_pr__nfet_01v8_lvt w=1  l=2
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmb3   sy    inn   stail gnd sky130_fd_pr__nfet_01v8_lvt w=1  l=2
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmb4   sy    inn   stail gnd sky130_fd_pr__nfet_01v8_lvt w=1  l=2
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmb5   sy    inn   stail gnd sky130_fd_pr__nfet_01v8_lvt w=1  l=2
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmb6   sy    inn   stail gnd sky130_fd_pr__nfet_01v8_lvt w=1  l=2
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmb7   sy    inn   stail gnd sky130_fd_pr__nfet_01v8_lvt w=1  l=2
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmb8   sy    inn   stail gnd sky130_fd_pr__nfet_01v8_lvt w=1  l=2
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmb9   sy    inn   stail gnd sky130_fd_pr__nfet_01v8_lvt w=1  l=2
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Mirror load; 1.5 by 1.5 um keeps its pole well above the crossover (2 by
+* 4 um left 10 deg less margin than 1 by 1 um with the shunt at 1 mA)
+xpa    spa   spa   vin   vin sky130_fd_pr__pfet_01v8     w=1.5 l=1.5
++ ad=0.435 as=0.435 pd=3.58 ps=3.58
+xpb    sy    spa   vin   vin sky130_fd_pr__pfet_01v8     w=1.5 l=1.5
++ ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* Miller capacitor
+
+* About 0.5 pF from VOUT to sy. It sets the crossover of the shunt's own loop
+* at 4 to 7 MHz, and a fast rise of VOUT is coupled almost whole onto sy, which
+* is what turns the shunt on within a 100 ns release. 0.3 pF took 6 mV off
+* the overshoot at ss, 85 C but left no margin with the shunt at 0.1 mA (ff,
+* -20 C), and a 60 kohm nulling resistor in series gave a resonance near
+* 20 MHz at that current.
+xcm    vout  sy    sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+
+* Floor on sy
+
+* At rest the pair pulls sy down. xmc holds it at the gate-source voltage of
+* xmr1 at the stack current, so that xmn idles near its turn-on and sy has
+* little to swing when the shunt must act. The stack runs from its own
+* reference and not from spa: fed from spa, the floor rose with the trip, held
+* sy from below while the shunt conducted, and the loop resonated at 0.1 mA.
+
+* Reference and stack current, an eighth of the bias diode (0.56 uA)
+xbr    spref ibias gnd   gnd sky130_fd_pr__nfet_01v8     w=0.5 l=2
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpref  spref spref vin   vin sky130_fd_pr__pfet_01v8     w=1  l=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpr    svcl  spref vin   vin sky130_fd_pr__pfet_01v8     w=1  l=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Copy of xmc, which carries about the same current at rest
+xmr2   svcl  svcl  svr1  gnd sky130_fd_pr__nfet_01v8     w=1  l=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Six times xmn, so xmn idles at a sixth of the stack current (0.09 uA)
+xmr1   svr1  svr1  gnd   gnd sky130_fd_pr__nfet_01v8     w=48 l=0.5 nf=24
++ ad=6.96 as=7.54 pd=54.96 ps=59.54
+* Source follower onto sy; off once the pair lifts y
+xmc    vin   svcl  sy    gnd sky130_fd_pr__nfet_01v8     w=1  l=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Class-AB drive and shunt
+
+* 8 um at 0.5 um stays near weak inversion up to the 11 uA that 5 mA of
+* shunt current needs; at 2 um it left the 85 C release 10 mV higher
+xmn    spd1  sy    gnd   gnd sky130_fd_pr__nfet_01v8     w=8  l=0.5 nf=4
++ ad=1.16 as=1.74 pd=9.16 ps=13.74
+
+* 1:4 turn into the shunt's gate, same finger width
+xpd    spd1  spd1  vin   vin sky130_fd_pr__pfet_01v8     w=2  l=0.5
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpo    sg    spd1  vin   vin sky130_fd_pr__pfet_01v8     w=8  l=0.5 nf=4
++ ad=1.16 as=1.74 pd=9.16 ps=13.74
+
+* Dead zone of 4.5 uA, a copy of the bias diode, twelve times what xpo
+* carries at rest. sg stays near ground until the pair has tripped, and a
+* mismatch of the idle current cannot open the shunt.
+xdz    sg    ibias gnd   gnd sky130_fd_pr__nfet_01v8     w=4  l=2
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Shunt as a 1:100 mirror, so sg is a low-impedance node at every current.
+* 50 um at minimum length sinks 5 mA with g near 1 V at ss, 85 C. A 1:200
+* shunt slowed sg and made the loop ring at 0.1 mA.
+xngd   sg    sg    gnd   gnd sky130_fd_pr__nfet_01v8     w=0.5 l=0.15
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsh    vout  sg    gnd   gnd sky130_fd_pr__nfet_01v8     w=50 l=0.15 nf=10
++ ad=7.25 as=8.7 pd=52.9 ps=63.48
 
 * ------------------------------------------------------------------------------
 * Power-down
@@ -248,10 +365,27 @@ xscp   cp    en_a  vin   vin sky130_fd_pr__pfet_01v8     w=1  l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xscn   cn    en_n  gnd   gnd sky130_fd_pr__nfet_01v8     w=1  l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The shunt's tail, floor reference and dead zone are off with ibias, and
+* these park its other nodes at a rail
+xssy   sy    en_n  gnd   gnd sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xssg   sg    en_n  gnd   gnd sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsscl  svcl  en_n  gnd   gnd sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsspa  spa   en_a  vin   vin sky130_fd_pr__pfet_01v8     w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsspr  spref en_a  vin   vin sky130_fd_pr__pfet_01v8     w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsspd  spd1  en_a  vin   vin sky130_fd_pr__pfet_01v8     w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Wire-load estimates, output route to the pass gate and the soft-start
-* route from Css to the gates of xm2 and xm1r
+* Wire-load estimates, output route to the pass gate, the soft-start route
+* from Css to the gates of xm2 and xm1r, sy to xmn and sg to the shunt's
+* fingers
 cw_out out gnd 20f
 cw_ing ing gnd 20f
+cw_sy  sy  gnd 5f
+cw_sg  sg  gnd 10f
 
 .ends error_amp

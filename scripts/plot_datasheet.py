@@ -29,7 +29,8 @@ FIGURE_SIZE    = (6.4, 4.0)          # inches at 100 dpi, 640 x 400 px
 DPI            = 100
 WAKE_WINDOW_US = (0.0, 8.0)
 STEP_WINDOW_US = (20.0, 55.0)
-LIGHT_WINDOW_US = (19.0, 36.0)       # 0 to 10 mA and back in both step benches
+LIGHT_WINDOW_US = (9.0, 26.0)        # 0 to 10 mA and back in both step benches
+RELEASE_WINDOW_US = (17.5, 26.0)     # 10 to 0 mA release in both step benches
 MODEL_ERROR_MV = 4.0                 # row model_agreement
 MODEL_HEADER   = ("code", "vout_transistors_v", "vout_model_v")
 TEMP_STYLES    = {-20.0: "-", 27.0: "-", 85.0: "--"}
@@ -175,6 +176,14 @@ class Run:
         if not extracted:
             return "every block as schematic"
         return f"{' and '.join(extracted)} extracted, the other blocks as schematics"
+
+    def only(self, corner):
+        """Keep the points of one corner, as in a CI run that holds every corner."""
+        self.points = [path for path in self.points if path.name.split("_temp_")[0] == corner]
+        if not self.points:
+            raise PlotError(f"{self.folder}: no run of bench {self.bench} at corner {corner}")
+        self.corners = [corner]
+        return self
 
     def temperature(self, point):
         deck = point / "run.sp"
@@ -350,6 +359,32 @@ def plot_light_step(runs, commit, output):
     save(figure, output, "light_step", "; ".join(captions))
 
 
+def plot_release(runs, commit, output):
+    figure, axes = new_figure(2)
+    captions = []
+    for bench, edge, colour in LIGHT_BENCHES:
+        run = Run(runs / f"{bench}_tt", bench, commit).only("tt")
+        temps = []
+        for temp, time_us, wave in waveforms(run, f"{bench}_waveform.txt",
+                                             ("v(vout)", "v(xdut.xloop.gate)"), RELEASE_WINDOW_US):
+            temps.append(temp)
+            shown = (time_us >= RELEASE_WINDOW_US[0]) & (time_us <= RELEASE_WINDOW_US[1])
+            label = f"{edge}, {temp:g} C"
+            axes[0].plot(time_us[shown], wave["v(vout)"][shown], style(temp), color=colour,
+                         label=label)
+            axes[1].plot(time_us[shown], wave["v(xdut.xloop.gate)"][shown], style(temp),
+                         color=colour)
+        captions.append(run.caption(temperatures_text(temps)))
+    axes[0].ticklabel_format(axis="y", useOffset=False)
+    axes[0].set_ylabel("VOUT (V)")
+    axes[1].set_ylabel("pass gate (V)")
+    axes[1].set_xlabel("time (us)")
+    axes[1].set_xlim(*RELEASE_WINDOW_US)
+    axes[0].set_title("Release from 10 to 0 mA")
+    axes[0].legend(fontsize="small", loc="upper right")
+    save(figure, output, "release", "; ".join(captions))
+
+
 def plot_loop(runs, commit, output):
     run = Run(runs / "loop_tt", "loop", commit)
     figure, axes = new_figure(2)
@@ -466,8 +501,8 @@ def main():
     try:
         if arguments.runs is not None:
             commit = read_commit(arguments.runs)
-            for plot in (plot_temperature, plot_wake, plot_step, plot_light_step, plot_loop,
-                         plot_psrr):
+            for plot in (plot_temperature, plot_wake, plot_step, plot_light_step, plot_release,
+                         plot_loop, plot_psrr):
                 plot(arguments.runs, commit, arguments.output)
         if arguments.model_codes:
             plot_codes(arguments.model_codes, arguments.output)

@@ -47,3 +47,24 @@ def test_garbled_csv_fails(tmp_path):
     run = draw(tmp_path, "--model-codes", str(path))
     assert run.returncode != 0
     assert "header" in run.stderr
+
+
+def test_release_needs_typical_corner(tmp_path):
+    # A CI run folder holds every corner; one with only ss points has no
+    # typical curve to draw
+    sys.path.insert(0, str(ROOT / "scripts"))
+    import plot_datasheet
+
+    point = tmp_path / "step_light_tt" / "spec" / "step_light" / "ss_temp_85"
+    point.mkdir(parents=True)
+    netlists = tmp_path / "step_light_tt" / "netlists"
+    netlists.mkdir()
+    (netlists / "bgr_core.schematic.spice").write_text("* schematic\n")
+    run = plot_datasheet.Run(tmp_path / "step_light_tt", "step_light", "test")
+    assert run.corners == ["ss"]
+    try:
+        run.only("tt")
+    except plot_datasheet.PlotError as error:
+        assert "corner tt" in str(error)
+    else:
+        raise AssertionError("a run with no typical point was accepted")

@@ -182,3 +182,19 @@ Figures in this section are from a development deck that copies the whole circui
 **Threshold against speed.** A 1:2 pair with xmn idling at a sixth of the floor current overshot 187.5 mV at ss, 85 C, but clamped at 1.2328 V with 0.1 mA (ff, -20 C), 2.3% over the level, because the threshold is proportional to absolute temperature. The kept 4:9 pair trips at 3.1% (ff, -20 C) and overshoots 193 mV at ss, 85 C in the development deck. Pair units of 2 by 2 um took 1.5 deg more of pm_heavy_gate and pm_engaged from the main loop at tt, -20 C through the load on fb; the kept units are 1 by 2 um.
 
 **Kept shunt.** `signoff sim` of step_fast at tt, ss, ff and ff_rc_high, both temperature ends, on the committed tree gave 96.3 to 192.7 mV for the 100 ns releases (worst at ss, 85 C, 404.6 mV before the shunt), and the lowest VOUT after a release rose from 1.010 to 1.193 V at worst. The 100 ns dips grew by up to 14 mV (463.7 mV from 0 mA at ss, 85 C), because the pair's gates load fb. The shunt holds VOUT at 3 to 5% over its level until the pass gate has turned off, so the 1 us releases now take up to 4.96 us (ff_rc_high, 85 C) to re-enter the 2% band, against 3.31 us before.
+
+## 7 Release path and loop margins
+
+Figures in this section are from `signoff sim` with bgr_core extracted, on uncommitted trees after commit b2ed380, before the shunt of section 6 was added, unless a run is named. The short bench step_seeds (one 0 to 10 mA step and its release with 1 us edges, 10 seeds at tt and ss) reproduced the review's failing seed: 197.2 mV over at seed 1, ss, -20 C, and the lowest VOUT after the release at 1.127 V, with 10 of 20 seeds under 1.176 V.
+
+**Comparator copies too small.** Seed 1 and seed 8 at ss, -20 C differed in the overshoot comparator's state at rest: the node ov sat 70 mV nearer its trip in seed 8, which tripped 0.5 us sooner, rose 106 mV and never left the pass gate high. The copies (0.75 by 1 um) and thresholds (0.95 and 1.4 by 2 um) were redrawn at four times their area with the same width-to-length ratios (1.5 by 2 um and 1.6 and 1.8 by 4 um). The longer devices do not scale as their ratios: at the first try the overshoot comparator idled on and VOUT fell 8 mV, so the thresholds were retuned from an operating-point deck to 1.03 uA (ov) and 1.12 uA (un) against a copy of 1.19 uA at tt. The overshoot comparator now trips once its copy's current has fallen by 13%, against about 31% before. Over the 20 seeds the release rose 70 to 112 mV and the lowest VOUT after it was 1.185 V at worst.
+
+**Larger copies cost margin on pg.** The copies load the mirror gate, and with the clamp's replica on the pass gate pm_heavy_gate fell from 45.5 to 41.4 deg at ss, -20 C, 1.98 V, and pm_heavy from 49.5 to 45.7 deg there (`signoff sim` of loop at both supply ends, which the configuration had not run before). Rz of 15 and 14 kohm gave 51.4 and 56.4 deg of pm_heavy_gate, and 52.3 and 50.6 deg of pm_noload with slow transistors and low passives (the lowest of both temperature and supply ends). With Rz at 15 kohm pm_noload then fell to 44.9 deg at ff, -20 C, 1.62 V, a point of the fast corner at low supply. Cc went from 35 to 40 pF, which keeps the zero where 17 kohm and 35 pF put it: pm_noload 47.4 deg there and 54.7 deg at the slow, low-passive crossing, pm_heavy_gate 51.0 deg and pm_engaged 52.6 deg at ss, -20 C, 1.98 V, and pm_engaged 54.0 deg with fast transistors and high passives at -20 C, 1.98 V, where it was 43.9 deg. step_fast_recovery grew from 1.98 us with 35 pF to 2.27 us (ff_rc_high, 85 C).
+
+**Clamp mirrors at nanoamps.** The first gate clamp failed after a 100 ns release at tt, 85 C: the gate went to 1.77 V and VOUT fell to 1.084 V. Its 1:6 and 1:4 mirrors from a 1 um rectifier delivered 2.2 and 1.7 times, because at 0.3 uA the kit's width bins differ in threshold by tens of millivolts. Mirrors of 1 um fingers gave their ratios, and the gate stopped at 1.37 V.
+
+**Clamp threshold.** With a 0.3 uA threshold the clamp held the pass device near 4 uA, and the gate 0.11 V above its no-load level at ss, 85 C. release_dip read 1.180 V there. A threshold of 0.45 uA and a 1:30 turn into out1 gave 1.186 V.
+
+**Clamp at wake-up.** The clamp saw no pass current at wake-up and held out1 at VIN, so the sink, boosted by the undershoot comparator, took the gate down with nothing opposing it and VOUT peaked at 1.434 V with no load (ff, -20 C) and 1.285 V (tt, -20 C), against 1.26 V. The clamp's threshold leg is now armed by fb through xca, which conducts only once VOUT is near its level, and the peak is 1.1995 V at both points.
+
+**Clamp toggling with the overshoot comparator.** The first clamp cancelled the overshoot comparator by a current into its node ov. During that wake-up at ff, -20 C the two toggled at 3 to 5 MHz, with VOUT held 0.2 V over its level, because ov is the comparator's high-gain node. The deficit now steals the comparator's output at no, an NMOS diode, and the clamp and the comparator settle together.
