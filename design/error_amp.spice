@@ -71,7 +71,7 @@ xm6    out   nsink gnd   gnd sky130_fd_pr__nfet_01v8     w=24 l=1 nf=6
 
 * Above the zero the first stage gives gm1 Rz, so Rz sets the 10 mA crossover
 * and Rz Cc the zero. Rz 15 kohm keeps pm_heavy_gate above 50 deg at -20 C and
-* 1.98 V, where 17 kohm left 41 deg once the comparators' copies were enlarged.
+* 1.98 V, where 17 kohm left 43 deg once the comparators' copies were enlarged.
 * Cc 40 pF keeps the zero near 265 kHz for the no-load margin at low
 * resistors (35 pF with 15 kohm gave 44.9 deg at ff, -20 C, 1.62 V).
 xrz    out1  zc    gnd   sky130_fd_pr__res_high_po w=1 l=46
@@ -169,60 +169,17 @@ xpuc   nsink pu    vin   vin sky130_fd_pr__pfet_01v8     w=10 l=1 nf=2
 + ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 * ------------------------------------------------------------------------------
-* Gate clamp
-* ------------------------------------------------------------------------------
-
-* After a release the overshoot comparator and the steered pair would take the
-* pass gate to VIN, and the loop then slews it back 0.5 V while the divider
-* drains VOUT below its band. A replica of the pass device keeps the pass
-* current above a few microamps instead: once the replica carries less than its
-* threshold, the deficit cancels the overshoot comparator and lifts out1, so
-* the gate stops just above its no-load level. At rest the replica carries
-* three times the threshold or more, so the clamp stays out of the loop.
-* Replica, two 10 um fingers of the pass device, 1:18
-xcr    rs    out   vin   vin sky130_fd_pr__pfet_01v8_hvt w=20 l=0.15 nf=2
-+ ad=2.9 as=5.8 pd=20.58 ps=41.16
-* Armed by fb, so the clamp stays off while VOUT rises at wake-up. Unarmed, it
-* held out1 at VIN there, the boosted sink took the gate down unopposed and
-* VOUT peaked at 1.43 V with no load (ff, -20 C).
-xca    rs    inp   ca    gnd sky130_fd_pr__nfet_01v8     w=1  l=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Threshold 0.45 uA, so the clamp engages below about 8 uA of pass current.
-* At 0.3 uA the gate settled 0.11 V above its no-load level at ss, 85 C and
-* release_dip read 1.180 V.
-xcs    ca    ibias gnd   gnd sky130_fd_pr__nfet_01v8     w=1.5 l=8
-+ ad=0.435 as=0.435 pd=3.58 ps=3.58
-* Rectifier of the deficit
-xcd    rs    rs    vin   vin sky130_fd_pr__pfet_01v8     w=1  l=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Into out1 through two turns, 1:4 and 1:30, to outpull the steered pair's
-* 18 uA while rs stays a light node. Every mirror of the clamp is made of 1 um
-* fingers, because at a few hundred nanoamps the kit's width bins differ in
-* threshold enough to halve a ratio.
-xc1    cn    rs    vin   vin sky130_fd_pr__pfet_01v8     w=4  l=1 nf=4
-+ ad=0.58 as=0.87 pd=5.16 ps=7.74
-xcnd   cn    cn    gnd   gnd sky130_fd_pr__nfet_01v8     w=1  l=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcnm   cp    cn    gnd   gnd sky130_fd_pr__nfet_01v8     w=1  l=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Steals the overshoot comparator's output, 1:2 of cn, more than it can give.
-* Injected into ov, the same current made the clamp and the comparator toggle
-* at 3 to 5 MHz with VOUT held 0.2 V high (ff, -20 C, wake-up).
-xcno   no    cn    gnd   gnd sky130_fd_pr__nfet_01v8     w=2  l=1 nf=2
-+ ad=0.29 as=0.58 pd=2.58 ps=5.16
-xcpd   cp    cp    vin   vin sky130_fd_pr__pfet_01v8     w=1  l=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcq    out1  cp    vin   vin sky130_fd_pr__pfet_01v8     w=30 l=1 nf=30
-+ ad=4.35 as=4.64 pd=38.7 ps=41.28
-
-* ------------------------------------------------------------------------------
 * VOUT shunt
 * ------------------------------------------------------------------------------
 
 * The macro cannot otherwise sink current, so after a 100 ns release VOUT rose
 * 460 mV while the pass gate rose through Cc. A 1:100 NMOS shunt on VOUT,
 * driven class-AB from its own pair on fb and vref, conducts only once VOUT is
-* 3 to 4% over its level and is off at rest and at power-down.
+* 3 to 4% over its level and is off at rest and at power-down. It also ends
+* the dip after a release: VOUT no longer stays high for microseconds while
+* the overshoot comparator holds the pass gate near VIN. A gate clamp on a
+* replica of the pass device did the same and was dropped, because it doubled
+* every operating point's time in the trim and model benches.
 
 * Threshold pair
 
@@ -358,12 +315,6 @@ xspu   pu    en_a  vin   vin sky130_fd_pr__pfet_01v8     w=1  l=0.15
 xsun   un    en_n  gnd   gnd sky130_fd_pr__nfet_01v8     w=1  l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsno   no    en_n  gnd   gnd sky130_fd_pr__nfet_01v8     w=1  l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsrs   rs    en_a  vin   vin sky130_fd_pr__pfet_01v8     w=1  l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xscp   cp    en_a  vin   vin sky130_fd_pr__pfet_01v8     w=1  l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xscn   cn    en_n  gnd   gnd sky130_fd_pr__nfet_01v8     w=1  l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 * The shunt's tail, floor reference and dead zone are off with ibias, and
 * these park its other nodes at a rail

@@ -315,7 +315,90 @@ in the CI run of commit 001ef8f on a fresh clone, bgr_core extracted.
        hold both codes while en is high, or state when they may change
      - open; slope_trim in signoff/pending
 
-4 Not a fault
+4 Release path of the gate driver
+---------------------------------
+
+The landed driver of commit 12acc45 was read with its benches and the CI
+figures of commit 001ef8f, and each case below was run on a throw-away copy
+with `signoff sim`, bgr_core extracted. The ids are those of that reading and
+are distinct from findings R1 and R2 of section 1. The figures after the fix
+are from the CI run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A release from 10 to 0 mA in 1 us overshoots 204.4 mV at seed 1, ss,
+       -20 C, 1.62 V, because the overshoot comparator's copy (0.75 by 1 um)
+       and threshold (0.95 by 2 um) are small enough that their mismatch sets
+       the trip point
+     - serious
+     - Copies and thresholds at four times their area and the same
+       width-to-length ratios, thresholds retuned so the overshoot comparator
+       trips at a 13% fall of its copy's current. Over 10 seeds at tt and at
+       ss, -20 C the release rises @step_light_over_mismatch@ mV and the step
+       dips @step_light_under_mismatch@ mV at worst
+     - bench step_seeds, rows step_light_over_mismatch and
+       step_light_under_mismatch
+   * - R2
+     - After a 10 to 0 mA release VOUT falls to 1.108 V at seed 1, ss, -20 C,
+       and 1.014 V after a 100 ns release (tt, -20 C), because the starved sink
+       lets the pass gate park near VIN until VOUT has come back
+     - serious
+     - The earlier trip of R1 and the shunt of R4, which holds VOUT near 4%
+       over its level, so the pass gate settles near its no-load level before
+       VOUT comes back. The lowest VOUT after a release, referred to a part
+       settled at 1.200 V, is @release_dip@ V with 1 us edges,
+       @release_dip_fast@ V with 100 ns edges and @release_dip_mismatch@ V over
+       the 10 seeds at ss, -20 C. A gate clamp on a replica of the pass device
+       gave the same figures at twice the operating-point time and was removed
+       (design failure notes, section 7)
+     - benches step_light, step_fast and step_seeds, rows release_dip,
+       release_dip_fast and release_dip_mismatch
+   * - R3
+     - pm_engaged is 43.9 deg with fast transistors and high passives at
+       -20 C, 1.98 V, and the Rz and Cc changes that mended it took pm_noload
+       to 40.7 and 43.3 deg with slow transistors and low passives at 85 C,
+       1.62 V
+     - serious
+     - Rz 15 kohm with Cc 40 pF, which keeps the zero where 17 kohm and 35 pF
+       put it and lowers the 10 mA crossover. pm_engaged is at least
+       @pm_engaged@ deg over every corner at both temperature and supply ends,
+       and pm_noload at least @pm_noload@ deg (@pm_noload.at@). At the slow,
+       low-passive crossing pm_noload is at least @pm_noload_crossing@ deg
+     - loop bench at both supply ends in signoff/prompt_rail.toml, rows
+       pm_noload, pm_engaged, pm_heavy_gate and pm_shunt; the corner
+       ss_rc_low in signoff/crossings.toml, rows pm_noload_crossing,
+       pm_engaged_crossing and pm_shunt_crossing
+   * - R4
+     - A release from 10 to 0 mA in 100 ns overshoots 462.6 mV (tt, 85 C),
+       because the macro cannot sink current and the pass gate rises through
+       Cc
+     - serious
+     - A shunt on VOUT, a 1:100 NMOS mirror driven class-AB from its own pair
+       on fb and vref with a 4:9 ratio, conducts only 3 to 4% over the level.
+       It adds 3.6 uA of quiescent current and its own loop has at least
+       @pm_shunt@ deg. The 100 ns releases rise @step_fast_zero_over@ mV
+       (@step_fast_zero_over.at@) at worst
+     - bench step_fast, rows step_fast_over and step_fast_zero_over; loop
+       bench, row pm_shunt
+   * - R5
+     - Where python3 is the distribution's own and marked externally
+       managed, `make deps` stops with "error: externally-managed-environment"
+     - minor
+     - `make deps` installs into a virtual environment under build/ whose
+       bin folder leads PATH in every recipe, and .ci/run installs
+       python3-venv
+     - `make sim` with PATH holding only the system's python3 (README,
+       section 3.5)
+
+5 Not a fault
 -------------
 
 The claim that the 20-seed rows run at every corner was checked against the

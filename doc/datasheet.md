@@ -24,7 +24,7 @@ The macro contains six leaf blocks under two levels of hierarchy. ldo_loop holds
 |---|---|
 | bgr_core | Q1 and eight Q2 units, R1 (13 units), R2a and R2b (130 units each) and R3 main (79 6/7 units) of one res_high_po unit, PMOS mirror, amplifier A1, start-up leg, power-down switches and the bias leg of the error amplifier, drawn and extracted |
 | vref_trim | 31 ladder steps of a quarter unit above R3 main and 32 one-hot transmission gates onto vref |
-| error_amp | two-stage Miller amplifier with an NMOS-LVT input pair, 40 pF MIM Cc with a 15 kohm res_high_po nulling resistor, soft-start capacitor on the reference input, a fast gate driver of two current comparators on the input pair that drive the first stage's output and the sink class-AB, a gate clamp that holds the pass device above about 8 uA after a release, and an NMOS shunt of 50 um on VOUT, driven class-AB from its own pair on fb and vref, that conducts only 3 to 4% over the regulated level |
+| error_amp | two-stage Miller amplifier with an NMOS-LVT input pair, 40 pF MIM Cc with a 15 kohm res_high_po nulling resistor, soft-start capacitor on the reference input, a fast gate driver of two current comparators on the input pair that drive the first stage's output and the sink class-AB, and an NMOS shunt of 50 um on VOUT, driven class-AB from its own pair on fb and vref, that conducts only 3 to 4% over the regulated level |
 | pass_device | pfet_01v8_hvt, W = 360 um, L = 0.15 um |
 | fb_divider | three equal res_high_po units, gain 1.5, 25 uA |
 | rail_ctrl | enable buffers and one-hot trim decode, synthesised onto sky130_fd_sc_hd cells |

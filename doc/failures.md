@@ -189,7 +189,7 @@ Figures in this section are from `signoff sim` with bgr_core extracted, on uncom
 
 **Comparator copies too small.** Seed 1 and seed 8 at ss, -20 C differed in the overshoot comparator's state at rest: the node ov sat 70 mV nearer its trip in seed 8, which tripped 0.5 us sooner, rose 106 mV and never left the pass gate high. The copies (0.75 by 1 um) and thresholds (0.95 and 1.4 by 2 um) were redrawn at four times their area with the same width-to-length ratios (1.5 by 2 um and 1.6 and 1.8 by 4 um). The longer devices do not scale as their ratios: at the first try the overshoot comparator idled on and VOUT fell 8 mV, so the thresholds were retuned from an operating-point deck to 1.03 uA (ov) and 1.12 uA (un) against a copy of 1.19 uA at tt. The overshoot comparator now trips once its copy's current has fallen by 13%, against about 31% before. Over the 20 seeds the release rose 70 to 112 mV and the lowest VOUT after it was 1.185 V at worst.
 
-**Larger copies cost margin on pg.** The copies load the mirror gate, and with the clamp's replica on the pass gate pm_heavy_gate fell from 45.5 to 41.4 deg at ss, -20 C, 1.98 V, and pm_heavy from 49.5 to 45.7 deg there (`signoff sim` of loop at both supply ends, which the configuration had not run before). Rz of 15 and 14 kohm gave 51.4 and 56.4 deg of pm_heavy_gate, and 52.3 and 50.6 deg of pm_noload with slow transistors and low passives (the lowest of both temperature and supply ends). With Rz at 15 kohm pm_noload then fell to 44.9 deg at ff, -20 C, 1.62 V, a point of the fast corner at low supply. Cc went from 35 to 40 pF, which keeps the zero where 17 kohm and 35 pF put it: pm_noload 47.4 deg there and 54.7 deg at the slow, low-passive crossing, pm_heavy_gate 51.0 deg and pm_engaged 52.6 deg at ss, -20 C, 1.98 V, and pm_engaged 54.0 deg with fast transistors and high passives at -20 C, 1.98 V, where it was 43.9 deg. step_fast_recovery grew from 1.98 us with 35 pF to 2.27 us (ff_rc_high, 85 C).
+**Larger copies cost margin on pg.** The copies load the mirror gate, and pm_heavy_gate fell from 45.5 to 43.3 deg at ss, -20 C, 1.98 V, and to 41.4 deg with the replica of the gate clamp below on the pass gate, and pm_heavy from 49.5 to 45.7 deg there (`signoff sim` of loop at both supply ends, which the configuration had not run before). Rz of 15 and 14 kohm gave 51.4 and 56.4 deg of pm_heavy_gate, and 52.3 and 50.6 deg of pm_noload with slow transistors and low passives (the lowest of both temperature and supply ends). With Rz at 15 kohm pm_noload then fell to 44.9 deg at ff, -20 C, 1.62 V, a point of the fast corner at low supply. Cc went from 35 to 40 pF, which keeps the zero where 17 kohm and 35 pF put it: pm_noload 47.4 deg there and 54.7 deg at the slow, low-passive crossing, pm_heavy_gate 51.0 deg and pm_engaged 52.6 deg at ss, -20 C, 1.98 V, and pm_engaged 54.0 deg with fast transistors and high passives at -20 C, 1.98 V, where it was 43.9 deg. step_fast_recovery grew from 1.98 us with 35 pF to 2.27 us (ff_rc_high, 85 C).
 
 **Clamp mirrors at nanoamps.** The first gate clamp failed after a 100 ns release at tt, 85 C: the gate went to 1.77 V and VOUT fell to 1.084 V. Its 1:6 and 1:4 mirrors from a 1 um rectifier delivered 2.2 and 1.7 times, because at 0.3 uA the kit's width bins differ in threshold by tens of millivolts. Mirrors of 1 um fingers gave their ratios, and the gate stopped at 1.37 V.
 
@@ -198,3 +198,5 @@ Figures in this section are from `signoff sim` with bgr_core extracted, on uncom
 **Clamp at wake-up.** The clamp saw no pass current at wake-up and held out1 at VIN, so the sink, boosted by the undershoot comparator, took the gate down with nothing opposing it and VOUT peaked at 1.434 V with no load (ff, -20 C) and 1.285 V (tt, -20 C), against 1.26 V. The clamp's threshold leg is now armed by fb through xca, which conducts only once VOUT is near its level, and the peak is 1.1995 V at both points.
 
 **Clamp toggling with the overshoot comparator.** The first clamp cancelled the overshoot comparator by a current into its node ov. During that wake-up at ff, -20 C the two toggled at 3 to 5 MHz, with VOUT held 0.2 V over its level, because ov is the comparator's high-gain node. The deficit now steals the comparator's output at no, an NMOS diode, and the clamp and the comparator settle together.
+
+**Clamp dropped.** With the shunt of section 6 the clamp moved no row: without it release_dip read 1.1947 V (1.1946 V with it), release_dip_fast 1.1948 V (1.1947 V) and release_dip_mismatch 1.1933 V (1.1931 V), and after a 1 us release the pass gate settled within 30 mV of its no-load level (`signoff sim` of step_light, step_fast and step_seeds at every corner on uncommitted trees with and without the clamp, the shunt in both). The shunt holds VOUT near 4% over its level, so the overshoot comparator no longer holds the gate near VIN for microseconds. The clamp doubled the time of every operating point (12.6 s against 5.7 s at 27 C, 1890 Newton iterations against 1088), and the first CI run of the tree with it, on a fresh clone of commit c019a3c, had spent 40 minutes on 8 cores before it reached the step benches, against an aim of 30 minutes for the whole run. It was stopped there and the clamp was removed.
