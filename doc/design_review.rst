@@ -342,8 +342,8 @@ are from the CI run named in the README.
      - Copies and thresholds at four times their area and the same
        width-to-length ratios, thresholds retuned so the overshoot comparator
        trips at a 13% fall of its copy's current. Over 10 seeds at tt and at
-       ss, -20 C the release rises @step_light_over_mismatch@ mV and the step
-       dips @step_light_under_mismatch@ mV at worst
+       ss, -20 C the release rises 100.0 mV and the step
+       dips 165.3 mV at worst
      - bench step_seeds, rows step_light_over_mismatch and
        step_light_under_mismatch
    * - R2
@@ -354,8 +354,8 @@ are from the CI run named in the README.
      - The earlier trip of R1 and the shunt of R4, which holds VOUT near 4%
        over its level, so the pass gate settles near its no-load level before
        VOUT comes back. The lowest VOUT after a release, referred to a part
-       settled at 1.200 V, is @release_dip@ V with 1 us edges,
-       @release_dip_fast@ V with 100 ns edges and @release_dip_mismatch@ V over
+       settled at 1.200 V, is 1.195 V with 1 us edges,
+       1.195 V with 100 ns edges and 1.193 V over
        the 10 seeds at ss, -20 C. A gate clamp on a replica of the pass device
        gave the same figures at twice the operating-point time and was removed
        (design failure notes, section 7)
@@ -369,9 +369,9 @@ are from the CI run named in the README.
      - serious
      - Rz 15 kohm with Cc 40 pF, which keeps the zero where 17 kohm and 35 pF
        put it and lowers the 10 mA crossover. pm_engaged is at least
-       @pm_engaged@ deg over every corner at both temperature and supply ends,
-       and pm_noload at least @pm_noload@ deg (@pm_noload.at@). At the slow,
-       low-passive crossing pm_noload is at least @pm_noload_crossing@ deg
+       51.7 deg over every corner at both temperature and supply ends,
+       and pm_noload at least 46.8 deg (ff, -20 C, 1.62 V). At the slow,
+       low-passive crossing pm_noload is at least 54.1 deg
      - loop bench at both supply ends in signoff/prompt_rail.toml, rows
        pm_noload, pm_engaged, pm_heavy_gate and pm_shunt; the corner
        ss_rc_low in signoff/crossings.toml, rows pm_noload_crossing,
@@ -384,8 +384,8 @@ are from the CI run named in the README.
      - A shunt on VOUT, a 1:100 NMOS mirror driven class-AB from its own pair
        on fb and vref with a 4:9 ratio, conducts only 3 to 4% over the level.
        It adds 3.6 uA of quiescent current and its own loop has at least
-       @pm_shunt@ deg. The 100 ns releases rise @step_fast_zero_over@ mV
-       (@step_fast_zero_over.at@) at worst
+       67.0 deg. The 100 ns releases rise 189.1 mV
+       (ss, 85 C) at worst
      - bench step_fast, rows step_fast_over and step_fast_zero_over; loop
        bench, row pm_shunt
    * - R5
@@ -395,8 +395,8 @@ are from the CI run named in the README.
      - `make deps` installs into a virtual environment under build/ whose
        bin folder leads PATH in every recipe, and .ci/run installs
        python3-venv
-     - `make sim` with PATH holding only the system's python3 (README,
-       section 3.5)
+     - `make sim` on a fresh clone of commit ee16d3b with PATH holding only
+       the system's python3, exit 0 (README, section 4)
 
 5 Not a fault
 -------------

@@ -46,63 +46,72 @@ The macro has the pins below. Digital inputs swing between ground and VIN.
 
 ## 3 Results
 
-All figures below are from one CI run, `.ci/run` on a fresh clone of commit 001ef8f on 2026-12-25 with an empty HOME (`make check`, which runs pytest and then `signoff run` on signoff/bgr_core.toml and signoff/prompt_rail.toml on 8 cores), unless another run is named. bgr_core is simulated from its drawn layout: extracted with wire resistance ("rc") in signoff/bgr_core.toml, and with capacitance only in every whole-circuit bench. vref_trim, error_amp, pass_device and fb_divider are simulated from their SPICE netlists with junction areas and estimated wire loads, and rail_ctrl from its synthesised gate netlist on the kit's cell netlists. signoff/bgr_core.toml ended SIGNOFF PASS and signoff/prompt_rail.toml SIGNOFF OPEN: 118 pytest cases passed, every locked and project row was met but the four load-step rows with 100 ns edges, which stand in signoff/pending with their figures, and all five planted faults were caught. The two stretch rows were missed. They gate nothing and stand in signoff/pending with their best figures. The rows step_fast_recovery and step_fast_release were added after that run, from figures that its step_fast bench printed, and the first of them is missed and listed too. doc/datasheet.md gives the same figures with the curves, the noise contributors and the trim procedure.
+All figures below are from one CI run, `.ci/run` on a fresh clone of commit ee16d3b on 2026-12-26 with an empty HOME (`make check`, which runs pytest and then `signoff run` on signoff/bgr_core.toml, signoff/crossings.toml and signoff/prompt_rail.toml on 8 cores), unless another run is named. bgr_core is simulated from its drawn layout: extracted with wire resistance ("rc") in signoff/bgr_core.toml, and with capacitance only in every whole-circuit bench. vref_trim, error_amp, pass_device and fb_divider are simulated from their SPICE netlists with junction areas and estimated wire loads, and rail_ctrl from its synthesised gate netlist on the kit's cell netlists. signoff/bgr_core.toml and signoff/crossings.toml ended SIGNOFF PASS and signoff/prompt_rail.toml SIGNOFF OPEN: 119 pytest cases passed, every locked and project row was met but the two dips with 100 ns edges and the time back within 2% after a rising 100 ns edge, which stand in signoff/pending with their figures, and all five planted faults were caught. The two stretch rows were missed. They gate nothing and stand in signoff/pending with their best figures. The run took longer than the 30 minutes that CI aims at (section 3.5). doc/datasheet.md gives the same figures with the curves, the noise contributors and the trim procedure.
 
 ### 3.1 Rows
 
-The table gives every row at its limit. Typical is the tt corner at -20 and 85 C (or 27 C where the row has no temperature points). Worst is the worst of tt, ss, ff and the project corner ff_rc_high (fast transistors with slow resistors and capacitors at 1.62 V) at both temperature ends, or of 20 mismatch seeds where the row names them. "extracted" is bgr_core from its layout with the other blocks as schematics, "extracted rc" is bgr_core alone with wire resistance, and "model" is the Python model.
+The table gives every row at its limit. Typical is the tt corner at -20 and 85 C (or 27 C where the row has no temperature points), and for rows run at both supply ends the lower of the two. Worst is the worst of tt, ss, ff and the project corner ff_rc_high (fast transistors with slow resistors and capacitors at 1.62 V) at both temperature ends, or of the 10 or 20 mismatch seeds that the row names. "extracted" is bgr_core from its layout with the other blocks as schematics, "extracted rc" is bgr_core alone with wire resistance, and "model" is the Python model.
 
 | Row | Limit | Typical | Worst | Where | Source |
 |---|---|---|---|---|---|
-| VOUT from EN, code 16, 1 mA, typical corner | 1.146 to 1.254 V | 1.207 V | | tt, 27 C | extracted |
-| VOUT from EN, code 16, 1 mA, every corner | 1.146 to 1.254 V | 1.205 / 1.205 V | 1.202 V | ff_rc_high, 85 C | extracted |
-| VOUT after trim, lowest over -20 to 85 C and 1.62 to 1.98 V | at least 1.176 V | 1.195 V | 1.190 V | ff | extracted |
-| VOUT after trim, highest | at most 1.224 V | 1.201 V | 1.201 V | ss | extracted |
-| VOUT after trim, lowest, 20 seeds at tt | at least 1.176 V | | 1.192 V | seed 16 | extracted |
-| VOUT after trim, highest, 20 seeds at tt | at most 1.224 V | | 1.204 V | seed 2 | extracted |
-| Load regulation, 0.1 to 10 mA at 1.62 V | at most 15 mV | 0.39 / 0.73 mV | 1.35 mV | ff, 85 C | extracted |
-| Undershoot, 1 to 10 mA in 1 us | at most 200 mV | 40.3 / 53.9 mV | 68.0 mV | ss, 85 C | extracted |
-| Overshoot, 10 to 1 mA in 1 us (project) | at most 200 mV | 91.3 / 117.2 mV | 123.7 mV | ff_rc_high, 85 C | extracted |
-| Dip, 0 or 0.1 to 10 mA in 1 us (project) | at most 200 mV | 80.0 / 119.2 mV | 146.3 mV | ss, 85 C | extracted |
-| Rise, 10 to 0 or 0.1 mA in 1 us (project) | at most 200 mV | 164.4 / 155.6 mV | 167.8 mV | ff_rc_high, 85 C | extracted |
-| Back within 2% after a rising 1 us edge from light load (project) | at most 2 us | 0.63 / 0.99 us | 1.48 us | ss, 85 C | extracted |
-| Back within 2% after a falling 1 us edge to light load (project) | at most 10 us | 2.84 / 2.47 us | 3.31 us | ss, 85 C | extracted |
-| Dip, 0.1 to 10 mA in 100 ns (project) | at most 200 mV | 145.8 / 242.7 mV | 316.6 mV | ss, 85 C | extracted, missed |
-| Rise, 10 to 0.1 mA in 100 ns (project) | at most 200 mV | 312.0 / 446.9 mV | 446.9 mV | tt, 85 C | extracted, missed |
-| Dip, 0 to 10 mA in 100 ns (project) | at most 200 mV | 208.9 / 326.2 mV | 449.4 mV | ss, 85 C | extracted, missed |
-| Rise, 10 to 0 mA in 100 ns (project) | at most 200 mV | 327.4 / 462.6 mV | 462.6 mV | tt, 85 C | extracted, missed |
-| Back within 2% after a rising 100 ns edge from light load (project) | at most 2 us | 1.21 / 1.59 us | 2.09 us | ss, 85 C | extracted, missed |
-| Back within 2% after a falling 100 ns edge to light load (project) | at most 10 us | 6.24 / 7.67 us | 8.93 us | ss, 85 C | extracted |
-| Wake-up, EN to VOUT within 2%, 10 mA | at most 5 us | 2.65 / 2.85 us | 3.85 us | ss, 85 C | extracted |
-| Wake-up, stretch row | at most 2 us | 2.65 / 2.85 us | 3.85 us | ss, 85 C | extracted, missed |
-| Wake-up at 0 and 0.1 mA, last entry into 2% (project) | at most 5 us | 2.07 / 2.05 us | 2.92 us | ss, -20 C | extracted |
-| VOUT peak at wake-up, 0 and 0.1 mA (project) | at most 1.26 V | 1.205 / 1.205 V | 1.207 V | ff_rc_high, -20 C | extracted |
-| Re-wake after EN low for 50 ns, 200 ns and 1 us (project) | at most 5 us | 2.43 / 2.60 us | 3.40 us | ss, 85 C | extracted |
-| Phase margin, 0.1 mA, 200 pF | at least 45 deg | 62.2 / 58.1 deg | 55.9 deg | ff, 85 C | extracted |
-| Phase margin, 10 mA, 200 pF | at least 45 deg | 54.6 / 69.2 deg | 54.6 deg | tt, -20 C | extracted |
-| Phase margin, divider load only (project) | at least 45 deg | 66.6 / 61.3 deg | 57.9 deg | ss, 85 C | extracted |
-| Phase margin, 10 mA, 100 pF on the reference input (project) | at least 45 deg | 50.4 / 65.6 deg | 50.4 deg | tt, -20 C | extracted |
-| Phase margin, 10 mA, undershoot comparator held engaged (project) | at least 45 deg | 50.7 / 60.4 deg | 50.7 deg | tt, -20 C | extracted |
+| VOUT from EN, code 16, 1 mA, typical corner | 1.146 to 1.254 V | 1.204 V | | tt, 27 C | extracted |
+| VOUT from EN, code 16, 1 mA, every corner | 1.146 to 1.254 V | 1.199 / 1.206 V | 1.196 V | ff, -20 C | extracted |
+| VOUT after trim, lowest over -20 to 85 C and 1.62 to 1.98 V | at least 1.176 V | 1.196 V | 1.193 V | ff_rc_high | extracted |
+| VOUT after trim, highest | at most 1.224 V | 1.204 V | 1.204 V | tt | extracted |
+| VOUT after trim, lowest, 20 seeds at tt | at least 1.176 V | | 1.193 V | seed 4 at tt | extracted |
+| VOUT after trim, highest, 20 seeds at tt | at most 1.224 V | | 1.206 V | seed 6 at tt | extracted |
+| Load regulation, 0.1 to 10 mA at 1.62 V | at most 15 mV | 0.40 / 0.72 mV | 1.40 mV | ff, 85 C, 1.62 V | extracted |
+| Undershoot, 1 to 10 mA in 1 us | at most 200 mV | 49.6 / 64.0 mV | 77.5 mV | ss, 85 C | extracted |
+| Overshoot, 10 to 1 mA in 1 us (project) | at most 200 mV | 50.8 / 69.7 mV | 80.7 mV | ss, 85 C | extracted |
+| Dip, 0 or 0.1 to 10 mA in 1 us (project) | at most 200 mV | 110.9 / 139.7 mV | 152.6 mV | ss, 85 C | extracted |
+| Rise, 10 to 0 or 0.1 mA in 1 us (project) | at most 200 mV | 70.6 / 71.7 mV | 82.9 mV | ss, 85 C | extracted |
+| Dip, 0 to 10 mA in 1 us, 10 seeds at tt and at ss, -20 C (project) | at most 200 mV | | 165.3 mV | seed 5 at tt | extracted |
+| Rise, 10 to 0 mA in 1 us, 10 seeds at tt and at ss, -20 C (project) | at most 200 mV | | 100.0 mV | seed 4 at tt | extracted |
+| Lowest VOUT after a 1 us release to 0 or 0.1 mA, referred to 1.200 V (project) | at least 1.176 V | 1.1971 / 1.1960 V | 1.1947 V | ff, 85 C | extracted |
+| The same after a release to 0 mA, 10 seeds at ss, -20 C (project) | at least 1.176 V | | 1.1932 V | seed 6 at ss | extracted |
+| Back within 2% after a rising 1 us edge from light load (project) | at most 2 us | 0.79 / 1.13 us | 1.62 us | ff_rc_high, 85 C | extracted |
+| Back within 2% after a falling 1 us edge to light load (project) | at most 10 us | 1.27 / 2.62 us | 3.86 us | ff_rc_high, 85 C | extracted |
+| Dip, 0.1 to 10 mA in 100 ns (project) | at most 200 mV | 234.7 / 296.3 mV | 325.8 mV | ss, 85 C | extracted, missed |
+| Rise, 10 to 0.1 mA in 100 ns (project) | at most 200 mV | 130.6 / 158.9 mV | 188.5 mV | ss, 85 C | extracted |
+| Dip, 0 to 10 mA in 100 ns (project) | at most 200 mV | 348.4 / 400.9 mV | 475.9 mV | ss, 85 C | extracted, missed |
+| Rise, 10 to 0 mA in 100 ns (project) | at most 200 mV | 130.9 / 159.6 mV | 189.1 mV | ss, 85 C | extracted |
+| Lowest VOUT after a 100 ns release to 0 or 0.1 mA, referred to 1.200 V (project) | at least 1.176 V | 1.1972 / 1.1961 V | 1.1948 V | ff, 85 C | extracted |
+| Back within 2% after a rising 100 ns edge from light load (project) | at most 2 us | 1.38 / 1.74 us | 2.24 us | ff_rc_high, 85 C | extracted, missed |
+| Back within 2% after a falling 100 ns edge to light load (project) | at most 10 us | 1.76 / 3.23 us | 4.49 us | ff_rc_high, 85 C | extracted |
+| Wake-up, EN to VOUT within 2%, 10 mA | at most 5 us | 2.99 / 3.01 us | 4.04 us | ss, -20 C | extracted |
+| Wake-up, stretch row | at most 2 us | 2.99 / 3.01 us | 4.04 us | ss, -20 C | extracted, missed |
+| Wake-up at 0 and 0.1 mA, last entry into 2% (project) | at most 5 us | 2.23 / 1.95 us | 3.11 us | ss, -20 C | extracted |
+| VOUT peak at wake-up, 0 and 0.1 mA (project) | at most 1.26 V | 1.199 / 1.207 V | 1.209 V | ss, 85 C | extracted |
+| Re-wake after EN low for 50 ns, 200 ns and 1 us (project) | at most 5 us | 2.68 / 2.69 us | 3.55 us | ss, -20 C | extracted |
+| Phase margin, 0.1 mA, 200 pF | at least 45 deg | 61.8 / 59.3 deg | 56.8 deg | ff, 85 C | extracted |
+| Phase margin, 10 mA, 200 pF | at least 45 deg | 59.5 / 75.5 deg | 59.5 deg | tt, -20 C | extracted |
+| Phase margin, divider load only, both supply ends (project) | at least 45 deg | 55.6 / 60.5 deg | 46.8 deg | ff, -20 C, 1.62 V | extracted |
+| Phase margin, 10 mA, 100 pF on the reference input, both supply ends (project) | at least 45 deg | 51.8 / 67.7 deg | 50.8 deg | ss, -20 C, 1.98 V | extracted |
+| Phase margin, 10 mA, undershoot comparator held engaged, both supply ends (project) | at least 45 deg | 54.2 / 59.1 deg | 51.7 deg | ss, -20 C, 1.98 V | extracted |
+| Phase margin of the shunt's loop, 1 mA forced into VOUT, both supply ends (project) | at least 45 deg | 70.5 / 69.4 deg | 67.0 deg | ff, 85 C, 1.62 V | extracted |
+| Phase margin, divider load only, slow transistors with low passives, both temperature and supply ends (project, signoff/crossings.toml) | at least 45 deg | | 54.1 deg | ss_rc_low, -20 C, 1.62 V | extracted |
+| Phase margin, undershoot comparator held engaged, the same crossing (project) | at least 45 deg | | 59.1 deg | ss_rc_low, -20 C, 1.98 V | extracted |
+| Phase margin of the shunt's loop, the same crossing (project) | at least 45 deg | | 68.6 deg | ss_rc_low, 85 C, 1.62 V | extracted |
 | Phase margin of A1's loop | at least 45 deg | 60.5 / 66.3 deg | 58.8 deg | ss, -20 C | extracted |
 | Reference after a 1 ms VIN ramp, dead starts and a brown-out | 0.76 to 0.84 V | 0.7986 / 0.7990 V | 0.7930 V | ff_rc_high, 85 C | extracted |
-| Reference after the VIN ramp, 20 seeds at ss (project) | 0.76 to 0.84 V | | 0.7839 V | seed 19 | extracted |
+| Reference after the VIN ramp, 20 seeds at ss (project) | 0.76 to 0.84 V | | 0.7839 V | seed 19 at ss | extracted |
 | Reference settling from EN, within 1% (project) | at most 2 us | 0.88 to 1.37 us | 1.53 us | ff_rc_high, 85 C, 1.62 V | extracted |
-| Reference overshoot at wake-up (project) | at most 3% | 0.04 to 0.46% | 0.50% | ss, 85 C, 1.98 V | extracted |
-| Reference line, 1.62 to 1.98 V, 20 seeds at ss, 85 C (project) | -0.2 to 0.2% | | 0.123% | seed 17 | extracted |
-| Pass gate at 10 mA (project) | at least 0.18 V | 0.461 / 0.594 V | 0.196 V | ss, -20 C | extracted |
-| Quiescent current, no load | at most 120 uA | 103.1 uA | | tt, 27 C | extracted |
-| Power-down current, EN low | at most 2 uA | | 0.0117 uA | ff, 85 C | extracted |
-| VOUT with EN open after a VIN ramp (project) | at most 0.1 V | 0.03 / 0.3 uV | 2.4 uV | ff, 85 C | extracted |
-| EN level when open, during and after the ramp (project) | at most 0.1 V | 1.5 / 1.5 mV | 1.6 mV | ff_rc_high, 85 C | extracted |
-| Supply rejection at 10 kHz, worst of 0.1 and 10 mA, stretch row | at least 40 dB | 41.9 / 37.3 dB | 32.5 dB | ff_rc_high, 85 C | extracted, missed |
-| Output noise, 10 Hz to 10 MHz, 1 mA (project, from .noise) | at most 1 mV rms | 588 / 700 uV | 737 uV | ff, 85 C | extracted |
-| Model against transistors, largest VOUT difference over 32 codes | at most 4 mV | 0.80 / 0.62 mV | 0.82 mV | ss, -20 C | model and extracted |
+| Reference overshoot at wake-up (project) | at most 3% | 0.04 to 0.46 % | 0.50 % | ss, 85 C, 1.98 V | extracted |
+| Reference line, 1.62 to 1.98 V, 20 seeds at ss, 85 C (project) | -0.2 to 0.2% | | 0.123 % | seed 17 at ss | extracted |
+| Pass gate at 10 mA (project) | at least 0.18 V | 0.463 / 0.594 V | 0.197 V | ss, -20 C | extracted |
+| Quiescent current, no load | at most 120 uA | 104.4 uA | | tt, 27 C | extracted |
+| Power-down current, EN low | at most 2 uA | | 0.0084 uA | ff, 85 C | extracted |
+| VOUT with EN open after a VIN ramp (project) | at most 0.1 V | 0.03 / 0.30 uV | 2.39 uV | ff, 85 C | extracted |
+| EN level when open, during and after the ramp (project) | at most 0.1 V | 1.49 / 1.53 mV | 1.63 mV | ff_rc_high, 85 C | extracted |
+| Supply rejection at 10 kHz, worst of 0.1 and 10 mA, stretch row | at least 40 dB | 45.9 / 39.7 dB | 34.0 dB | ff_rc_high, 85 C | extracted, missed |
+| Output noise, 10 Hz to 10 MHz, 1 mA (project, from .noise) | at most 1 mV rms | 573 / 710 uV | 739 uV | ff, 85 C | extracted |
+| Model against transistors, largest VOUT difference over 32 codes | at most 4 mV | 0.79 / 0.60 mV | 0.82 mV | ss, -20 C | model and extracted |
 | Reference level at code 16, 27 C | 0.788 to 0.812 V | 0.7993 V | 0.7981 V | ff | extracted rc |
 | Reference span over -20 to 85 C at code 16 | at most 1.0% | 0.22% | 0.57% | ff | extracted rc |
 
 The logic rows were met in the same run: the decode testbench found 0 failures and the reset test 0 unknown outputs (RTL and gate netlist in Icarus), and the stock OpenROAD flow routed rail_ctrl with 0 violations and a worst slack of 8.69 ns (setup) and 8.46 ns (hold) over the slow and fast corners with a 5% derate against a 20 ns virtual clock.
 
-Several margins are thin: pass_gate_headroom (16 mV), pm_heavy_gate (5.4 deg), pm_engaged (5.7 deg) and step_light_over (32 mV).
+Several margins are thin: pm_noload (1.8 deg at ff, -20 C, 1.62 V), pass_gate_headroom (17 mV), step_fast_over and step_fast_zero_over (11 mV), pm_heavy_gate (5.8 deg) and pm_engaged (6.7 deg).
 
 The core measures 227 by 303 um (68,809 um2, the figure bgr_core.area_um2 of the same run).
 
@@ -117,7 +126,7 @@ Each fault is a patch in tests/faults/ that the sign-off applies to a copy of th
 | Fault | Slip | Caught by |
 |---|---|---|
 | mirror_half_miswired | one half of the output mirror leg wired to node_b_d in the layout script | lvs of bgr_core (signoff/bgr_core.toml) |
-| cc_units_dropped | the compensation capacitor left at two of its seven units | pm_noload, 32.4 deg at ss, 85 C |
+| cc_units_dropped | the compensation capacitor left at two of its eight units | pm_noload_crossing, 26.2 deg at ss_rc_low, -20 C, 1.62 V (signoff/crossings.toml) |
 | q2_loop_open | the met2 loop over the Q2 emitters left open, so Q2 is seven units | model_agreement, 43.8 mV at ff_rc_high, 85 C |
 | decode_ungated | the tap decode without its gating by en | logic_bench, 128 mismatches |
 | clock_period_us | the virtual clock's period written as 0.02 | logic_setup_slack, -2.30 ns |
@@ -128,17 +137,17 @@ The trim bench measures VOUT at 27 C, 1.8 V and 1 mA at code 16, searches the co
 
 | Case | Before trim | After trim | Code |
 |---|---|---|---|
-| tt | +0.56% | -0.04% | 14 |
-| ss | +0.58% | -0.02% | 14 |
-| ff | +0.47% | -0.13% | 14 |
-| ff_rc_high | +0.81% | -0.09% | 13 |
-| 20 seeds at tt, mean | +0.11% | -0.01% | 7 to 29 |
-| 20 seeds at tt, one sigma | 1.29% | 0.08% | |
-| 20 seeds at tt, worst | -3.68% (seed 6) | -0.14% (seed 15) | 29 and 15 |
+| tt | +0.34% | +0.04% | 15 |
+| ss | +0.59% | -0.01% | 14 |
+| ff | +0.11% | +0.11% | 16 |
+| ff_rc_high | +0.19% | -0.11% | 15 |
+| 20 seeds at tt, mean | -0.14% | +0.00% | 9 to 29 |
+| 20 seeds at tt, one sigma | 1.20% | 0.10% | |
+| 20 seeds at tt, worst | -3.67% (seed 6) | +0.15% (seed 1) | 29 and 17 |
 
-About +0.6% of the error before trim at the corners is the fast gate driver's undershoot comparator, which idles at its knee and lifts VOUT by about 7 mV (design failure notes, section 5). Seed 6 lies 0.62 points inside the trim's reach. Without it the 19 other seeds span -1.34% to +2.73% (one sigma 0.95%). The spread is wider than before the driver (0.85% one sigma without the worst seed in the CI run of 6dfcf8c), because the comparator's small copy and threshold devices add to the error amplifier's offset.
+The error before trim at the corners fell from +0.47 to +0.81% in the CI run of 001ef8f to +0.11 to +0.59%, because the enlarged undershoot comparator idles closer to its knee (0.06 uA in its rectifier at tt against 0.1 uA) and lifts out1 less. Seed 6 lies about 0.6 points inside the trim's reach. Without it the 19 other seeds span -1.72% to +2.07% (one sigma 0.89%, against 0.95% in the CI run of 001ef8f), so the four-times-larger comparator devices narrowed the spread a little.
 
-`make yield` was run once, on a clean clone of commit 6dfcf8c with seed 1 (6 min 33 s on two cores), before the fast gate driver, and was not run again on the driver. It runs the model bench at 27 C at tt, ss and ff, then draws 2,000 mismatch samples a corner through the model, trims each with the production routine at 27 C and 1.8 V, and sweeps it over -20 to 85 C in 5 C steps at VIN 1.62, 1.8 and 1.98 V. The table gives its figures, all from the model. No draw failed and none was out of the trim's reach.
+`make yield` was run once, on a clean clone of commit 6dfcf8c with seed 1 (6 min 33 s on two cores), before the fast gate driver, and was not run again on the driver or on the release path of section 3.7. It runs the model bench at 27 C at tt, ss and ff, then draws 2,000 mismatch samples a corner through the model, trims each with the production routine at 27 C and 1.8 V, and sweeps it over -20 to 85 C in 5 C steps at VIN 1.62, 1.8 and 1.98 V. The table gives its figures, all from the model. No draw failed and none was out of the trim's reach.
 
 | Corner | Parts in 1.2 V +/-2% after trim | Untrimmed mean | One sigma | Untrimmed range | Codes used | Out of reach | Worst after trim |
 |---|---|---|---|---|---|---|---|
@@ -158,13 +167,13 @@ The reference's line shift from 1.62 to 1.98 V (`signoff sim` of bgr_line withou
 
 ### 3.5 Run time
 
-The CI run of commit 001ef8f took 1,452 s of wall time on 8 cores (aim 30 minutes): 718 s for the rows of signoff/prompt_rail.toml and 629 s for its four faults. The step benches step_light and step_fast, new with the fast gate driver, run at every corner and both temperature ends. Before them, the CI run of commit 6dfcf8c took 1,194 s.
+The CI run of commit ee16d3b took 3,304 s of wall time on 8 cores, against the 30 minutes that CI aims at: 136 s for the rows of signoff/bgr_core.toml, 83 s for signoff/crossings.toml with its fault, 2,156 s for the rows of signoff/prompt_rail.toml and 888 s for its three faults. The three longest benches in build/signoff/prompt_rail/ by the summed time of their runs were trim (77 min over 24 runs, 238 s at most), model (54 min over 8 runs, 435 s at most) and step_fast (22 min over 8 runs). The trim bench and the fault q2_loop_open, which reruns the model bench at every corner, are made of operating points, and the shunt's 40 devices make each of them slower. On this machine, run side by side outside CI, the trim bench at tt took 122 s on the tree of commit 12acc45 and on the tree of commit ee16d3b (`signoff sim` of trim at tt without seeds), and the model bench at tt, -20 C took 398 s and 436 s, so the release path adds about a tenth to these two. The plan gives 48 s for the trim bench at ss on the machine of the earlier runs, where the CI run of commit 001ef8f took 1,452 s. The old tree's whole CI run was not repeated on this machine, so its time here is not measured. The gate clamp of section 3.7 had doubled the time of every operating point, and the first CI run of the tree with it (commit c019a3c) was stopped after 40 minutes before it reached the step benches.
 
 ### 3.6 Fast gate driver and load steps from light load
 
 A load step from 0 or 0.1 mA to 10 mA, or back, must move the pass gate by about 0.5 V. The error amplifier's second stage sinks a fixed 27 uA and drives the gate behind the Miller capacitor, so without a driver the gate moved at 0.4 to 0.9 V/us and a 0 to 10 mA step with 1 us edges dipped by up to 691 mV (review runs on a copy of commit 2eeb39d). The driver copies the current of the input pair's xm2 with two small mirrors and rectifies each copy against a fixed share of the tail. Once the pair is steered by an undershoot, the excess lifts the first stage's output and feeds the sink's bias, so the second stage pulls the gate down class-AB. Once it is steered by an overshoot, the excess pulls the first stage's output down and starves the sink, so the second stage's PMOS lifts the gate. Cc went from 30 to 35 pF with the driver (design failure notes, section 5).
 
-The driver adds 8.0 uA of quiescent current (103.1 uA at tt, 27 C, against 95.1 uA before it). Its undershoot comparator idles at its knee, which lifts VOUT by about 7 mV before trim, makes the threshold device the loop's largest noise source (datasheet, section 6) and widens the error amplifier's offset spread. The table gives the rows that the driver moves most, from the CI run of section 3 (bgr_core extracted, the other blocks as schematics), against the worst figure before the driver (the CI run of 6dfcf8c, or runs on a copy of commit 2eeb39d for the new rows).
+The driver adds 8.0 uA of quiescent current (103.1 uA at tt, 27 C, against 95.1 uA before it). Its undershoot comparator idles at its knee, which lifts VOUT by about 7 mV before trim, makes the threshold device the loop's largest noise source (datasheet, section 6) and widens the error amplifier's offset spread. The table gives the rows that the driver moves most, from the CI run of 001ef8f (bgr_core extracted, the other blocks as schematics), against the worst figure before the driver (the CI run of 6dfcf8c, or runs on a copy of commit 2eeb39d for the new rows).
 
 | Row | Worst before | Worst with the driver |
 |---|---|---|
@@ -180,20 +189,51 @@ The driver adds 8.0 uA of quiescent current (103.1 uA at tt, 27 C, against 95.1 
 | Output noise, 10 Hz to 10 MHz | 674 uV | 737 uV (ff, 85 C) |
 | Supply rejection at 10 kHz (stretch row) | 35.0 dB | 32.5 dB (ff_rc_high, 85 C) |
 
-The four step rows with 100 ns edges and the time back within 2% after a rising 100 ns edge are missed and stand in signoff/pending with their figures. doc/failures.md (section 5) records the three driver topologies tried, the stretch-row attempts made with the driver, and a sweep of standard and low-Vt pass devices, after which the 360 um hvt device was kept.
+In that run the four step rows with 100 ns edges and the time back within 2% after a rising 100 ns edge were missed. Section 3.7 gives what the release path changed. doc/failures.md (section 5) records the three driver topologies tried, the stretch-row attempts made with the driver, and a sweep of standard and low-Vt pass devices, after which the 360 um hvt device was kept.
 
-The benches that the driver touches were run at the crossings outside CI on the circuits of commit 001ef8f, bgr_core extracted (`signoff sim` of top, loop, step, step_light, step_fast, wake, wake_light, rewake, load and psrr): slow transistors with low resistors and capacitors at both temperature ends at 1.62 and 1.98 V, ff at 85 C and 1.62 V, ss at both temperature ends at 1.62 and 1.98 V, and ff_rc_high at both temperature ends at 1.98 V. Every locked and project row met in CI was met there but one. pm_engaged read 43.9 deg with fast transistors and high passives at -20 C and 1.98 V, and stands in signoff/pending with four attempts (design failure notes, section 5). The thinnest of the rest were pm_noload at 45.9 deg and the 1 us dip at 176.3 mV (slow transistors with low passives, 85 C, 1.62 V), pm_heavy_gate at 45.5 deg (ss, -20 C, 1.98 V) and wake-up at 3.85 us (ss, 85 C, 1.62 V). Of the rows with 100 ns edges, both rises were missed at every crossing (up to 470.3 mV to 0 mA at ss, 85 C, 1.98 V), and the dips were missed at most points, up to 616.8 mV from 0 mA with slow transistors and low passives at 85 C and 1.62 V, and met at a few, down to 129.0 mV from 0.1 mA with fast transistors and high passives at -20 C and 1.98 V. Supply rejection fell to 30.8 dB at ff, 85 C, 1.62 V.
+The benches that the driver touches were run at the crossings outside CI on the circuits of commit 001ef8f, bgr_core extracted (`signoff sim` of top, loop, step, step_light, step_fast, wake, wake_light, rewake, load and psrr): slow transistors with low resistors and capacitors at both temperature ends at 1.62 and 1.98 V, ff at 85 C and 1.62 V, ss at both temperature ends at 1.62 and 1.98 V, and ff_rc_high at both temperature ends at 1.98 V. Every locked and project row met in CI was met there but one. pm_engaged read 43.9 deg with fast transistors and high passives at -20 C and 1.98 V, with four attempts recorded (design failure notes, section 5), and was mended with the release path (section 3.7). The thinnest of the rest were pm_noload at 45.9 deg and the 1 us dip at 176.3 mV (slow transistors with low passives, 85 C, 1.62 V), pm_heavy_gate at 45.5 deg (ss, -20 C, 1.98 V) and wake-up at 3.85 us (ss, 85 C, 1.62 V). Of the rows with 100 ns edges, both rises were missed at every crossing (up to 470.3 mV to 0 mA at ss, 85 C, 1.98 V), and the dips were missed at most points, up to 616.8 mV from 0 mA with slow transistors and low passives at 85 C and 1.62 V, and met at a few, down to 129.0 mV from 0.1 mA with fast transistors and high passives at -20 C and 1.98 V. Supply rejection fell to 30.8 dB at ff, 85 C, 1.62 V.
+
+### 3.7 Release path and the shunt on VOUT
+
+After a release to light load the driver of section 3.6 left three faults: its overshoot comparator's copy and threshold were small enough that mismatch moved its trip point (204.4 mV over at seed 1, ss, -20 C), the starved sink let the pass gate park near VIN so that VOUT dipped out of its band once it had come back (1.108 V at that seed, 1.014 V after a 100 ns release), and a 100 ns release lifted VOUT to 1.67 V because the macro could not sink current. The copies and thresholds are now four times their area at the same ratios, and the overshoot comparator trips once its copy's current has fallen by 13%. A shunt on VOUT, an NMOS 1:100 mirror driven class-AB from its own NMOS-LVT pair on fb and vref (four units against nine, so it trips 3 to 4% over the level), sinks up to about 5 mA once VOUT is above the band and is off at rest, at power-down and through a normal wake-up. Holding VOUT near 4% over its level after a release, it also lets the loop take the pass gate back to its no-load level before VOUT comes back. The enlarged copies load the mirror gate, so Rz went from 17 to 15 kohm and Cc from 35 to 40 pF, which keeps the zero in place and lowers the 10 mA crossover. The larger Cc slows the pass gate's fall at wake-up, and wake-up at 10 mA is now 4.04 us at worst (ss, -20 C) against the 5 us of the specification. A gate clamp on a replica of the pass device was built and removed, because with the shunt it moved no row and it doubled the time of every operating point in the trim and model benches (design failure notes, section 7).
+
+The quiescent current is 104.4 uA at tt, 27 C (103.1 uA in the CI run of 001ef8f), of which the shunt takes about 3.6 uA. The table gives the rows that the release path moves most, from the CI run of section 3, against the CI run of 001ef8f, or the review runs for the rows that are new.
+
+| Row | Worst before | Worst now |
+|---|---|---|
+| Rise, 10 to 0 mA in 1 us, 10 seeds at tt and at ss, -20 C | 197.2 mV (seed 1 at ss) | 100.0 mV (seed 4 at tt) |
+| Lowest VOUT after a 1 us release, 10 seeds at ss, -20 C | 1.127 V (seed 1) | 1.193 V (seed 6 at ss) |
+| Lowest VOUT after a 1 us release, every corner | 1.149 V (tt, -20 C) | 1.195 V (ff, 85 C) |
+| Lowest VOUT after a 100 ns release, every corner | 1.014 V (tt, -20 C) | 1.195 V (ff, 85 C) |
+| Rise, 10 to 0 mA in 100 ns | 462.6 mV (tt, 85 C), missed | 189.1 mV (ss, 85 C) |
+| Rise, 10 to 0.1 mA in 100 ns | 446.9 mV (tt, 85 C), missed | 188.5 mV (ss, 85 C) |
+| Rise, 10 to 0 or 0.1 mA in 1 us | 167.8 mV (ff_rc_high, 85 C) | 82.9 mV (ss, 85 C) |
+| Back within 2% after a falling 1 us edge | 3.31 us (ss, 85 C) | 3.86 us (ff_rc_high, 85 C) |
+| Back within 2% after a falling 100 ns edge | 8.93 us (ss, 85 C) | 4.49 us (ff_rc_high, 85 C) |
+| Dip, 0 to 10 mA in 100 ns | 449.4 mV (ss, 85 C), missed | 475.9 mV (ss, 85 C), missed |
+| Dip, 0.1 to 10 mA in 100 ns | 316.6 mV (ss, 85 C), missed | 325.8 mV (ss, 85 C), missed |
+| Back within 2% after a rising 100 ns edge | 2.09 us (ss, 85 C), missed | 2.24 us (ff_rc_high, 85 C), missed |
+| Phase margin, undershoot comparator engaged, both supply ends | 43.9 deg (ff_rc_high, -20 C, 1.98 V, a crossing run) | 51.7 deg (ss, -20 C, 1.98 V) |
+| Phase margin, divider load only, slow transistors and low passives | 45.9 deg (85 C, 1.62 V, a crossing run) | 54.1 deg (ss_rc_low, -20 C, 1.62 V) |
+| Wake-up at 10 mA | 3.85 us (ss, 85 C) | 4.04 us (ss, -20 C) |
+| Supply rejection at 10 kHz (stretch row) | 32.5 dB (ff_rc_high, 85 C) | 34.0 dB (ff_rc_high, 85 C) |
+
+The fb input of the shunt's pair loads the error amplifier's input, and Cc is larger, so the dips with 100 ns edges grew and the time back within 2% after a rising 100 ns edge with them. Those three rows stay in signoff/pending with their figures. The 1 us releases take longer to re-enter the 2% band, because the shunt holds VOUT at 3 to 5% over its level until the pass gate has turned off. The shunt's own loop, with 1 mA forced into VOUT at no load, has at least 67.0 deg of phase margin (ff, 85 C, 1.62 V).
+
+![Release from 10 to 0 mA](doc/plots/release.png)
+
+The plot is drawn by scripts/plot_datasheet.py from the tt waveforms of the step_light and step_fast benches of the same CI run (-20 and 85 C, bgr_core extracted). Within 100 ns of a 100 ns release the shunt takes VOUT from its peak back to about 1.25 V and holds it there while the pass gate rises to its no-load level, at about 0.3 V/us, and VOUT returns to its level 3 to 4 us after the release.
 
 ## 4 Use
 
-The commands below do all the set-up on a fresh machine with the kit and the tools installed.
+The commands below do all the set-up on a fresh machine with the kit and the tools installed. `make deps`, which every target below runs first, creates a virtual environment in build/venv/ from the python3 on PATH and installs numpy, scipy, matplotlib and pytest into it, because a distribution's own python3 is marked externally managed and refuses pip. Its bin folder leads PATH in every recipe, so the benches and their post commands find the same python3. Debian's python3-venv package must be installed, as .ci/run does. On a fresh clone of commit ee16d3b, `make sim` ran to its end (exit 0) with only PDK_ROOT, PDK, PYTHON_EXE, FLOW_HOME, an empty HOME and PATH=/usr/local/bin:/usr/bin:/bin set, where python3 is the distribution's /usr/bin/python3 (3.13), whose pip stops with "error: externally-managed-environment".
 
 | Command | What it does |
 |---|---|
 | `make sim` | synthesises rail_ctrl, draws bgr_core, runs the whole regulator at the typical corner (benches top and wake), prints their figures and writes build/plots/wake_tt.png (VOUT and EN at wake-up) |
 | `make plots` | runs the trim, wake, step, step_light, step_fast, loop and psrr benches at the typical corner, two at a time, each into its own folder under build/plots_runs/, then draws the datasheet curves into build/plots/ with scripts/plot_datasheet.py; each PNG gets a caption file naming its bench, corner, temperatures, commit and netlists, and `MODEL_CODES=FILE` adds the trim-code plot |
 | `make yield` | runs the model bench at tt, ss and ff (27 C), two at a time, each into its own folder under build/yield_runs/, then the trim-yield sweep of prompt_rail/trim_yield.py on the three parameter files: 2,000 mismatch draws a corner from a fixed seed, each trimmed by the production routine at 27 C and 1.8 V and swept over -20 to 85 C and VIN 1.62 to 1.98 V. The figures go to build/yield_runs/figures.txt and the commit to commit.txt. It is not part of `make check` |
-| `make check` | what CI runs: installs numpy, scipy, matplotlib and pytest, synthesises rail_ctrl, runs pytest, prints signoff/pending and runs `signoff run` on each configuration in signoff/ |
+| `make check` | what CI runs: makes the environment, synthesises rail_ctrl, runs pytest, prints signoff/pending and runs `signoff run` on each configuration in signoff/ |
 
 Other targets are `make netlist` (the gate and SPICE netlists of rail_ctrl in build/rail_ctrl/), `make layout` (the GDS of bgr_core in build/layout/ and its plot in doc/plots/), `make logic` (the decode testbench and reset test of rail_ctrl in Icarus), `make flow` (rail_ctrl through the stock OpenROAD flow), `make test` and `make signoff`.
 
@@ -201,12 +241,13 @@ Other targets are `make netlist` (the gate and SPICE netlists of rail_ctrl in bu
 
 The project needs the `signoff` command, which judges every bench against the specification's rows at the typical, slow and fast corners, both temperature ends and over fixed mismatch seeds. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds each row not yet met with its best figure and each part of the specification not yet built.
 
-Two configurations are signed off.
+Three configurations are signed off.
 
 | Configuration | Kind | Content |
 |---|---|---|
 | signoff/bgr_core.toml | analog | the drawn core: Magic DRC, netgen LVS, extraction with wire resistance, and the locked rows bgr_level and bgr_slope on bench bgr_dc |
 | signoff/prompt_rail.toml | models | the whole regulator, with bgr_core from its layout: every locked row of the specification, the model's agreement, the logic's testbench, reset test and flow, the project corner ff_rc_high and the project rows of section 3.1 |
+| signoff/crossings.toml | models | the loop bench alone at the project corner ss_rc_low (slow transistors with low resistors and capacitors), rows pm_noload_crossing, pm_engaged_crossing and pm_shunt_crossing, and the fault cc_units_dropped |
 
 Each configuration includes the project's copy of its locked limits (signoff/NAME.limits.toml) and carries planted faults, patches in tests/faults/ that the run applies to a copy (section 3.2).
 

@@ -2,9 +2,9 @@
 
 Prompt-rail is a capless low-dropout regulator hard macro for SKY130. It supplies a trimmed 1.2 V at up to 10 mA from a 1.62 to 1.98 V input to the clock-recovery domain of an optical-link transceiver, and it is awake within 5 us of EN, so the domain can be power-gated between bursts. The output needs no external capacitor: the domain's own 200 pF of MIM decoupling is its load capacitance.
 
-The reference is a current-mode (Banba) bandgap with a 1:8 pair of pnp_05v5 units, drawn 3 by 3 around Q1. Its output resistor carries a 5-bit level trim in 0.3% steps, and the production trim routine that sets the code ships with the macro. A two-stage Miller error amplifier drives a PMOS pass device through a resistive divider with a gain of 1.5, and a fast gate driver in the amplifier holds VOUT through load steps from and to light load with 1 us edges. Quiescent current is 103 uA at tt, 27 C, and with EN low the macro draws 11.7 nA at most (ff, 85 C), both from the CI run named below with the core extracted.
+The reference is a current-mode (Banba) bandgap with a 1:8 pair of pnp_05v5 units, drawn 3 by 3 around Q1. Its output resistor carries a 5-bit level trim in 0.3% steps, and the production trim routine that sets the code ships with the macro. A two-stage Miller error amplifier drives a PMOS pass device through a resistive divider with a gain of 1.5, and a fast gate driver in the amplifier holds VOUT through load steps from and to light load with 1 us edges. A shunt in the amplifier sinks the excess once VOUT is 3 to 4% over its level, so a release from 10 mA with a 100 ns edge stays within 200 mV. Quiescent current is 104.4 uA at tt, 27 C, and with EN low the macro draws 8.4 nA at most (ff, 85 C), both from the CI run named below with the core extracted.
 
-All figures below come from the CI run of commit 001ef8f (`.ci/run` on a fresh clone on 2026-12-25 with an empty HOME, on 8 cores), unless another run is named. In that run the bandgap core is simulated from its drawn layout (extracted with capacitance in every whole-circuit bench, and with wire resistance for its level and slope), the other analog blocks from their SPICE netlists with junction areas and estimated wire loads, and the control logic from its synthesised gate netlist on the kit's cell netlists. Figures of the Python model say so.
+All figures below come from the CI run of commit ee16d3b (`.ci/run` on a fresh clone on 2026-12-26 with an empty HOME, on 8 cores), unless another run is named. In that run the bandgap core is simulated from its drawn layout (extracted with capacitance in every whole-circuit bench, and with wire resistance for its level and slope), the other analog blocks from their SPICE netlists with junction areas and estimated wire loads, and the control logic from its synthesised gate netlist on the kit's cell netlists. Figures of the Python model say so.
 
 ## 1 Block diagram
 
@@ -62,55 +62,65 @@ The macro is specified over the conditions below.
 The table gives each row of the specification and of the project at its limit. Typical is the tt corner at -20 and 85 C (or 27 C where the row has no temperature points). Worst is the worst of tt, ss, ff and the project corner ff_rc_high (fast transistors with slow resistors and capacitors at 1.62 V) at both temperature ends, or of 20 mismatch seeds where the row names them. The source column says which views were simulated: "extracted" is bgr_core from its layout with the other blocks as schematics, "extracted rc" is bgr_core alone with wire resistance.
 
 | Row | Limit | Typical | Worst | Where | Source |
-| VOUT from EN, code 16, 1 mA, typical corner | 1.146 to 1.254 V | 1.207 V | | tt, 27 C | extracted |
-| VOUT from EN, code 16, 1 mA, every corner | 1.146 to 1.254 V | 1.205 / 1.205 V | 1.202 V | ff_rc_high, 85 C | extracted |
-| VOUT after trim, lowest over -20 to 85 C and 1.62 to 1.98 V | at least 1.176 V | 1.195 V | 1.190 V | ff | extracted |
-| VOUT after trim, highest | at most 1.224 V | 1.201 V | 1.201 V | ss | extracted |
-| VOUT after trim, lowest, 20 seeds at tt | at least 1.176 V | | 1.192 V | seed 16 | extracted |
-| VOUT after trim, highest, 20 seeds at tt | at most 1.224 V | | 1.204 V | seed 2 | extracted |
-| Load regulation, 0.1 to 10 mA at 1.62 V | at most 15 mV | 0.39 / 0.73 mV | 1.35 mV | ff, 85 C | extracted |
-| Undershoot, 1 to 10 mA in 1 us | at most 200 mV | 40.3 / 53.9 mV | 68.0 mV | ss, 85 C | extracted |
-| Overshoot, 10 to 1 mA in 1 us (project) | at most 200 mV | 91.3 / 117.2 mV | 123.7 mV | ff_rc_high, 85 C | extracted |
-| Dip, 0 or 0.1 to 10 mA in 1 us (project) | at most 200 mV | 80.0 / 119.2 mV | 146.3 mV | ss, 85 C | extracted |
-| Rise, 10 to 0 or 0.1 mA in 1 us (project) | at most 200 mV | 164.4 / 155.6 mV | 167.8 mV | ff_rc_high, 85 C | extracted |
-| Back within 2% after a rising 1 us edge from light load (project) | at most 2 us | 0.63 / 0.99 us | 1.48 us | ss, 85 C | extracted |
-| Back within 2% after a falling 1 us edge to light load (project) | at most 10 us | 2.84 / 2.47 us | 3.31 us | ss, 85 C | extracted |
-| Dip, 0.1 to 10 mA in 100 ns (project) | at most 200 mV | 145.8 / 242.7 mV | 316.6 mV | ss, 85 C | extracted, missed |
-| Rise, 10 to 0.1 mA in 100 ns (project) | at most 200 mV | 312.0 / 446.9 mV | 446.9 mV | tt, 85 C | extracted, missed |
-| Dip, 0 to 10 mA in 100 ns (project) | at most 200 mV | 208.9 / 326.2 mV | 449.4 mV | ss, 85 C | extracted, missed |
-| Rise, 10 to 0 mA in 100 ns (project) | at most 200 mV | 327.4 / 462.6 mV | 462.6 mV | tt, 85 C | extracted, missed |
-| Back within 2% after a rising 100 ns edge from light load (project) | at most 2 us | 1.21 / 1.59 us | 2.09 us | ss, 85 C | extracted, missed |
-| Back within 2% after a falling 100 ns edge to light load (project) | at most 10 us | 6.24 / 7.67 us | 8.93 us | ss, 85 C | extracted |
-| Wake-up, EN to VOUT within 2%, 10 mA | at most 5 us | 2.65 / 2.85 us | 3.85 us | ss, 85 C | extracted |
-| Wake-up, stretch row | at most 2 us | 2.65 / 2.85 us | 3.85 us | ss, 85 C | extracted, missed |
-| Wake-up at 0 and 0.1 mA, last entry into 2% (project) | at most 5 us | 2.07 / 2.05 us | 2.92 us | ss, -20 C | extracted |
-| VOUT peak at wake-up, 0 and 0.1 mA (project) | at most 1.26 V | 1.205 / 1.205 V | 1.207 V | ff_rc_high, -20 C | extracted |
-| Re-wake after EN low for 50 ns, 200 ns and 1 us (project) | at most 5 us | 2.43 / 2.60 us | 3.40 us | ss, 85 C | extracted |
-| Phase margin, 0.1 mA, 200 pF | at least 45 deg | 62.2 / 58.1 deg | 55.9 deg | ff, 85 C | extracted |
-| Phase margin, 10 mA, 200 pF | at least 45 deg | 54.6 / 69.2 deg | 54.6 deg | tt, -20 C | extracted |
-| Phase margin, divider load only (project) | at least 45 deg | 66.6 / 61.3 deg | 57.9 deg | ss, 85 C | extracted |
-| Phase margin, 10 mA, 100 pF on the reference input (project) | at least 45 deg | 50.4 / 65.6 deg | 50.4 deg | tt, -20 C | extracted |
-| Phase margin, 10 mA, undershoot comparator held engaged (project) | at least 45 deg | 50.7 / 60.4 deg | 50.7 deg | tt, -20 C | extracted |
+|---|---|---|---|---|---|
+| VOUT from EN, code 16, 1 mA, typical corner | 1.146 to 1.254 V | 1.204 V | | tt, 27 C | extracted |
+| VOUT from EN, code 16, 1 mA, every corner | 1.146 to 1.254 V | 1.199 / 1.206 V | 1.196 V | ff, -20 C | extracted |
+| VOUT after trim, lowest over -20 to 85 C and 1.62 to 1.98 V | at least 1.176 V | 1.196 V | 1.193 V | ff_rc_high | extracted |
+| VOUT after trim, highest | at most 1.224 V | 1.204 V | 1.204 V | tt | extracted |
+| VOUT after trim, lowest, 20 seeds at tt | at least 1.176 V | | 1.193 V | seed 4 at tt | extracted |
+| VOUT after trim, highest, 20 seeds at tt | at most 1.224 V | | 1.206 V | seed 6 at tt | extracted |
+| Load regulation, 0.1 to 10 mA at 1.62 V | at most 15 mV | 0.40 / 0.72 mV | 1.40 mV | ff, 85 C, 1.62 V | extracted |
+| Undershoot, 1 to 10 mA in 1 us | at most 200 mV | 49.6 / 64.0 mV | 77.5 mV | ss, 85 C | extracted |
+| Overshoot, 10 to 1 mA in 1 us (project) | at most 200 mV | 50.8 / 69.7 mV | 80.7 mV | ss, 85 C | extracted |
+| Dip, 0 or 0.1 to 10 mA in 1 us (project) | at most 200 mV | 110.9 / 139.7 mV | 152.6 mV | ss, 85 C | extracted |
+| Rise, 10 to 0 or 0.1 mA in 1 us (project) | at most 200 mV | 70.6 / 71.7 mV | 82.9 mV | ss, 85 C | extracted |
+| Dip, 0 to 10 mA in 1 us, 10 seeds at tt and at ss, -20 C (project) | at most 200 mV | | 165.3 mV | seed 5 at tt | extracted |
+| Rise, 10 to 0 mA in 1 us, 10 seeds at tt and at ss, -20 C (project) | at most 200 mV | | 100.0 mV | seed 4 at tt | extracted |
+| Lowest VOUT after a 1 us release to 0 or 0.1 mA, referred to 1.200 V (project) | at least 1.176 V | 1.1971 / 1.1960 V | 1.1947 V | ff, 85 C | extracted |
+| The same after a release to 0 mA, 10 seeds at ss, -20 C (project) | at least 1.176 V | | 1.1932 V | seed 6 at ss | extracted |
+| Back within 2% after a rising 1 us edge from light load (project) | at most 2 us | 0.79 / 1.13 us | 1.62 us | ff_rc_high, 85 C | extracted |
+| Back within 2% after a falling 1 us edge to light load (project) | at most 10 us | 1.27 / 2.62 us | 3.86 us | ff_rc_high, 85 C | extracted |
+| Dip, 0.1 to 10 mA in 100 ns (project) | at most 200 mV | 234.7 / 296.3 mV | 325.8 mV | ss, 85 C | extracted, missed |
+| Rise, 10 to 0.1 mA in 100 ns (project) | at most 200 mV | 130.6 / 158.9 mV | 188.5 mV | ss, 85 C | extracted |
+| Dip, 0 to 10 mA in 100 ns (project) | at most 200 mV | 348.4 / 400.9 mV | 475.9 mV | ss, 85 C | extracted, missed |
+| Rise, 10 to 0 mA in 100 ns (project) | at most 200 mV | 130.9 / 159.6 mV | 189.1 mV | ss, 85 C | extracted |
+| Lowest VOUT after a 100 ns release to 0 or 0.1 mA, referred to 1.200 V (project) | at least 1.176 V | 1.1972 / 1.1961 V | 1.1948 V | ff, 85 C | extracted |
+| Back within 2% after a rising 100 ns edge from light load (project) | at most 2 us | 1.38 / 1.74 us | 2.24 us | ff_rc_high, 85 C | extracted, missed |
+| Back within 2% after a falling 100 ns edge to light load (project) | at most 10 us | 1.76 / 3.23 us | 4.49 us | ff_rc_high, 85 C | extracted |
+| Wake-up, EN to VOUT within 2%, 10 mA | at most 5 us | 2.99 / 3.01 us | 4.04 us | ss, -20 C | extracted |
+| Wake-up, stretch row | at most 2 us | 2.99 / 3.01 us | 4.04 us | ss, -20 C | extracted, missed |
+| Wake-up at 0 and 0.1 mA, last entry into 2% (project) | at most 5 us | 2.23 / 1.95 us | 3.11 us | ss, -20 C | extracted |
+| VOUT peak at wake-up, 0 and 0.1 mA (project) | at most 1.26 V | 1.199 / 1.207 V | 1.209 V | ss, 85 C | extracted |
+| Re-wake after EN low for 50 ns, 200 ns and 1 us (project) | at most 5 us | 2.68 / 2.69 us | 3.55 us | ss, -20 C | extracted |
+| Phase margin, 0.1 mA, 200 pF | at least 45 deg | 61.8 / 59.3 deg | 56.8 deg | ff, 85 C | extracted |
+| Phase margin, 10 mA, 200 pF | at least 45 deg | 59.5 / 75.5 deg | 59.5 deg | tt, -20 C | extracted |
+| Phase margin, divider load only, both supply ends (project) | at least 45 deg | 55.6 / 60.5 deg | 46.8 deg | ff, -20 C, 1.62 V | extracted |
+| Phase margin, 10 mA, 100 pF on the reference input, both supply ends (project) | at least 45 deg | 51.8 / 67.7 deg | 50.8 deg | ss, -20 C, 1.98 V | extracted |
+| Phase margin, 10 mA, undershoot comparator held engaged, both supply ends (project) | at least 45 deg | 54.2 / 59.1 deg | 51.7 deg | ss, -20 C, 1.98 V | extracted |
+| Phase margin of the shunt's loop, 1 mA forced into VOUT, both supply ends (project) | at least 45 deg | 70.5 / 69.4 deg | 67.0 deg | ff, 85 C, 1.62 V | extracted |
+| Phase margin, divider load only, slow transistors with low passives, both temperature and supply ends (project, signoff/crossings.toml) | at least 45 deg | | 54.1 deg | ss_rc_low, -20 C, 1.62 V | extracted |
+| Phase margin, undershoot comparator held engaged, the same crossing (project) | at least 45 deg | | 59.1 deg | ss_rc_low, -20 C, 1.98 V | extracted |
+| Phase margin of the shunt's loop, the same crossing (project) | at least 45 deg | | 68.6 deg | ss_rc_low, 85 C, 1.62 V | extracted |
 | Phase margin of A1's loop | at least 45 deg | 60.5 / 66.3 deg | 58.8 deg | ss, -20 C | extracted |
 | Reference after a 1 ms VIN ramp, dead starts and a brown-out | 0.76 to 0.84 V | 0.7986 / 0.7990 V | 0.7930 V | ff_rc_high, 85 C | extracted |
-| Reference after the VIN ramp, 20 seeds at ss (project) | 0.76 to 0.84 V | | 0.7839 V | seed 19 | extracted |
+| Reference after the VIN ramp, 20 seeds at ss (project) | 0.76 to 0.84 V | | 0.7839 V | seed 19 at ss | extracted |
 | Reference settling from EN, within 1% (project) | at most 2 us | 0.88 to 1.37 us | 1.53 us | ff_rc_high, 85 C, 1.62 V | extracted |
-| Reference overshoot at wake-up (project) | at most 3% | 0.04 to 0.46% | 0.50% | ss, 85 C, 1.98 V | extracted |
-| Reference line, 1.62 to 1.98 V, 20 seeds at ss, 85 C (project) | -0.2 to 0.2% | | 0.123% | seed 17 | extracted |
-| Pass gate at 10 mA (project) | at least 0.18 V | 0.461 / 0.594 V | 0.196 V | ss, -20 C | extracted |
-| Quiescent current, no load | at most 120 uA | 103.1 uA | | tt, 27 C | extracted |
-| Power-down current, EN low | at most 2 uA | | 0.0117 uA | ff, 85 C | extracted |
-| VOUT with EN open after a VIN ramp (project) | at most 0.1 V | 0.03 / 0.3 uV | 2.4 uV | ff, 85 C | extracted |
-| EN level when open, during and after the ramp (project) | at most 0.1 V | 1.5 / 1.5 mV | 1.6 mV | ff_rc_high, 85 C | extracted |
-| Supply rejection at 10 kHz, worst of 0.1 and 10 mA, stretch row | at least 40 dB | 41.9 / 37.3 dB | 32.5 dB | ff_rc_high, 85 C | extracted, missed |
-| Output noise, 10 Hz to 10 MHz, 1 mA (project, from .noise) | at most 1 mV rms | 588 / 700 uV | 737 uV | ff, 85 C | extracted |
-| Model against transistors, largest VOUT difference over 32 codes | at most 4 mV | 0.80 / 0.62 mV | 0.82 mV | ss, -20 C | model and extracted |
+| Reference overshoot at wake-up (project) | at most 3% | 0.04 to 0.46 % | 0.50 % | ss, 85 C, 1.98 V | extracted |
+| Reference line, 1.62 to 1.98 V, 20 seeds at ss, 85 C (project) | -0.2 to 0.2% | | 0.123 % | seed 17 at ss | extracted |
+| Pass gate at 10 mA (project) | at least 0.18 V | 0.463 / 0.594 V | 0.197 V | ss, -20 C | extracted |
+| Quiescent current, no load | at most 120 uA | 104.4 uA | | tt, 27 C | extracted |
+| Power-down current, EN low | at most 2 uA | | 0.0084 uA | ff, 85 C | extracted |
+| VOUT with EN open after a VIN ramp (project) | at most 0.1 V | 0.03 / 0.30 uV | 2.39 uV | ff, 85 C | extracted |
+| EN level when open, during and after the ramp (project) | at most 0.1 V | 1.49 / 1.53 mV | 1.63 mV | ff_rc_high, 85 C | extracted |
+| Supply rejection at 10 kHz, worst of 0.1 and 10 mA, stretch row | at least 40 dB | 45.9 / 39.7 dB | 34.0 dB | ff_rc_high, 85 C | extracted, missed |
+| Output noise, 10 Hz to 10 MHz, 1 mA (project, from .noise) | at most 1 mV rms | 573 / 710 uV | 739 uV | ff, 85 C | extracted |
+| Model against transistors, largest VOUT difference over 32 codes | at most 4 mV | 0.79 / 0.60 mV | 0.82 mV | ss, -20 C | model and extracted |
 | Reference level at code 16, 27 C | 0.788 to 0.812 V | 0.7993 V | 0.7981 V | ff | extracted rc |
 | Reference span over -20 to 85 C at code 16 | at most 1.0% | 0.22% | 0.57% | ff | extracted rc |
 
 The two stretch rows gate nothing and are missed. Their best figures and the attempts made on them are kept with the open items in section 11.
 
-Some margins are thin: pass_gate_headroom (16 mV), pm_heavy_gate (5.4 deg), pm_engaged (5.7 deg) and the 1 us release row (32 mV). The four rows with 100 ns edges and the time back within 2% after a rising 100 ns edge are missed and stand in signoff/pending.
+Some margins are thin: pm_noload (1.8 deg at ff, -20 C, 1.62 V), pass_gate_headroom (17 mV), the two 100 ns releases (11 mV), pm_heavy_gate (5.8 deg) and pm_engaged (6.7 deg). The two dips with 100 ns edges and the time back within 2% after a rising 100 ns edge are missed and stand in signoff/pending.
 
 ## 5 Reference error and trim
 
@@ -120,17 +130,17 @@ The trim bench measures VOUT at 27 C, 1.8 V and 1 mA at code 16, searches the co
 
 | Case | Before trim | After trim | Code |
 |---|---|---|---|
-| tt | +0.56% | -0.04% | 14 |
-| ss | +0.58% | -0.02% | 14 |
-| ff | +0.47% | -0.13% | 14 |
-| ff_rc_high | +0.81% | -0.09% | 13 |
-| 20 seeds at tt, mean | +0.11% | -0.01% | 7 to 29 |
-| 20 seeds at tt, one sigma | 1.29% | 0.08% | |
-| 20 seeds at tt, worst | -3.68% (seed 6) | -0.14% (seed 15) | 29 and 15 |
+| tt | +0.34% | +0.04% | 15 |
+| ss | +0.59% | -0.01% | 14 |
+| ff | +0.11% | +0.11% | 16 |
+| ff_rc_high | +0.19% | -0.11% | 15 |
+| 20 seeds at tt, mean | -0.14% | +0.00% | 9 to 29 |
+| 20 seeds at tt, one sigma | 1.20% | 0.10% | |
+| 20 seeds at tt, worst | -3.67% (seed 6) | +0.15% (seed 1) | 29 and 17 |
 
-About +0.6% of the error before trim at the corners is the fast gate driver's undershoot comparator, which idles at its knee and lifts VOUT by about 7 mV (design failure notes, section 5). Seed 6 lies 0.62 points inside the trim's reach. Without it the 19 other seeds span -1.34% to +2.73% (one sigma 0.95%). The spread is wider than before the driver (0.85% one sigma without the worst seed in the CI run of 6dfcf8c), because the comparator's small copy and threshold devices add to the error amplifier's offset.
+The error before trim at the corners fell from +0.47 to +0.81% in the CI run of 001ef8f to +0.11 to +0.59%, because the enlarged undershoot comparator idles closer to its knee (0.06 uA in its rectifier at tt against 0.1 uA) and lifts out1 less. Seed 6 lies about 0.6 points inside the trim's reach. Without it the 19 other seeds span -1.72% to +2.07% (one sigma 0.89%, against 0.95% in the CI run of 001ef8f), so the four-times-larger comparator devices narrowed the spread a little.
 
-The model sweep below puts numbers on the tail. `make yield` ran the model bench at 27 C at tt, ss and ff (block runs and a 20-draw mismatch run each), then 2,000 mismatch draws a corner through the model, each trimmed by the production routine at 27 C and 1.8 V and swept over -20 to 85 C in 5 C steps at VIN 1.62, 1.8 and 1.98 V. It was run once, on a clean clone of commit 6dfcf8c, with seed 1 (6 min 33 s on two cores), before the fast gate driver, and was not run again on it.
+The model sweep below puts numbers on the tail. `make yield` ran the model bench at 27 C at tt, ss and ff (block runs and a 20-draw mismatch run each), then 2,000 mismatch draws a corner through the model, each trimmed by the production routine at 27 C and 1.8 V and swept over -20 to 85 C in 5 C steps at VIN 1.62, 1.8 and 1.98 V. It was run once, on a clean clone of commit 6dfcf8c, with seed 1 (6 min 33 s on two cores), before the fast gate driver, and was not run again on the driver or on the release path.
 
 The table gives its figures, all from the model. The trim's reach was -4.78% to +4.48% of the code-16 level at every corner.
 
@@ -162,18 +172,18 @@ Output noise is an estimate from ngspice's .noise analysis, because ngspice's de
 
 | Band | tt, -20 / 85 C | Worst | Where |
 |---|---|---|---|
-| 10 Hz to 100 kHz | 237 / 277 uV rms | 302 uV rms | ff_rc_high, 85 C |
-| 10 Hz to 10 MHz | 588 / 700 uV rms | 737 uV rms | ff, 85 C |
+| 10 Hz to 100 kHz | 234 / 274 uV rms | 300 uV rms | ff_rc_high, 85 C |
+| 10 Hz to 10 MHz | 573 / 710 uV rms | 739 uV rms | ff, 85 C |
 
-The model bench gives the same two figures from block runs. It takes the reference's noise density at vref with the loop in place, passes it through the closed loop's transfer from vref to VOUT (an AC run of the loop from a quiet source), and adds the loop's own noise with that quiet source. In the CI run the estimate came to 239 and 278 uV rms (100 kHz) and 599 and 711 uV rms (10 MHz) at tt, -20 and 85 C, and within 3% of the whole regulator at every corner (model, core extracted). The reference makes most of it, and the threshold device of the fast gate driver's undershoot comparator, which idles at its knee and feeds out1 twentyfold, is the largest single device in the loop. The five largest contributors at tt, 85 C, over 10 Hz to 10 MHz, from the model bench of the CI run (an estimate, core extracted), are listed below with the device that each extracted name stands for.
+The model bench gives the same two figures from block runs. It takes the reference's noise density at vref with the loop in place, passes it through the closed loop's transfer from vref to VOUT (an AC run of the loop from a quiet source), and adds the loop's own noise with that quiet source. In the CI run the estimate came to 234 and 273 uV rms (100 kHz) and 581 and 712 uV rms (10 MHz) at tt, -20 and 85 C (model, core extracted). The reference makes most of it, and the threshold device of the fast gate driver's undershoot comparator, which idles at its knee and feeds out1 twentyfold, is the largest single device in the loop. The five largest contributors at tt, 85 C, over 10 Hz to 10 MHz, from the model bench of the CI run (an estimate, core extracted), are listed below with the device that each extracted name stands for.
 
 | Contributor | Device | At VOUT |
 |---|---|---|
-| xbgr.x178 | A1 input pair, half on node_b (nfet_01v8_lvt 20/5) | 229 uV |
-| xbgr.x495 | A1 input pair, half on node_b | 229 uV |
-| xbgr.x426 | A1 input pair, half on node_a | 220 uV |
-| xbgr.x482 | A1 input pair, half on node_a | 220 uV |
-| xloop.xamp.xthu | threshold of the undershoot comparator (nfet_01v8 1.4/2) | 204 uV |
+| xbgr.x178 | A1 input pair, half on node_b (nfet_01v8_lvt 20/5) | 227 uV |
+| xbgr.x495 | A1 input pair, half on node_b | 227 uV |
+| xbgr.x426 | A1 input pair, half on node_a | 218 uV |
+| xbgr.x482 | A1 input pair, half on node_a | 218 uV |
+| xloop.xamp.xthu | threshold of the undershoot comparator (nfet_01v8 1.8/4) | 196 uV |
 
 The row's limit of 1 mV rms is 0.08% of VOUT, or 50 ppm rms of frequency on a clock-recovery VCO with a supply pushing of 5%/V.
 
@@ -190,15 +200,15 @@ The table gives the main block parameters at tt (model bench of the CI run).
 | Ladder step | 0.250 units |
 | Divider gain | 1.500 |
 | A1 offset, one sigma | 0.72 mV |
-| Error-amplifier offset, systematic at -20 and 85 C | +4.71 mV, +4.29 mV |
-| Error-amplifier offset, one sigma | 4.7 mV |
+| Error-amplifier offset, systematic at -20 and 85 C | +0.90 mV, +5.08 mV |
+| Error-amplifier offset, one sigma | 4.1 mV |
 | Output-leg mirror ratio I3 / I1, one sigma | 0.46% |
 
-The error amplifier's offset and its spread are larger than the 0.2% that the plan budgets for them (4.7 mV one sigma is 0.59% of VREF). Before the fast gate driver they were -0.9 mV and 3.1 mV one sigma (CI run of 6dfcf8c). The driver's undershoot comparator idles at its knee, so its small copy and threshold devices set part of the offset. The trim removes it with the rest of the untrimmed error, as section 5 shows.
+The error amplifier's offset and its spread are larger than the 0.2% that the plan budgets for them (4.1 mV one sigma is 0.52% of VREF). Before the fast gate driver they were -0.9 mV and 3.1 mV one sigma (CI run of 6dfcf8c), and with the driver's first comparator devices 4.7 mV one sigma (CI run of 001ef8f). The driver's undershoot comparator idles at its knee, so its copy and threshold devices set part of the offset, and at four times their first area they set less of it. The trim removes it with the rest of the untrimmed error, as section 5 shows.
 
 ![VOUT against trim code, model and transistors](plots/vout_code.png)
 
-The plot shows VOUT at every code and the model's error at tt, -20 and 85 C, from the model bench of the CI run of commit 001ef8f, drawn by scripts/plot_datasheet.py.
+The plot shows VOUT at every code and the model's error at tt, -20 and 85 C, from the model bench of the CI run of commit ee16d3b, drawn by scripts/plot_datasheet.py.
 
 ## 8 Control logic
 
@@ -218,7 +228,7 @@ The drawn core measures 227 by 303 um (68,809 um2). It is clean in Magic DRC and
 
 ## 10 Typical curves
 
-Every curve below is from `make plots` on a clean clone of commit 27d470b, whose circuits are those of commit 001ef8f, at tt, with bgr_core extracted and the other blocks as schematics. The PNGs are generated by scripts/plot_datasheet.py and copied into doc/plots/.
+Every curve below is drawn by scripts/plot_datasheet.py from the tt runs of the CI run of commit ee16d3b, with bgr_core extracted and the other blocks as schematics, and the PNGs are copied into doc/plots/. `make plots` draws the same curves from its own runs.
 
 ![VOUT against temperature](plots/vout_temperature.png)
 
@@ -234,7 +244,11 @@ VOUT for a load step from 1 to 10 mA and back with 1 us edges, at -20 and 85 C (
 
 ![Load step from no load](plots/light_step.png)
 
-VOUT for a load step from 0 to 10 mA and back with 1 us edges (step_light bench) and with 100 ns edges (step_fast bench), at -20 and 85 C. The 100 ns steps miss their 200 mV rows. After a release the pass gate sits near VIN, and VOUT falls back through the divider and then dips below its band before the loop brings the gate down again.
+VOUT for a load step from 0 to 10 mA and back with 1 us edges (step_light bench) and with 100 ns edges (step_fast bench), at -20 and 85 C. The 100 ns dips miss their 200 mV rows.
+
+![Release from 10 to 0 mA](plots/release.png)
+
+VOUT and the pass gate after a release from 10 to 0 mA with 1 us and 100 ns edges, at -20 and 85 C (step_light and step_fast benches). The shunt takes VOUT back to about 1.25 V within 100 ns of the 100 ns release and holds it there while the pass gate rises to its no-load level at about 0.3 V/us. VOUT then returns to its level with no dip below its band.
 
 ![Loop gain and phase](plots/loop_gain.png)
 
@@ -250,7 +264,7 @@ The items below are open and listed in signoff/pending.
 
 | Item | State |
 |---|---|
-| Load steps with 100 ns edges from and to light load | dip 316.6 mV from 0.1 mA and 449.4 mV from 0 mA (ss, 85 C), rise 446.9 mV to 0.1 mA and 462.6 mV to 0 mA (tt, 85 C), against 200 mV, and 2.09 us back within 2% after the rising edge against 2 us (ss, 85 C). Three driver topologies were tried |
-| Wake-up stretch row, 2 us | 3.85 us at ss, 85 C. Three attempts with the fast gate driver (and Cc at 30 pF) reached 3.20 us at best, and three before it 3.09 us |
-| Supply rejection stretch row, 40 dB at 10 kHz | 32.5 dB at ff_rc_high, 85 C. Three attempts on the loop before the driver reached 38.7 dB at best, and three with it 33.0 dB. The reference's own path limits it |
+| Load steps with 100 ns edges from light load | dip 325.8 mV from 0.1 mA and 475.9 mV from 0 mA (ss, 85 C) against 200 mV, and 2.24 us back within 2% after the rising edge against 2 us (ff_rc_high, 85 C). Three driver topologies were tried, and the releases now meet their rows with the shunt |
+| Wake-up stretch row, 2 us | 4.04 us at ss, -20 C. Three attempts with the fast gate driver (and Cc at 30 pF) reached 3.20 us at best, and three before it 3.09 us |
+| Supply rejection stretch row, 40 dB at 10 kHz | 34.0 dB at ff_rc_high, 85 C. Three attempts on the loop before the driver reached 38.7 dB at best, and three with it 33.0 dB. The reference's own path limits it |
 | Second-temperature slope trim | later work of the specification, not built |

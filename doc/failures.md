@@ -167,7 +167,7 @@ With the driver the light-load wake-up peak no longer limits the soft start (1.2
 
 ## 6 Shunt on VOUT
 
-Figures in this section are from a development deck that copies the whole circuit of step_fast (bgr_core extracted, the other blocks schematic) with one 10 to 0 mA release in 100 ns after 7 us at 10 mA, run by hand at tt, 85 C unless a corner is named, and from loop decks with a DC current forced into VOUT at no load, all on uncommitted trees after commit b2ed380. In that deck the release overshot 439.7 mV without a shunt. An ideal shunt of 10, 30 and 100 mS above 1.247 V gave 239, 157 and 95 mV, with at most 2.0, 3.4 and 5.2 mA in it, so the shunt has to reach a few milliamps within about 50 ns of the trip.
+The shunt was first drawn as a block of its own and is now a section of error_amp, where its nodes carry the prefix s (the drive node y below is sy there, and g is sg). Figures in this section are from a development deck that copies the whole circuit of step_fast (bgr_core extracted, the other blocks schematic) with one 10 to 0 mA release in 100 ns after 7 us at 10 mA, run by hand at tt, 85 C unless a corner is named, and from loop decks with a DC current forced into VOUT at no load, all on uncommitted trees after commit b2ed380. In that deck the release overshot 439.7 mV without a shunt. An ideal shunt of 10, 30 and 100 mS above 1.247 V gave 239, 157 and 95 mV, with at most 2.0, 3.4 and 5.2 mA in it, so the shunt has to reach a few milliamps within about 50 ns of the trip.
 
 **No floor on the drive node.** The first cut already had the kept structure (pair with a 1:2 threshold, Miller capacitor of 0.3 pF onto the output y, NMOS stage, 1:4 PMOS turn, 1:100 shunt mirror). The release overshot 239.4 mV. At rest the pair pulled y to 0.33 V, and y took 70 ns to climb the 0.3 V to the turn-on of xmn before the shunt conducted.
 
@@ -181,7 +181,7 @@ Figures in this section are from a development deck that copies the whole circui
 
 **Threshold against speed.** A 1:2 pair with xmn idling at a sixth of the floor current overshot 187.5 mV at ss, 85 C, but clamped at 1.2328 V with 0.1 mA (ff, -20 C), 2.3% over the level, because the threshold is proportional to absolute temperature. The kept 4:9 pair trips at 3.1% (ff, -20 C) and overshoots 193 mV at ss, 85 C in the development deck. Pair units of 2 by 2 um took 1.5 deg more of pm_heavy_gate and pm_engaged from the main loop at tt, -20 C through the load on fb; the kept units are 1 by 2 um.
 
-**Kept shunt.** `signoff sim` of step_fast at tt, ss, ff and ff_rc_high, both temperature ends, on the committed tree gave 96.3 to 192.7 mV for the 100 ns releases (worst at ss, 85 C, 404.6 mV before the shunt), and the lowest VOUT after a release rose from 1.010 to 1.193 V at worst. The 100 ns dips grew by up to 14 mV (463.7 mV from 0 mA at ss, 85 C), because the pair's gates load fb. The shunt holds VOUT at 3 to 5% over its level until the pass gate has turned off, so the 1 us releases now take up to 4.96 us (ff_rc_high, 85 C) to re-enter the 2% band, against 3.31 us before.
+**Kept shunt.** `signoff sim` of step_fast at tt, ss, ff and ff_rc_high, both temperature ends, on commit 9290534 (the amplifier as it was before section 7) gave 96.3 to 192.7 mV for the 100 ns releases (worst at ss, 85 C, 404.6 mV before the shunt), and the lowest VOUT after a release rose from 1.010 to 1.193 V at worst. The 100 ns dips grew by up to 14 mV (463.7 mV from 0 mA at ss, 85 C), because the pair's gates load fb. The shunt holds VOUT at 3 to 5% over its level until the pass gate has turned off, so the 1 us releases now take up to 4.96 us (ff_rc_high, 85 C) to re-enter the 2% band, against 3.31 us before.
 
 ## 7 Release path and loop margins
 
