@@ -4,6 +4,7 @@
 
 KLAYOUT_PY  ?= $(or $(PYTHON_EXE),python3)
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIGNOFF_RUNS := $(addprefix signoff-,$(notdir $(basename $(CONFIGS))))
 NETLIST     := build/rail_ctrl/rail_ctrl.spice
 LAYOUT      := build/layout/bgr_core.gds
 RUNS        := build/plots_runs
@@ -16,7 +17,7 @@ DRAWS       ?= 2000
 SEED        ?= 1
 
 .PHONY: all deps netlist layout test sim logic flow plots $(PLOT_RUNS) yield $(YIELD_BENCH) \
-        signoff check clean
+        signoff $(SIGNOFF_RUNS) check clean
 
 all: netlist layout
 
@@ -118,11 +119,15 @@ yield: deps netlist layout
 $(YIELD_BENCH): yield-%:
 	signoff sim signoff/prompt_rail.toml model --corner $* --at temp=27 -j 1 --out $(YIELD_RUNS)/$*
 
+# The configurations run side by side: the core's and the crossings' runs and
+# the regulator's faults keep few cores busy on their own. Each run's output
+# is printed whole when it ends, and any run that fails fails the target.
 signoff: deps netlist layout
-	@for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	@$(MAKE) --no-print-directory -j $(words $(CONFIGS)) --output-sync=target $(SIGNOFF_RUNS)
+
+$(SIGNOFF_RUNS): signoff-%:
+	@echo "== signoff run signoff/$*.toml"
+	@signoff run signoff/$*.toml
 
 check: deps netlist test
 	@echo "== open items (signoff/pending)"

@@ -35,7 +35,9 @@ xload_ibias ibias ibias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8
 .control
 set num_threads=1
 save v(vref) v(xbgr.hold)
-tran 10n 40u 0 20n
+* Largest step 100 ns: the two settled levels are the same as with 20 ns
+* (ss, 85 C, two seeds)
+tran 10n 40u 0 100n
 
 let low_supply = -1
 let high_supply = -1

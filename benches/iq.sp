@@ -27,7 +27,8 @@ rtrim4  hi_drive trim4 1k
 .control
 set num_threads=1
 save i(vsupply) v(vout)
-tran 10n 30u 0 20n
+* Largest step 100 ns: the averages are the same as with 20 ns (tt)
+tran 10n 30u 0 100n
 
 let i_avg = -999
 let vout_avg = -999

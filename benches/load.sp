@@ -27,7 +27,9 @@ rtrim4  vin      trim4 1k
 .control
 set num_threads=1
 save v(vout)
-tran 10n 50u 0 20n
+* Largest step 100 ns: the settled levels are the same as with 20 ns (ss,
+* both temperatures)
+tran 10n 50u 0 100n
 
 * The load ramps over 10 us, slow against the loop, so both levels are static
 let vout_light = -999

@@ -71,11 +71,24 @@ set wr_singlescale
 set wr_vecnames
 save v(fb_d) v(fb_l) i(vinj) v(vout) v(vref)
 
+* The reference is read once, at the deck's own load, before the cases: each
+* AC analysis below makes its own operating point, so an operating point for
+* each case would only be a third one. A reference outside its range gives
+* margins of some other circuit. The failure count is made first, in the
+* constant plot, so that every later plot sees it.
+let failures = 0
+op
+let vref_dc = v(vref)
+set vref_text = "$&vref_dc"
+if vref_dc < 0.7 or vref_dc > 0.9
+  echo "error: vref $&vref_dc V is outside its range"
+  quit 1
+end
+
 * Domain resistor 1.2 V / I_load; 1e15 ohm stands for no load. The gate case
 * is the heavy load with the gate held by 100 pF, the engaged case the heavy
 * load with the undershoot comparator engaged, and the shunt case no load with
 * 1 mA forced into VOUT.
-let failures = 0
 foreach index 1 2 3 4 5 6
   set case = heavy
   set rdomain = 120
@@ -107,19 +120,6 @@ foreach index 1 2 3 4 5 6
   alter cgate = $cgate
   alter iengage dc = $iengage
   alter iforce dc = $iforce
-
-  * operating point
-  op
-  let vout_dc = v(vout)
-  let vref_dc = v(vref)
-  echo "vout_{$case}_v = $&vout_dc"
-  set vref_text = "$&vref_dc"
-
-  * A reference outside its range gives margins of some other circuit
-  if vref_dc < 0.7 or vref_dc > 0.9
-    echo "error: vref $&vref_dc V is outside its range"
-    quit 1
-  end
 
   * voltage injection
   alter @vinj[acmag] = 1

@@ -30,7 +30,8 @@ LOAD_A      = 1e-3
 TRIM_TEMP_C = 27.0
 TRIM_VIN_V  = 1.8
 SUPPLIES_V  = (1.62, 1.8, 1.98)
-TEMPS_C     = (-20.0, 85.0, 5.0)         # start, stop, step of .dc temp
+TEMPS_C     = (-20.0, 85.0, 15.0)        # start, stop, step of .dc temp; its tables
+                                         # read within 0.06 mV of a 5 C grid's
 REPORT_TEMP_C = 25.0                     # a grid point for block figures
 PNP_UA      = (0.125, 0.25, 0.5, 1.0, 2.0, 4.0)   # a Q2 unit to twice Q1
 UNIT_UA     = 5.0                        # about the output leg's current
@@ -39,6 +40,9 @@ LADDER_TOP  = 0.8                        # r3_top near its level
 SEEDS       = 20                         # draws in the mismatch run
 NOISE_HZ    = (10.0, 100e3, 10e6)         # low edge, the two band tops
 NOISE_POINTS = 20                        # a decade
+REGULATOR_PARTS = 2                      # decks that share the 32 codes
+AT_ONCE     = 3                          # ngspice runs at a time, one thread each;
+                                         # eight benches at once stay within memory
 
 # Unit counts of the schematic (design/bgr_core.spice, design/vref_trim.spice):
 # R1 13 units, R2a and R2b 130 each, R3 main 79 6/7, a ladder step four units
@@ -182,7 +186,7 @@ BLOCK_VECTORS = PNP_VECTORS + ["v(unit)", "v(div_fb)",
                  "v(vref)", "v(fb)", "v(vout)"]
 
 
-def run_ladder(runner, root):
+def ladder_deck(runner, root):
     commands = [f"option temp={TRIM_TEMP_C}"]
     for code in range(model.CODES):
         commands += [set_code(code, TRIM_VIN_V), "op",
@@ -191,11 +195,15 @@ def run_ladder(runner, root):
     text = deck_head(runner, root, "model ladder deck")
     text += LADDER.format(vin=TRIM_VIN_V, trim_pins=trim_pins(), sel=SEL, ladder_ua=LADDER_UA,
                           ladder_top=LADDER_TOP, commands="\n".join(commands))
-    values = figures(runner.run("ladder", text), [f"ladder_{code}" for code in range(model.CODES)])
+    return "ladder", text
+
+
+def read_ladder(output):
+    values = figures(output, [f"ladder_{code}" for code in range(model.CODES)])
     return np.array([values[f"ladder_{code}"] for code in range(model.CODES)])
 
 
-def run_blocks(runner, root):
+def blocks_deck(runner, root):
     commands = []
     start, stop, step = TEMPS_C
     for index, vin in enumerate(SUPPLIES_V):
@@ -207,8 +215,10 @@ def run_blocks(runner, root):
         vin=TRIM_VIN_V, pnp_units=pnp_units(),
         unit_ua=UNIT_UA, core=core(),
         commands="\n".join(commands))
-    runner.run("blocks", text)
+    return "blocks", text
 
+
+def read_blocks(runner):
     temps = sweep_points()
     sweeps = []
     for index in range(len(SUPPLIES_V)):
@@ -222,7 +232,11 @@ def run_blocks(runner, root):
     return temps, sweeps
 
 
-def run_seeds(runner, root):
+SEED_NODES = {"node_a": "xbgr.node_a", "node_b": "xbgr.node_b", "node_q2": "xbgr.node_q2",
+              "r3_top": "r3_top", "vref": "vref", "fb": "fb"}
+
+
+def seeds_deck(runner, root):
     """The core and loop drawn again for each seed. mc_source re-reads the
     deck, so the header loses its own seed option, which would reset every
     draw to the same one."""
@@ -234,30 +248,35 @@ def run_seeds(runner, root):
     mismatch_header = runner.folder / "header_mismatch.spice"
     mismatch_header.write_text(header)
 
-    nodes = {"node_a": "xbgr.node_a", "node_b": "xbgr.node_b", "node_q2": "xbgr.node_q2",
-             "r3_top": "r3_top", "vref": "vref", "fb": "fb"}
     commands = [f"option temp={TRIM_TEMP_C}"]
     for seed in range(1, SEEDS + 1):
         commands += [f"setseed {seed}", "mc_source", f"option temp={TRIM_TEMP_C}", "op"]
-        for name, node in nodes.items():
+        for name, node in SEED_NODES.items():
             commands += [f"let {name}_{seed} = v({node})", f'echo "{name}_{seed} = $&{name}_{seed}"']
     text = deck_head(runner, root, "model seeds deck", header=mismatch_header)
     text += f"vsupply vin 0 {TRIM_VIN_V}\n{core()}\n.control\n" \
             "set num_threads=1\n" + "\n".join(commands) + "\n.endc\n\n.end\n"
-    output = runner.run("seeds", text)
-    values = figures(output, [f"{name}_{seed}" for seed in range(1, SEEDS + 1) for name in nodes])
-    return [{name: values[f"{name}_{seed}"] for name in nodes} for seed in range(1, SEEDS + 1)]
+    return "seeds", text
 
 
-def run_noise(runner, root, temp_c, vin, level):
+def read_seeds(output):
+    values = figures(output, [f"{name}_{seed}" for seed in range(1, SEEDS + 1)
+                              for name in SEED_NODES])
+    return [{name: values[f"{name}_{seed}"] for name in SEED_NODES}
+            for seed in range(1, SEEDS + 1)]
+
+
+def noise_decks(runner, root, temp_c, vin, level):
     low, middle, high = NOISE_HZ
     settings = dict(vin=vin, temp=temp_c, points=NOISE_POINTS, low=low, middle=middle,
                     high=high, level=level, n="")
-    for tag, body, tap in (("noise_reference", NOISE_REFERENCE, "vref"),
-                           ("noise_loop", NOISE_LOOP, "vref_core")):
-        text = deck_head(runner, root, f"model {tag} deck")
-        runner.run(tag, text + body.format(tap=tap, **settings))
+    return [(tag, deck_head(runner, root, f"model {tag} deck") + body.format(tap=tap, **settings))
+            for tag, body, tap in (("noise_reference", NOISE_REFERENCE, "vref"),
+                                   ("noise_loop", NOISE_LOOP, "vref_core"))]
 
+
+def read_noise(runner):
+    low, middle, high = NOISE_HZ
     count = int(round(NOISE_POINTS * np.log10(high / low))) + 1
     spectra = {name: np.asarray(columns(runner.folder / f"{name}.txt", 2, rows=count))
                for name in ("reference_density", "loop_density", "loop_transfer")}
@@ -321,15 +340,23 @@ def estimate_noise(freqs, reference, transfer, loop, totals):
     return result
 
 
-def run_regulator(runner, root, temp_c, vin):
-    commands = [f"option temp={temp_c}"]
-    for code in range(model.CODES):
-        commands += [set_code(code, vin), "op", "let reading = v(vout)",
-                     f'echo "vout_{code} = $&reading"']
-    text = regulator_deck(runner, "model regulator deck", root, LOAD_A, vin,
-                          "set num_threads=1\n" + "\n".join(commands))
-    output = runner.run("regulator", text)
-    values = figures(output, [f"vout_{code}" for code in range(model.CODES)])
+def regulator_decks(runner, root, temp_c, vin):
+    """The 32 codes in REGULATOR_PARTS decks of consecutive codes."""
+    size = -(-model.CODES // REGULATOR_PARTS)
+    decks = []
+    for part in range(REGULATOR_PARTS):
+        commands = [f"option temp={temp_c}"]
+        for code in range(part * size, min(model.CODES, (part + 1) * size)):
+            commands += [set_code(code, vin), "op", "let reading = v(vout)",
+                         f'echo "vout_{code} = $&reading"']
+        decks.append((f"regulator_{part}",
+                      regulator_deck(runner, "model regulator deck", root, LOAD_A, vin,
+                                     "set num_threads=1\n" + "\n".join(commands))))
+    return decks
+
+
+def read_regulator(outputs):
+    values = figures("".join(outputs), [f"vout_{code}" for code in range(model.CODES)])
     return np.array([values[f"vout_{code}"] for code in range(model.CODES)])
 
 
@@ -402,18 +429,22 @@ def main():
     if not (np.isfinite(temp_c) and np.isfinite(vin)):
         raise SpiceError("SIGNOFF_TEMP and SIGNOFF_VDD must be set")
 
-    ladder = run_ladder(runner, ROOT)
-    temps, sweeps = run_blocks(runner, ROOT)
-    seeds = run_seeds(runner, ROOT)
+    # the longest runs first, so that the last to start are the short ones
+    outputs = runner.run_all(regulator_decks(runner, ROOT, temp_c, vin) + [
+        blocks_deck(runner, ROOT), seeds_deck(runner, ROOT), ladder_deck(runner, ROOT)],
+        AT_ONCE)
+    transistors = read_regulator(outputs[:REGULATOR_PARTS])
+    temps, sweeps = read_blocks(runner)
+    seeds = read_seeds(outputs[REGULATOR_PARTS + 1])
+    ladder = read_ladder(outputs[REGULATOR_PARTS + 2])
     params, residuals, samples = fit(ladder, temps, sweeps, seeds)
     params.save(runner.folder / "model_params.json")
-
-    transistors = run_regulator(runner, ROOT, temp_c, vin)
 
     # the quiet source stands at the reference's own level at this condition
     level = model.Table(vins=SUPPLIES_V, temps=tuple(temps),
                         values=tuple(tuple(sweep["v(vref)"]) for sweep in sweeps))(vin, temp_c)
-    noise = estimate_noise(*run_noise(runner, ROOT, temp_c, vin, level))
+    runner.run_all(noise_decks(runner, ROOT, temp_c, vin, level), AT_ONCE)
+    noise = estimate_noise(*read_noise(runner))
     predicted = model.vout_codes(params, temp_c, vin)
     worst, code = model.worst_difference(predicted, transistors)
 

@@ -29,7 +29,9 @@ rtrim4  vin      trim4 1k
 .control
 set num_threads=1
 save v(vout) v(en) v(vin)
-tran 5n 62u 0 10n
+* Largest step 50 ns: against 10 ns the worst wake-up moved by 0.4 ns (tt,
+* -20 C)
+tran 5n 62u 0 50n
 
 let vin_level = -999
 meas tran vin_level avg v(vin) from=0 to=1u

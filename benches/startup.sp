@@ -65,7 +65,9 @@ save v(vref) i(vsense_ibias) i(vvin)
 * Slow VIN ramp
 alterparam mode = 0
 reset
-tran 0.5u 1.05m 0 1u
+* Largest steps 5 us on the ramp and 100 ns below: the reference levels are
+* the same as with 1 us and 20 ns (ss, -20 C)
+tran 0.5u 1.05m 0 5u
 let ramp_level = -1
 let core_current = -1
 let supply_current = 1
@@ -87,7 +89,7 @@ foreach level 0 0.3 0.55
   alterparam mode = 1
   alterparam preset = $level
   reset
-  tran 5n 20u 0 20n
+  tran 5n 20u 0 100n
   let first = -1
   let dead_level = -1
   meas tran first max v(vref) from=0 to=2n
@@ -107,7 +109,7 @@ end
 alterparam mode = 2
 alterparam preset = 0
 reset
-tran 5n 50u 0 20n
+tran 5n 50u 0 100n
 let before = -1
 let after = -1
 meas tran before avg v(vref) from=19u to=20u

@@ -31,7 +31,9 @@ rtrim4  vin      trim4 1k
 .control
 set num_threads=1
 save v(vout) v(xdut.xloop.gate) @iload[current]
-tran 2n 60u 0 5n
+* Largest step 10 ns: against 5 ns every figure moved by 0.7 mV or less (tt,
+* -20 C); 20 ns took the 100 ns dips 4 mV shallower
+tran 2n 60u 0 10n
 set wr_singlescale
 set wr_vecnames
 wrdata step_fast_waveform.txt v(vout) v(xdut.xloop.gate) @iload[current]

@@ -27,7 +27,8 @@ rtrim4  hi_drive trim4 1k
 .control
 set num_threads=1
 save v(vout) v(en)
-tran 10n 40u 0 20n
+* Largest step 100 ns: VOUT is the same as with 20 ns (ss, -20 C)
+tran 10n 40u 0 100n
 meas tran vout_avg avg v(vout) from=38u to=40u
 if length(vout_avg) = 0
   echo "error: vout average not measured"

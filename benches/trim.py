@@ -5,9 +5,9 @@
 """Trims the whole regulator at 27 C, 1.8 V and 1 mA with the production
 routine, then sweeps VOUT over -20 to 85 C at VIN 1.62, 1.8 and 1.98 V.
 
-Every ngspice run uses the same deck text and the same seed, so each reading
-sees the same mismatch sample as the sweep. Figures go to stdout as
-'name = value'; everything else goes to stderr."""
+One ngspice process reads the deck once and takes every reading and the
+sweep. Figures go to stdout as 'name = value'; everything else goes to
+stderr."""
 
 import sys
 from pathlib import Path
@@ -15,8 +15,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from prompt_rail.ngspice import (Runner, SpiceError, columns, figures,  # noqa: E402
-                                 regulator_deck, set_code)
+from prompt_rail.ngspice import (Runner, Session, SpiceError, columns,  # noqa: E402
+                                 figures, regulator_deck, set_code)
 from prompt_rail.trim import TrimError, trim  # noqa: E402
 
 # ------------------------------------------------------------------------------
@@ -38,26 +38,35 @@ def set_supply(vin):
 # ngspice runs
 # ------------------------------------------------------------------------------
 class Bench(Runner):
-    def deck(self, commands):
-        return regulator_deck(self, "trim deck", ROOT, LOAD_A, TRIM_VIN_V, commands)
+    """Every reading and the sweep go through one ngspice process, which reads
+    the corner's models and the netlist once, so that each reading sees the
+    same mismatch sample as the sweep."""
+
+    def __init__(self):
+        super().__init__()
+        self.session = Session(self, "trim", regulator_deck(
+            self, "trim deck", ROOT, LOAD_A, TRIM_VIN_V, ""))
 
     def reading(self, code):
-        """VOUT at the trim condition for one code."""
-        commands = "\n".join([
-            "set num_threads=1",
+        """VOUT at the trim condition for one code. The plots of earlier
+        readings are destroyed first, so an operating point that fails leaves
+        no v(vout) to be read in its place."""
+        name = f"reading_{code:02d}"
+        output = self.session.send([
             f"option temp={TRIM_TEMP_C}",
             set_supply(TRIM_VIN_V),
             set_code(code, TRIM_VIN_V),
+            "destroy all",
             "op",
-            "let reading = v(vout)",
-            'echo "reading = $&reading"',
+            f"let {name} = v(vout)",
+            f'echo "{name} = $&{name}"',
         ])
-        return figures(self.run(f"read_{code:02d}", self.deck(commands)), ["reading"])["reading"]
+        return figures(output, [name])[name]
 
     def sweep(self, code):
         """VOUT over temperature at each supply, as rows of (vin, temp, vout)."""
         start, stop, step = SWEEP_TEMPS_C
-        commands = ["set num_threads=1"]
+        commands = ["destroy all"]
         for index, vin in enumerate(SWEEP_VIN_V):
             commands += [
                 set_supply(vin),
@@ -65,7 +74,7 @@ class Bench(Runner):
                 f"dc temp {start} {stop} {step}",
                 f"wrdata sweep_{index}.txt v(vout)",
             ]
-        self.run("sweep", self.deck("\n".join(commands)))
+        self.session.send(commands)
         expected = int(round((stop - start) / step)) + 1
         rows = []
         for index, vin in enumerate(SWEEP_VIN_V):
@@ -73,13 +82,24 @@ class Bench(Runner):
             rows += [(vin, temp, vout) for temp, vout in values]
         return rows
 
+    def close(self):
+        code = self.session.close()
+        if code != 0:
+            raise SpiceError(f"ngspice ended the trim session with exit {code}")
+
 
 # ------------------------------------------------------------------------------
 # Trim, then sweep
 # ------------------------------------------------------------------------------
 def main():
     bench = Bench()
+    try:
+        run(bench)
+    finally:
+        bench.session.close()
 
+
+def run(bench):
     untrimmed = bench.reading(NOMINAL_CODE)
     cache = {NOMINAL_CODE: untrimmed}
 
@@ -98,6 +118,7 @@ def main():
               file=sys.stderr)
 
     rows = bench.sweep(result.code)
+    bench.close()
     for vin, temp, vout in rows:
         print(f"  vin {vin:.2f} V  temp {temp:6.1f} C  vout {vout:.5f} V", file=sys.stderr)
 

@@ -26,7 +26,9 @@ rtrim4  vin      trim4 1k
 .control
 set num_threads=1
 save v(vout) v(en) v(vin) v(xdut.vref) v(xdut.xloop.gate)
-tran 5n 16u 0 10n
+* Largest step 50 ns: against 10 ns the wake-up time moved by 0.01 ns and the
+* gate level not at all (ss, -20 C)
+tran 5n 16u 0 50n
 set wr_singlescale
 set wr_vecnames
 wrdata wake_waveform.txt v(en) v(vout) v(xdut.vref)

@@ -32,7 +32,9 @@ let vout_peak_v = 0
 let t_wake_light_us = 0
 foreach load 1g 12k
   alter rdomain $load
-  tran 5n 21u 0 10n
+  * Largest step 50 ns: against 10 ns the time moved by 0.3 ns and the peak
+  * not at all (ss, -20 C)
+  tran 5n 21u 0 50n
 
   let vin_level = -999
   let vout_final = -999

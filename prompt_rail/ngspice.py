@@ -5,6 +5,7 @@
 import math
 import os
 import subprocess
+import time
 from pathlib import Path
 
 from prompt_rail.files import read_text
@@ -36,6 +37,104 @@ class Runner:
         if result.returncode != 0:
             raise SpiceError(f"ngspice failed on {tag} (exit {result.returncode})")
         return result.stdout
+
+    def run_all(self, decks, at_once):
+        """Runs (tag, text) decks, at most at_once ngspice processes at a time,
+        each with one thread, and returns their outputs in the given order."""
+        waiting = list(enumerate(decks))
+        running = []
+        outputs = [None] * len(decks)
+        failed = []
+        while waiting or running:
+            while waiting and len(running) < at_once:
+                index, (tag, text) = waiting.pop(0)
+                self.runs += 1
+                deck = self.folder / f"{tag}.sp"
+                deck.write_text(text)
+                # stdout and stderr apart, as in run, so that ngspice's notes
+                # can't split a figure's line
+                out = open(self.folder / f"{tag}.out", "w+")
+                err = open(self.folder / f"{tag}.err", "w+")
+                process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=self.folder,
+                                           stdout=out, stderr=err, text=True)
+                running.append((index, tag, process, out, err))
+            done = next((job for job in running if job[2].poll() is not None), None)
+            if done is None:
+                time.sleep(0.2)
+                continue
+            running.remove(done)
+            index, tag, process, out, err = done
+            out.seek(0)
+            err.seek(0)
+            outputs[index] = out.read()
+            (self.folder / f"{tag}.log").write_text(outputs[index] + err.read())
+            out.close()
+            err.close()
+            (self.folder / f"{tag}.out").unlink()
+            (self.folder / f"{tag}.err").unlink()
+            if process.returncode != 0:
+                failed.append(f"{tag} (exit {process.returncode})")
+        if failed:
+            raise SpiceError(f"ngspice failed on {', '.join(failed)}")
+        return outputs
+
+
+class Session:
+    """One ngspice process kept open on one deck, fed commands through its pipe
+    mode, so that a search of several readings parses the corner's models and
+    the netlist once. Each exchange ends with an echoed marker; everything
+    ngspice printed goes to TAG.log in the bench's folder."""
+
+    def __init__(self, runner, tag, text):
+        self.tag = tag
+        self.exchanges = 0
+        self.log = []
+        deck = runner.folder / f"{tag}.sp"
+        deck.write_text(text)
+        self.folder = runner.folder
+        self.process = subprocess.Popen(["ngspice", "-p", str(deck)], cwd=runner.folder,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.send(["set noaskquit", "set num_threads=1"])
+
+    def send(self, commands):
+        """Runs the commands and returns what ngspice printed for them."""
+        self.exchanges += 1
+        marker = f"end of exchange {self.exchanges}"
+        try:
+            self.process.stdin.write("\n".join(commands) + f"\necho {marker}\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            self.close()
+            raise SpiceError(f"ngspice stopped before exchange {self.exchanges} of {self.tag}") \
+                from None
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.close()
+                raise SpiceError(f"ngspice stopped during exchange {self.exchanges} of {self.tag}")
+            if line.strip() == marker:
+                break
+            lines.append(line)
+        self.log += lines
+        return "".join(lines)
+
+    def close(self):
+        """Ends the process once and writes the log; returns its exit code."""
+        if self.process.stdout.closed:
+            return self.process.returncode
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except BrokenPipeError:
+                pass
+        rest = self.process.stdout.read()
+        self.process.stdout.close()
+        self.process.wait()
+        (self.folder / f"{self.tag}.log").write_text("".join(self.log) + rest)
+        return self.process.returncode
 
 
 def figures(text, names):
