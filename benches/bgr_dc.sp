@@ -70,21 +70,42 @@ if abs(level - early) > 1m
   quit 1
 end
 set level_text = "$&level"
-let index = floor(v(run_temp)[0] + 20.5)
-set index_text = "$&index"
+let run_t = v(run_temp)[0]
+set run_t_text = "$&run_t"
 
-* Temperature sweep, every point checked so that a latched or dead state fails
+* Temperature sweep in 2.5 C steps, every point checked so that a latched or
+* dead state fails. In the kit's compatibility mode each point is a solve of
+* its own, so the step sets the bench's time. 1 C steps took twice as long
+* and read the span within 0.008 points (0.2185 against 0.2258% at tt), which
+* is the solver's own scatter: reltol 1e-4 is 80 uV at VREF
 alterparam off = 0
 reset
-dc temp -20 85 1
+dc temp -20 85 2.5
 let sweep = v(vref)
 let count = length(sweep)
-if count <> 106
+if count <> 43
   echo "error: temperature sweep incomplete"
   quit 1
 end
 let lowest = vecmin(sweep)
 let highest = vecmax(sweep)
+set lowest_text = "$&lowest"
+set highest_text = "$&highest"
+
+* 27 C lies off the grid, so its level is an operating point of its own, in
+* the same state as the sweep, and counts in the span. Each analysis makes a
+* plot of its own, so values pass between them as text.
+option temp=27
+op
+let level_27 = v(vref)
+let lowest = $lowest_text
+let highest = $highest_text
+if level_27 < lowest
+  let lowest = level_27
+end
+if level_27 > highest
+  let highest = level_27
+end
 if lowest < 0.7
   echo "error: vref below 0.7 V in the temperature sweep"
   quit 1
@@ -93,23 +114,27 @@ if highest > 0.9
   echo "error: vref above 0.9 V in the temperature sweep"
   quit 1
 end
+let span_pct = (highest - lowest) / level_27 * 100
+set level_27_text = "$&level_27"
+set lowest_text = "$&lowest"
+set highest_text = "$&highest"
+set span_text = "$&span_pct"
 
-* The sweep must sit on the state reached from en: compare at the run's
-* temperature
-let swept = sweep[$index_text]
+* The swept state must be the one reached from en: an operating point at the
+* run's temperature, against the level after en
+option temp=$run_t_text
+op
+let swept = v(vref)
 if abs(swept - $level_text) > 2m
   echo "error: swept level differs from the level reached from en"
   quit 1
 end
 
-let level_27 = sweep[47]
-let span_pct = (highest - lowest) / level_27 * 100
-
 echo "vref_v = $level_text"
-echo "vref_sweep_27_v = $&level_27"
-echo "vref_min_v = $&lowest"
-echo "vref_max_v = $&highest"
-echo "span_pct = $&span_pct"
+echo "vref_sweep_27_v = $level_27_text"
+echo "vref_min_v = $lowest_text"
+echo "vref_max_v = $highest_text"
+echo "span_pct = $span_text"
 .endc
 
 .end

@@ -12,13 +12,15 @@ xload vout 0 domain_load
 rdomain vout 0 120
 
 * ------------------------------------------------------------------------------
-* Wake at 1 us, then en low for 50 ns at 16 us, 200 ns at 31 us, 1 us at 46 us
+* Wake at 1 us, then en low for 50 ns at 12 us, 200 ns at 22 us, 1 us at 32 us.
+* Against pulses 15 us apart the worst wake-up moved by 7 ns or less (ss and
+* ff_rc_high, both temperature ends).
 * ------------------------------------------------------------------------------
 vsupply vin      0 {vdd}
 ven     en_drive 0 pwl(0 0 1u 0 1.001u {vdd}
-+                      16u {vdd} 16.001u 0 16.05u 0 16.051u {vdd}
-+                      31u {vdd} 31.001u 0 31.2u  0 31.201u {vdd}
-+                      46u {vdd} 46.001u 0 47u    0 47.001u {vdd})
++                      12u {vdd} 12.001u 0 12.05u 0 12.051u {vdd}
++                      22u {vdd} 22.001u 0 22.2u  0 22.201u {vdd}
++                      32u {vdd} 32.001u 0 33u    0 33.001u {vdd})
 ren     en_drive en    1k
 rtrim0  0        trim0 1k
 rtrim1  0        trim1 1k
@@ -31,7 +33,7 @@ set num_threads=1
 save v(vout) v(en) v(vin)
 * Largest step 50 ns: against 10 ns the worst wake-up moved by 0.4 ns (tt,
 * -20 C)
-tran 5n 62u 0 50n
+tran 5n 42u 0 50n
 
 let vin_level = -999
 meas tran vin_level avg v(vin) from=0 to=1u
@@ -39,7 +41,7 @@ let half = 0.5*vin_level
 
 * Settled level before the first pulse
 let vout_final = -999
-meas tran vout_final avg v(vout) from=15u to=16u
+meas tran vout_final avg v(vout) from=11u to=12u
 if vout_final = -999 or vin_level = -999
   echo "error: settled level not measured"
   quit 1
@@ -51,9 +53,9 @@ let band_high = 1.02*vout_final
 let t_rewake_us = 0
 let t_window = vector(3)
 let window = 0
-foreach t_start 16u 31u 46u
+foreach t_start 12u 22u 32u
   let window = window + 1
-  let t_stop = $t_start + 15u
+  let t_stop = $t_start + 10u
   let t_rise = -999
   meas tran t_rise when v(en)=$&half rise=1 from=$t_start to=$&t_stop
   let t_low = -999
