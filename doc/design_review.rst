@@ -384,7 +384,7 @@ are from the CI run named in the README.
      - A shunt on VOUT, a 1:100 NMOS mirror driven class-AB from its own pair
        on fb and vref with a 4:9 ratio, conducts only 3 to 4% over the level.
        It adds 3.6 uA of quiescent current and its own loop has at least
-       67.0 deg. The 100 ns releases rise 189.1 mV
+       67.0 deg. The 100 ns releases rise 189.2 mV
        (ss, 85 C) at worst
      - bench step_fast, rows step_fast_over and step_fast_zero_over; loop
        bench, row pm_shunt

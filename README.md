@@ -46,7 +46,7 @@ The macro has the pins below. Digital inputs swing between ground and VIN.
 
 ## 3 Results
 
-All figures below are from one CI run, `.ci/run` on a fresh clone of commit ee16d3b on 2026-12-26 with an empty HOME (`make check`, which runs pytest and then `signoff run` on signoff/bgr_core.toml, signoff/crossings.toml and signoff/prompt_rail.toml on 8 cores), unless another run is named. bgr_core is simulated from its drawn layout: extracted with wire resistance ("rc") in signoff/bgr_core.toml, and with capacitance only in every whole-circuit bench. vref_trim, error_amp, pass_device and fb_divider are simulated from their SPICE netlists with junction areas and estimated wire loads, and rail_ctrl from its synthesised gate netlist on the kit's cell netlists. signoff/bgr_core.toml and signoff/crossings.toml ended SIGNOFF PASS and signoff/prompt_rail.toml SIGNOFF OPEN: 119 pytest cases passed, every locked and project row was met but the two dips with 100 ns edges and the time back within 2% after a rising 100 ns edge, which stand in signoff/pending with their figures, and all five planted faults were caught. The two stretch rows were missed. They gate nothing and stand in signoff/pending with their best figures. The run took longer than the 30 minutes that CI aims at (section 3.5). doc/datasheet.md gives the same figures with the curves, the noise contributors and the trim procedure.
+All figures below are from one CI run, `.ci/run` on a fresh clone of commit 7059d90 on 2026-12-26 with an empty HOME (`make check`, which runs pytest and then `signoff run` on signoff/bgr_core.toml, signoff/crossings.toml and signoff/prompt_rail.toml side by side on 8 cores), unless another run is named. bgr_core is simulated from its drawn layout: extracted with wire resistance ("rc") in signoff/bgr_core.toml, and with capacitance only in every whole-circuit bench. vref_trim, error_amp, pass_device and fb_divider are simulated from their SPICE netlists with junction areas and estimated wire loads, and rail_ctrl from its synthesised gate netlist on the kit's cell netlists. signoff/bgr_core.toml and signoff/crossings.toml ended SIGNOFF PASS and signoff/prompt_rail.toml SIGNOFF OPEN: 119 pytest cases passed, every locked and project row was met but the two dips with 100 ns edges and the time back within 2% after a rising 100 ns edge, which stand in signoff/pending with their figures, and all five planted faults were caught. The two stretch rows were missed. They gate nothing and stand in signoff/pending with their best figures. The run took 1,911 s, 111 s longer than the 30 minutes that CI aims at (section 3.5). doc/datasheet.md gives the same figures with the curves, the noise contributors and the trim procedure.
 
 ### 3.1 Rows
 
@@ -71,10 +71,10 @@ The table gives every row at its limit. Typical is the tt corner at -20 and 85 C
 | The same after a release to 0 mA, 10 seeds at ss, -20 C (project) | at least 1.176 V | | 1.1932 V | seed 6 at ss | extracted |
 | Back within 2% after a rising 1 us edge from light load (project) | at most 2 us | 0.79 / 1.13 us | 1.62 us | ff_rc_high, 85 C | extracted |
 | Back within 2% after a falling 1 us edge to light load (project) | at most 10 us | 1.27 / 2.62 us | 3.86 us | ff_rc_high, 85 C | extracted |
-| Dip, 0.1 to 10 mA in 100 ns (project) | at most 200 mV | 234.7 / 296.3 mV | 325.8 mV | ss, 85 C | extracted, missed |
-| Rise, 10 to 0.1 mA in 100 ns (project) | at most 200 mV | 130.6 / 158.9 mV | 188.5 mV | ss, 85 C | extracted |
-| Dip, 0 to 10 mA in 100 ns (project) | at most 200 mV | 348.4 / 400.9 mV | 475.9 mV | ss, 85 C | extracted, missed |
-| Rise, 10 to 0 mA in 100 ns (project) | at most 200 mV | 130.9 / 159.6 mV | 189.1 mV | ss, 85 C | extracted |
+| Dip, 0.1 to 10 mA in 100 ns (project) | at most 200 mV | 234.3 / 292.9 mV | 325.1 mV | ss, 85 C | extracted, missed |
+| Rise, 10 to 0.1 mA in 100 ns (project) | at most 200 mV | 130.6 / 159.1 mV | 188.5 mV | ss, 85 C | extracted |
+| Dip, 0 to 10 mA in 100 ns (project) | at most 200 mV | 349.0 / 400.1 mV | 476.7 mV | ss, 85 C | extracted, missed |
+| Rise, 10 to 0 mA in 100 ns (project) | at most 200 mV | 130.2 / 159.7 mV | 189.2 mV | ss, 85 C | extracted |
 | Lowest VOUT after a 100 ns release to 0 or 0.1 mA, referred to 1.200 V (project) | at least 1.176 V | 1.1972 / 1.1961 V | 1.1948 V | ff, 85 C | extracted |
 | Back within 2% after a rising 100 ns edge from light load (project) | at most 2 us | 1.38 / 1.74 us | 2.24 us | ff_rc_high, 85 C | extracted, missed |
 | Back within 2% after a falling 100 ns edge to light load (project) | at most 10 us | 1.76 / 3.23 us | 4.49 us | ff_rc_high, 85 C | extracted |
@@ -105,9 +105,10 @@ The table gives every row at its limit. Typical is the tt corner at -20 and 85 C
 | EN level when open, during and after the ramp (project) | at most 0.1 V | 1.49 / 1.53 mV | 1.63 mV | ff_rc_high, 85 C | extracted |
 | Supply rejection at 10 kHz, worst of 0.1 and 10 mA, stretch row | at least 40 dB | 45.9 / 39.7 dB | 34.0 dB | ff_rc_high, 85 C | extracted, missed |
 | Output noise, 10 Hz to 10 MHz, 1 mA (project, from .noise) | at most 1 mV rms | 573 / 710 uV | 739 uV | ff, 85 C | extracted |
-| Model against transistors, largest VOUT difference over 32 codes | at most 4 mV | 0.79 / 0.60 mV | 0.82 mV | ss, -20 C | model and extracted |
+| Model against transistors, largest VOUT difference over 32 codes | at most 4 mV | 0.79 / 0.59 mV | 0.83 mV | ss, -20 C | model and extracted |
+| The same at tt, -20 C alone, the point on which the fault q2_loop_open is judged (project) | at most 4 mV | 0.79 mV | | tt, -20 C | model and extracted |
 | Reference level at code 16, 27 C | 0.788 to 0.812 V | 0.7993 V | 0.7981 V | ff | extracted rc |
-| Reference span over -20 to 85 C at code 16 | at most 1.0% | 0.22% | 0.57% | ff | extracted rc |
+| Reference span over -20 to 85 C at code 16 | at most 1.0% | 0.23% | 0.57% | ff | extracted rc |
 
 The logic rows were met in the same run: the decode testbench found 0 failures and the reset test 0 unknown outputs (RTL and gate netlist in Icarus), and the stock OpenROAD flow routed rail_ctrl with 0 violations and a worst slack of 8.69 ns (setup) and 8.46 ns (hold) over the slow and fast corners with a 5% derate against a 20 ns virtual clock.
 
@@ -127,7 +128,7 @@ Each fault is a patch in tests/faults/ that the sign-off applies to a copy of th
 |---|---|---|
 | mirror_half_miswired | one half of the output mirror leg wired to node_b_d in the layout script | lvs of bgr_core (signoff/bgr_core.toml) |
 | cc_units_dropped | the compensation capacitor left at two of its eight units | pm_noload_crossing, 26.2 deg at ss_rc_low, -20 C, 1.62 V (signoff/crossings.toml) |
-| q2_loop_open | the met2 loop over the Q2 emitters left open, so Q2 is seven units | model_agreement, 43.8 mV at ff_rc_high, 85 C |
+| q2_loop_open | the met2 loop over the Q2 emitters left open, so Q2 is seven units | model_agreement_typical, 31.4 mV at tt, -20 C, the one point of the locked model_agreement that the fault reruns (it read 31.4 to 43.8 mV at all eight points in the CI run of ee16d3b) |
 | decode_ungated | the tap decode without its gating by en | logic_bench, 128 mismatches |
 | clock_period_us | the virtual clock's period written as 0.02 | logic_setup_slack, -2.30 ns |
 
@@ -147,7 +148,7 @@ The trim bench measures VOUT at 27 C, 1.8 V and 1 mA at code 16, searches the co
 
 The error before trim at the corners fell from +0.47 to +0.81% in the CI run of 001ef8f to +0.11 to +0.59%, because the enlarged undershoot comparator idles closer to its knee (0.06 uA in its rectifier at tt against 0.1 uA) and lifts out1 less. Seed 6 lies about 0.6 points inside the trim's reach. Without it the 19 other seeds span -1.72% to +2.07% (one sigma 0.89%, against 0.95% in the CI run of 001ef8f), so the four-times-larger comparator devices narrowed the spread a little.
 
-`make yield` was run once, on a clean clone of commit 6dfcf8c with seed 1 (6 min 33 s on two cores), before the fast gate driver, and was not run again on the driver or on the release path of section 3.7. It runs the model bench at 27 C at tt, ss and ff, then draws 2,000 mismatch samples a corner through the model, trims each with the production routine at 27 C and 1.8 V, and sweeps it over -20 to 85 C in 5 C steps at VIN 1.62, 1.8 and 1.98 V. The table gives its figures, all from the model. No draw failed and none was out of the trim's reach.
+`make yield` was run once, on a clean clone of commit 6dfcf8c with seed 1 (6 min 33 s on two cores), before the fast gate driver, and was not run again on the driver, on the release path of section 3.7 or on the 15 C grid that the model bench's block runs now use. It runs the model bench at 27 C at tt, ss and ff, then draws 2,000 mismatch samples a corner through the model, trims each with the production routine at 27 C and 1.8 V, and sweeps it over -20 to 85 C in 5 C steps at VIN 1.62, 1.8 and 1.98 V. The table gives its figures, all from the model. No draw failed and none was out of the trim's reach.
 
 | Corner | Parts in 1.2 V +/-2% after trim | Untrimmed mean | One sigma | Untrimmed range | Codes used | Out of reach | Worst after trim |
 |---|---|---|---|---|---|---|---|
@@ -165,9 +166,15 @@ The benches added since, model, noise and en_float, were run at the same crossin
 
 The reference's line shift from 1.62 to 1.98 V (`signoff sim` of bgr_line without mismatch on commit b685f0e, bgr_core extracted) is -0.11% and +0.13% at tt, -0.07% and +0.10% at ss, and -0.18% and +0.17% at ff, each at -20 and 85 C.
 
+The release path was run at the crossings outside CI, bgr_core extracted, with the circuits of commit ee16d3b, which later commits leave as they are (`signoff sim` of loop and wake_light on the tree of ee16d3b, of step_fast and step_seeds on the tree of 344a371): slow transistors with low resistors and capacitors at 1.62 and 1.98 V, ss at 1.98 V, ff with low passives at 1.62 V and fast transistors with high passives at 1.98 V, each at -20 and 85 C, the loop's project rows also at both supply ends, and step_seeds with 3 seeds at each of these corners at its own temperature. Every row met in CI was met there. The thinnest were pm_noload at 46.8 deg (ff, low passives, -20 C, 1.62 V, the point that CI also runs), pm_heavy_gate at 50.8 deg and pm_engaged at 51.7 deg (ss, -20 C, 1.98 V), the 1 us dip over seeds at 167.8 mV and the lowest VOUT after a 1 us release over seeds at 1.1854 V (seed 2, slow transistors with low passives, 85 C, 1.62 V), the 100 ns rises at 182.2 mV (0 mA) and 181.5 mV (0.1 mA) and the lowest VOUT after a 100 ns release at 1.1913 V (all three there too). Over the seeds the 1 us rise reached 93.3 mV, the shunt's loop kept at least 67.0 deg, and wake-up at light load took 2.51 us with a peak of 1.2114 V (ss, 1.98 V). The three 100 ns rows of signoff/pending read 339.0 mV, 476.5 mV and 2.14 us at worst there.
+
 ### 3.5 Run time
 
-The CI run of commit ee16d3b took 3,304 s of wall time on 8 cores, against the 30 minutes that CI aims at: 136 s for the rows of signoff/bgr_core.toml, 83 s for signoff/crossings.toml with its fault, 2,156 s for the rows of signoff/prompt_rail.toml and 888 s for its three faults. The three longest benches in build/signoff/prompt_rail/ by the summed time of their runs were trim (77 min over 24 runs, 238 s at most), model (54 min over 8 runs, 435 s at most) and step_fast (22 min over 8 runs). The trim bench and the fault q2_loop_open, which reruns the model bench at every corner, are made of operating points, and the shunt's 40 devices make each of them slower. On this machine, run side by side outside CI, the trim bench at tt took 122 s on the tree of commit 12acc45 and on the tree of commit ee16d3b (`signoff sim` of trim at tt without seeds), and the model bench at tt, -20 C took 398 s and 436 s, so the release path adds about a tenth to these two. The plan gives 48 s for the trim bench at ss on the machine of the earlier runs, where the CI run of commit 001ef8f took 1,452 s. The old tree's whole CI run was not repeated on this machine, so its time here is not measured. The gate clamp of section 3.7 had doubled the time of every operating point, and the first CI run of the tree with it (commit c019a3c) was stopped after 40 minutes before it reached the step benches.
+The CI run of commit 7059d90 took 1,911 s of wall time on 8 cores, 111 s over the 30 minutes that CI aims at. The three configurations ran side by side: signoff/bgr_core.toml took 214 s for its rows, signoff/crossings.toml 116 s for its rows and 100 s for its fault, and signoff/prompt_rail.toml 1,782 s for its rows and 96 s for its three faults; pytest and the builds took the rest. The three longest benches in build/signoff/prompt_rail/, by the summed time of their runs, were trim (5,223 s over 24 runs, 305 s at most), model (2,653 s over 8 runs, 346 s at most, each run three ngspice processes at a time) and loop (818 s over 24 runs), ahead of step_seeds (757 s) and step_fast (751 s).
+
+The CI run of commit ee16d3b took 3,304 s (the landing run of that commit 3,244 s), and that of commit 344a371 2,019 s. Between them the trim bench was put into one ngspice session, the model bench's block runs onto a 15 C grid with three runs at a time, the fault q2_loop_open onto one point of model_agreement, the loop bench onto one reference reading, and the largest steps of the transient benches raised where their figures stay; commit 7059d90 coarsened the core's temperature sweep to 2.5 C and moved the re-wake pulses closer. Each change was checked against the run before it (design failure notes, section 8), and no row moved by more than the changes listed there.
+
+What is left is mostly operating points of the whole regulator: about 1,000 of them a CI run, 720 in the trim bench and 256 in the model bench, each of which takes gmin stepping in the kit's compatibility mode. The two cuts that would close the last 111 s were not taken, because they cost accuracy in a row: the trim sweep at 21 C steps instead of 15 C (a bow peak between points could then be missed by up to 0.40 mV, against 0.21 mV now), and the 1 us step benches at a largest step of 20 ns instead of 10 ns (the dip of seed 1 at ss, -20 C read 104.1 against 107.5 mV). The plan gives 60 s for one trim-bench run; alone on this machine the trim bench at tt took 91 s (`signoff sim` of trim at tt on the tree of 7059d90, the netlisting included), and in the CI run, with every core busy, 167 to 305 s.
 
 ### 3.6 Fast gate driver and load steps from light load
 
@@ -205,13 +212,13 @@ The quiescent current is 104.4 uA at tt, 27 C (103.1 uA in the CI run of 001ef8f
 | Lowest VOUT after a 1 us release, 10 seeds at ss, -20 C | 1.127 V (seed 1) | 1.193 V (seed 6 at ss) |
 | Lowest VOUT after a 1 us release, every corner | 1.149 V (tt, -20 C) | 1.195 V (ff, 85 C) |
 | Lowest VOUT after a 100 ns release, every corner | 1.014 V (tt, -20 C) | 1.195 V (ff, 85 C) |
-| Rise, 10 to 0 mA in 100 ns | 462.6 mV (tt, 85 C), missed | 189.1 mV (ss, 85 C) |
+| Rise, 10 to 0 mA in 100 ns | 462.6 mV (tt, 85 C), missed | 189.2 mV (ss, 85 C) |
 | Rise, 10 to 0.1 mA in 100 ns | 446.9 mV (tt, 85 C), missed | 188.5 mV (ss, 85 C) |
 | Rise, 10 to 0 or 0.1 mA in 1 us | 167.8 mV (ff_rc_high, 85 C) | 82.9 mV (ss, 85 C) |
 | Back within 2% after a falling 1 us edge | 3.31 us (ss, 85 C) | 3.86 us (ff_rc_high, 85 C) |
 | Back within 2% after a falling 100 ns edge | 8.93 us (ss, 85 C) | 4.49 us (ff_rc_high, 85 C) |
-| Dip, 0 to 10 mA in 100 ns | 449.4 mV (ss, 85 C), missed | 475.9 mV (ss, 85 C), missed |
-| Dip, 0.1 to 10 mA in 100 ns | 316.6 mV (ss, 85 C), missed | 325.8 mV (ss, 85 C), missed |
+| Dip, 0 to 10 mA in 100 ns | 449.4 mV (ss, 85 C), missed | 476.7 mV (ss, 85 C), missed |
+| Dip, 0.1 to 10 mA in 100 ns | 316.6 mV (ss, 85 C), missed | 325.1 mV (ss, 85 C), missed |
 | Back within 2% after a rising 100 ns edge | 2.09 us (ss, 85 C), missed | 2.24 us (ff_rc_high, 85 C), missed |
 | Phase margin, undershoot comparator engaged, both supply ends | 43.9 deg (ff_rc_high, -20 C, 1.98 V, a crossing run) | 51.7 deg (ss, -20 C, 1.98 V) |
 | Phase margin, divider load only, slow transistors and low passives | 45.9 deg (85 C, 1.62 V, a crossing run) | 54.1 deg (ss_rc_low, -20 C, 1.62 V) |
@@ -233,7 +240,7 @@ The commands below do all the set-up on a fresh machine with the kit and the too
 | `make sim` | synthesises rail_ctrl, draws bgr_core, runs the whole regulator at the typical corner (benches top and wake), prints their figures and writes build/plots/wake_tt.png (VOUT and EN at wake-up) |
 | `make plots` | runs the trim, wake, step, step_light, step_fast, loop and psrr benches at the typical corner, two at a time, each into its own folder under build/plots_runs/, then draws the datasheet curves into build/plots/ with scripts/plot_datasheet.py; each PNG gets a caption file naming its bench, corner, temperatures, commit and netlists, and `MODEL_CODES=FILE` adds the trim-code plot |
 | `make yield` | runs the model bench at tt, ss and ff (27 C), two at a time, each into its own folder under build/yield_runs/, then the trim-yield sweep of prompt_rail/trim_yield.py on the three parameter files: 2,000 mismatch draws a corner from a fixed seed, each trimmed by the production routine at 27 C and 1.8 V and swept over -20 to 85 C and VIN 1.62 to 1.98 V. The figures go to build/yield_runs/figures.txt and the commit to commit.txt. It is not part of `make check` |
-| `make check` | what CI runs: makes the environment, synthesises rail_ctrl, runs pytest, prints signoff/pending and runs `signoff run` on each configuration in signoff/ |
+| `make check` | what CI runs: makes the environment, synthesises rail_ctrl, runs pytest, prints signoff/pending and runs `signoff run` on each configuration in signoff/, the three side by side, each printing its output whole when it ends |
 
 Other targets are `make netlist` (the gate and SPICE netlists of rail_ctrl in build/rail_ctrl/), `make layout` (the GDS of bgr_core in build/layout/ and its plot in doc/plots/), `make logic` (the decode testbench and reset test of rail_ctrl in Icarus), `make flow` (rail_ctrl through the stock OpenROAD flow), `make test` and `make signoff`.
 
@@ -249,7 +256,7 @@ Three configurations are signed off.
 | signoff/prompt_rail.toml | models | the whole regulator, with bgr_core from its layout: every locked row of the specification, the model's agreement, the logic's testbench, reset test and flow, the project corner ff_rc_high and the project rows of section 3.1 |
 | signoff/crossings.toml | models | the loop bench alone at the project corner ss_rc_low (slow transistors with low resistors and capacitors), rows pm_noload_crossing, pm_engaged_crossing and pm_shunt_crossing, and the fault cc_units_dropped |
 
-Each configuration includes the project's copy of its locked limits (signoff/NAME.limits.toml) and carries planted faults, patches in tests/faults/ that the run applies to a copy (section 3.2).
+signoff/bgr_core.toml and signoff/prompt_rail.toml include the project's copy of their locked limits (signoff/NAME.limits.toml); signoff/crossings.toml has no locked file and holds its own rows. Each carries planted faults, patches in tests/faults/ that the run applies to a copy (section 3.2).
 
 ## 6 Repository
 

@@ -4,7 +4,7 @@ Prompt-rail is a capless low-dropout regulator hard macro for SKY130. It supplie
 
 The reference is a current-mode (Banba) bandgap with a 1:8 pair of pnp_05v5 units, drawn 3 by 3 around Q1. Its output resistor carries a 5-bit level trim in 0.3% steps, and the production trim routine that sets the code ships with the macro. A two-stage Miller error amplifier drives a PMOS pass device through a resistive divider with a gain of 1.5, and a fast gate driver in the amplifier holds VOUT through load steps from and to light load with 1 us edges. A shunt in the amplifier sinks the excess once VOUT is 3 to 4% over its level, so a release from 10 mA with a 100 ns edge stays within 200 mV. Quiescent current is 104.4 uA at tt, 27 C, and with EN low the macro draws 8.4 nA at most (ff, 85 C), both from the CI run named below with the core extracted.
 
-All figures below come from the CI run of commit ee16d3b (`.ci/run` on a fresh clone on 2026-12-26 with an empty HOME, on 8 cores), unless another run is named. In that run the bandgap core is simulated from its drawn layout (extracted with capacitance in every whole-circuit bench, and with wire resistance for its level and slope), the other analog blocks from their SPICE netlists with junction areas and estimated wire loads, and the control logic from its synthesised gate netlist on the kit's cell netlists. Figures of the Python model say so.
+All figures below come from the CI run of commit 7059d90 (`.ci/run` on a fresh clone on 2026-12-26 with an empty HOME, on 8 cores), unless another run is named. In that run the bandgap core is simulated from its drawn layout (extracted with capacitance in every whole-circuit bench, and with wire resistance for its level and slope), the other analog blocks from their SPICE netlists with junction areas and estimated wire loads, and the control logic from its synthesised gate netlist on the kit's cell netlists. Figures of the Python model say so.
 
 ## 1 Block diagram
 
@@ -80,10 +80,10 @@ The table gives each row of the specification and of the project at its limit. T
 | The same after a release to 0 mA, 10 seeds at ss, -20 C (project) | at least 1.176 V | | 1.1932 V | seed 6 at ss | extracted |
 | Back within 2% after a rising 1 us edge from light load (project) | at most 2 us | 0.79 / 1.13 us | 1.62 us | ff_rc_high, 85 C | extracted |
 | Back within 2% after a falling 1 us edge to light load (project) | at most 10 us | 1.27 / 2.62 us | 3.86 us | ff_rc_high, 85 C | extracted |
-| Dip, 0.1 to 10 mA in 100 ns (project) | at most 200 mV | 234.7 / 296.3 mV | 325.8 mV | ss, 85 C | extracted, missed |
-| Rise, 10 to 0.1 mA in 100 ns (project) | at most 200 mV | 130.6 / 158.9 mV | 188.5 mV | ss, 85 C | extracted |
-| Dip, 0 to 10 mA in 100 ns (project) | at most 200 mV | 348.4 / 400.9 mV | 475.9 mV | ss, 85 C | extracted, missed |
-| Rise, 10 to 0 mA in 100 ns (project) | at most 200 mV | 130.9 / 159.6 mV | 189.1 mV | ss, 85 C | extracted |
+| Dip, 0.1 to 10 mA in 100 ns (project) | at most 200 mV | 234.3 / 292.9 mV | 325.1 mV | ss, 85 C | extracted, missed |
+| Rise, 10 to 0.1 mA in 100 ns (project) | at most 200 mV | 130.6 / 159.1 mV | 188.5 mV | ss, 85 C | extracted |
+| Dip, 0 to 10 mA in 100 ns (project) | at most 200 mV | 349.0 / 400.1 mV | 476.7 mV | ss, 85 C | extracted, missed |
+| Rise, 10 to 0 mA in 100 ns (project) | at most 200 mV | 130.2 / 159.7 mV | 189.2 mV | ss, 85 C | extracted |
 | Lowest VOUT after a 100 ns release to 0 or 0.1 mA, referred to 1.200 V (project) | at least 1.176 V | 1.1972 / 1.1961 V | 1.1948 V | ff, 85 C | extracted |
 | Back within 2% after a rising 100 ns edge from light load (project) | at most 2 us | 1.38 / 1.74 us | 2.24 us | ff_rc_high, 85 C | extracted, missed |
 | Back within 2% after a falling 100 ns edge to light load (project) | at most 10 us | 1.76 / 3.23 us | 4.49 us | ff_rc_high, 85 C | extracted |
@@ -114,9 +114,10 @@ The table gives each row of the specification and of the project at its limit. T
 | EN level when open, during and after the ramp (project) | at most 0.1 V | 1.49 / 1.53 mV | 1.63 mV | ff_rc_high, 85 C | extracted |
 | Supply rejection at 10 kHz, worst of 0.1 and 10 mA, stretch row | at least 40 dB | 45.9 / 39.7 dB | 34.0 dB | ff_rc_high, 85 C | extracted, missed |
 | Output noise, 10 Hz to 10 MHz, 1 mA (project, from .noise) | at most 1 mV rms | 573 / 710 uV | 739 uV | ff, 85 C | extracted |
-| Model against transistors, largest VOUT difference over 32 codes | at most 4 mV | 0.79 / 0.60 mV | 0.82 mV | ss, -20 C | model and extracted |
+| Model against transistors, largest VOUT difference over 32 codes | at most 4 mV | 0.79 / 0.59 mV | 0.83 mV | ss, -20 C | model and extracted |
+| The same at tt, -20 C alone, the point on which the fault q2_loop_open is judged (project) | at most 4 mV | 0.79 mV | | tt, -20 C | model and extracted |
 | Reference level at code 16, 27 C | 0.788 to 0.812 V | 0.7993 V | 0.7981 V | ff | extracted rc |
-| Reference span over -20 to 85 C at code 16 | at most 1.0% | 0.22% | 0.57% | ff | extracted rc |
+| Reference span over -20 to 85 C at code 16 | at most 1.0% | 0.23% | 0.57% | ff | extracted rc |
 
 The two stretch rows gate nothing and are missed. Their best figures and the attempts made on them are kept with the open items in section 11.
 
@@ -140,7 +141,7 @@ The trim bench measures VOUT at 27 C, 1.8 V and 1 mA at code 16, searches the co
 
 The error before trim at the corners fell from +0.47 to +0.81% in the CI run of 001ef8f to +0.11 to +0.59%, because the enlarged undershoot comparator idles closer to its knee (0.06 uA in its rectifier at tt against 0.1 uA) and lifts out1 less. Seed 6 lies about 0.6 points inside the trim's reach. Without it the 19 other seeds span -1.72% to +2.07% (one sigma 0.89%, against 0.95% in the CI run of 001ef8f), so the four-times-larger comparator devices narrowed the spread a little.
 
-The model sweep below puts numbers on the tail. `make yield` ran the model bench at 27 C at tt, ss and ff (block runs and a 20-draw mismatch run each), then 2,000 mismatch draws a corner through the model, each trimmed by the production routine at 27 C and 1.8 V and swept over -20 to 85 C in 5 C steps at VIN 1.62, 1.8 and 1.98 V. It was run once, on a clean clone of commit 6dfcf8c, with seed 1 (6 min 33 s on two cores), before the fast gate driver, and was not run again on the driver or on the release path.
+The model sweep below puts numbers on the tail. `make yield` ran the model bench at 27 C at tt, ss and ff (block runs and a 20-draw mismatch run each), then 2,000 mismatch draws a corner through the model, each trimmed by the production routine at 27 C and 1.8 V and swept over -20 to 85 C in 5 C steps at VIN 1.62, 1.8 and 1.98 V. It was run once, on a clean clone of commit 6dfcf8c, with seed 1 (6 min 33 s on two cores), before the fast gate driver, and was not run again on the driver, on the release path or on the 15 C grid that the model bench's block runs now use.
 
 The table gives its figures, all from the model. The trim's reach was -4.78% to +4.48% of the code-16 level at every corner.
 
@@ -189,7 +190,7 @@ The row's limit of 1 mV rms is 0.08% of VOUT, or 50 ppm rms of frequency on a cl
 
 ## 7 Model
 
-The Python model (prompt_rail/model.py) follows the reference's equations: the two diode nodes with A1's offset between them, the mirror ratios, I3 (R3 main + k Ru) at code k, and VOUT = 1.5 (VREF + the error amplifier's offset). It takes its parameters from block runs that the model bench makes at each corner: a PNP unit's VBE at six currents over -20 to 85 C (fitted to the Gummel-Poon diode within 0.12 mV), the resistor unit over temperature, the tap ladder at all 32 codes, the divider, the core and loop over temperature at three supplies, and 20 mismatch draws of the core and loop for the spread of the offsets and mirror ratios. It then runs the whole regulator at all 32 codes at the bench's corner and temperature, and the largest difference is judged by row model_agreement.
+The Python model (prompt_rail/model.py) follows the reference's equations: the two diode nodes with A1's offset between them, the mirror ratios, I3 (R3 main + k Ru) at code k, and VOUT = 1.5 (VREF + the error amplifier's offset). It takes its parameters from block runs that the model bench makes at each corner: a PNP unit's VBE at six currents over -20 to 85 C (fitted to the Gummel-Poon diode within 0.11 mV), the resistor unit over temperature, the tap ladder at all 32 codes, the divider, the core and loop over -20 to 85 C in 15 C steps at three supplies, and 20 mismatch draws of the core and loop for the spread of the offsets and mirror ratios. It then runs the whole regulator at all 32 codes at the bench's corner and temperature, and the largest difference is judged by row model_agreement.
 
 The table gives the main block parameters at tt (model bench of the CI run).
 
@@ -208,7 +209,7 @@ The error amplifier's offset and its spread are larger than the 0.2% that the pl
 
 ![VOUT against trim code, model and transistors](plots/vout_code.png)
 
-The plot shows VOUT at every code and the model's error at tt, -20 and 85 C, from the model bench of the CI run of commit ee16d3b, drawn by scripts/plot_datasheet.py.
+The plot shows VOUT at every code and the model's error at tt, -20 and 85 C, from the model bench of the CI run of commit 7059d90, drawn by scripts/plot_datasheet.py.
 
 ## 8 Control logic
 
@@ -228,7 +229,7 @@ The drawn core measures 227 by 303 um (68,809 um2). It is clean in Magic DRC and
 
 ## 10 Typical curves
 
-Every curve below is drawn by scripts/plot_datasheet.py from the tt runs of the CI run of commit ee16d3b, with bgr_core extracted and the other blocks as schematics, and the PNGs are copied into doc/plots/. `make plots` draws the same curves from its own runs.
+Every curve below is drawn by scripts/plot_datasheet.py from the tt runs of the CI run of commit 7059d90, with bgr_core extracted and the other blocks as schematics, and the PNGs are copied into doc/plots/. `make plots` draws the same curves from its own runs.
 
 ![VOUT against temperature](plots/vout_temperature.png)
 
@@ -264,7 +265,7 @@ The items below are open and listed in signoff/pending.
 
 | Item | State |
 |---|---|
-| Load steps with 100 ns edges from light load | dip 325.8 mV from 0.1 mA and 475.9 mV from 0 mA (ss, 85 C) against 200 mV, and 2.24 us back within 2% after the rising edge against 2 us (ff_rc_high, 85 C). Three driver topologies were tried, and the releases now meet their rows with the shunt |
+| Load steps with 100 ns edges from light load | dip 325.1 mV from 0.1 mA and 476.7 mV from 0 mA (ss, 85 C) against 200 mV, and 2.24 us back within 2% after the rising edge against 2 us (ff_rc_high, 85 C). Three driver topologies were tried, and the releases now meet their rows with the shunt |
 | Wake-up stretch row, 2 us | 4.04 us at ss, -20 C. Three attempts with the fast gate driver (and Cc at 30 pF) reached 3.20 us at best, and three before it 3.09 us |
 | Supply rejection stretch row, 40 dB at 10 kHz | 34.0 dB at ff_rc_high, 85 C. Three attempts on the loop before the driver reached 38.7 dB at best, and three with it 33.0 dB. The reference's own path limits it |
 | Second-temperature slope trim | later work of the specification, not built |

@@ -200,3 +200,26 @@ Figures in this section are from `signoff sim` with bgr_core extracted, on uncom
 **Clamp toggling with the overshoot comparator.** The first clamp cancelled the overshoot comparator by a current into its node ov. During that wake-up at ff, -20 C the two toggled at 3 to 5 MHz, with VOUT held 0.2 V over its level, because ov is the comparator's high-gain node. The deficit now steals the comparator's output at no, an NMOS diode, and the clamp and the comparator settle together.
 
 **Clamp dropped.** With the shunt of section 6 the clamp moved no row: without it release_dip read 1.1947 V (1.1946 V with it), release_dip_fast 1.1948 V (1.1947 V) and release_dip_mismatch 1.1933 V (1.1931 V), and after a 1 us release the pass gate settled within 30 mV of its no-load level (`signoff sim` of step_light, step_fast and step_seeds at every corner on uncommitted trees with and without the clamp, the shunt in both). The shunt holds VOUT near 4% over its level, so the overshoot comparator no longer holds the gate near VIN for microseconds. The clamp doubled the time of every operating point (12.6 s against 5.7 s at 27 C, 1890 Newton iterations against 1088), and the first CI run of the tree with it, on a fresh clone of commit c019a3c, had spent 40 minutes on 8 cores before it reached the step benches, against an aim of 30 minutes for the whole run. It was stopped there and the clamp was removed.
+
+## 8 CI time
+
+The CI run of commit ee16d3b took 3,304 s on 8 cores against the plan's 30 minutes for the whole of CI, faults included. Summed over their runs, trim took 4,636 s, model 3,231 s and step_fast 1,345 s, and the fault q2_loop_open reran the model bench at all eight corner and temperature points, two at a time, for 885 s. Each run took three to four times as long in CI as alone: the trim bench at tt took 182 s there.
+
+**Operating points.** Every operating point of the whole regulator takes 1,000 to 1,400 Newton iterations, because Newton's method does not converge from the first guess and ngspice falls back to gmin stepping. In the mode that signoff sets for the kit (`ngbehavior=hsa`, as the kit's own spinit does), it does so at every point of a temperature sweep too, even 5 C from a converged point (24 of 24 points of the trim sweep, against 7 of 24 without that mode), so each point costs a whole operating point. Node sets from a converged solution, a shunt resistance from every node, the KLU solver, larger iteration limits (1,000), skipping the first iteration, other gmin factors, looser pivoting and no device bypass were each tried on the regulator, on the loop alone or on the trim sweep; none removed the gmin stepping. The loop cut down to its two-stage amplifier, pass device and divider needs it too, while each kit device alone converges in 3 to 11 iterations. The cause was not found, and the operating points were left as they are.
+
+**Less work per run.** Each change below was checked against the run before it, with the figures named:
+
+- trim: one ngspice process in pipe mode takes the six readings and the sweep, instead of seven processes; the readings and both rows matched to the last digit at tt and at two seeds.
+- model: the block runs sweep temperature in 15 C steps instead of 5 C (the tables read within 0.06 mV of the 5 C grid's over -20 to 85 C and the three supplies), and its runs go three at a time, the 32 codes in two decks: 274 s alone before, 121 s after, at tt, -20 C, with model_agreement 0.789 against 0.785 mV.
+- q2_loop_open is judged on model_agreement_typical, the locked row's point at tt, -20 C, instead of at every corner; in the CI run of ee16d3b it read 31.4 to 43.8 mV at all eight points.
+- loop: the reference is read once before the six cases, because each AC analysis makes its own operating point; every margin matched at tt at both temperature and supply ends.
+- Largest transient steps, each against the old one at one or two points: step_fast 5 to 10 ns (every figure within 0.7 mV; 20 ns read the 100 ns dips 4 mV shallower), wake, wake_light and rewake 10 to 50 ns (times within 0.4 ns, peaks equal), load, top, iq and bgr_line 20 to 100 ns, and startup 1 us to 5 us on the ramp and 20 to 100 ns after it (levels equal).
+- rewake: the three EN pulses 10 us apart instead of 15 us (worst wake-up within 7 ns at ss and ff_rc_high, both temperature ends).
+- bgr_dc: the core's temperature sweep in 2.5 C steps instead of 1 C, with 27 C as an operating point of its own (span 0.2258 against 0.2185% at tt and 0.5717 against 0.5719% at ff, the scatter of reltol 1e-4, which is 80 uV at VREF).
+- The three configurations are signed off side by side.
+
+The CI run of commit 344a371 (all but the rewake and bgr_dc items) took 2,019 s, and that of commit 7059d90, with them, 1,911 s: still 111 s over the 30 minutes. The CI runs of both commits gave every row within the changes above; the 100 ns dips read 325.1 and 476.7 mV against 325.8 and 475.9 mV with the 5 ns step.
+
+**Kept at the old step or length.** The 1 us dips need their 10 ns step: step_seeds read seed 1 at ss, -20 C as 108.7, 107.5, 104.1 and 103.7 mV with largest steps of 5, 10, 20 and 50 ns, so step, step_light and step_seeds keep 10 ns, and their dips read 1.2 and 2.3 mV (seeds 1 and 2) shallower than at 5 ns. The step bench kept its 60 us: with the 1 to 10 mA step at 13 us instead of 25 us, the rise after the release read 79.6 against 80.7 mV at ss, 85 C, though VOUT had settled within 0.5 mV by 8.7 us, so something slower than VOUT still moves after wake-up there; held at 10 mA for 12 us instead of 20 us, it read 78.4 mV.
+
+**Slips on the way.** The first version of the parallel runs merged ngspice's notes into its output, and a gmin note split a figure's line in the seeds run; the first single reference reading in the loop bench made the failure count in the operating point's plot, where the AC analyses could not see it. Both were caught by their test runs before the commit.
