@@ -29,7 +29,7 @@ rtrim4  vin      trim4 1k
 
 .control
 set num_threads=1
-save v(vout) v(xdut.xloop.gate) @iload[current]
+save v(vout) v(xdut.xloop.gate) @iload[current] @m.xdut.xloop.xamp.xsh.msky130_fd_pr__nfet_01v8[id]
 tran 5n 22u 0 10n
 set wr_singlescale
 set wr_vecnames
@@ -44,6 +44,13 @@ let v_end   = -999
 meas tran v_zero  avg v(vout) from=7u  to=8u
 meas tran v_heavy avg v(vout) from=12u to=13u
 meas tran v_end   avg v(vout) from=21u to=22u
+let shunt_rest = -999
+meas tran shunt_rest avg @m.xdut.xloop.xamp.xsh.msky130_fd_pr__nfet_01v8[id] from=7u to=8u
+if shunt_rest = -999
+  echo "error: shunt current at rest not measured"
+  quit 1
+end
+let shunt_rest_ua = shunt_rest*1e6
 if v_zero = -999 or v_heavy = -999 or v_end = -999
   echo "error: settled levels not measured"
   quit 1
@@ -78,6 +85,7 @@ let release_low_v = 1.2*v_release/v_zero
 let settle_mv     = (v_end - v_zero)*1e3
 echo "release_low_v = $&release_low_v"
 echo "settle_mv = $&settle_mv"
+echo "shunt_rest_ua = $&shunt_rest_ua"
 .endc
 
 .end

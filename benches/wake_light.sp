@@ -25,11 +25,13 @@ rtrim4  vin      trim4 1k
 
 .control
 set num_threads=1
-save v(vout) v(en) v(vin)
+save v(vout) v(en) v(vin) @m.xdut.xloop.xamp.xsh.msky130_fd_pr__nfet_01v8[id]
 
 * 1 Gohm stands for no load, so the divider alone discharges an overshoot
 let vout_peak_v = 0
 let t_wake_light_us = 0
+let shunt_peak_ua = 0
+let shunt_rest_ua = 0
 foreach load 1g 12k
   alter rdomain $load
   * Largest step 50 ns: against 10 ns the time moved by 0.3 ns and the peak
@@ -79,9 +81,27 @@ foreach load 1g 12k
   if vout_peak > vout_peak_v
     let vout_peak_v = vout_peak
   end
+
+  * The shunt on VOUT, through the wake-up and settled: its drain current
+  let shunt_peak = -999
+  let shunt_rest = -999
+  meas tran shunt_peak max @m.xdut.xloop.xamp.xsh.msky130_fd_pr__nfet_01v8[id] from=1u to=21u
+  meas tran shunt_rest avg @m.xdut.xloop.xamp.xsh.msky130_fd_pr__nfet_01v8[id] from=20u to=21u
+  if shunt_peak = -999 or shunt_rest = -999
+    echo "error: shunt current not measured at load $load"
+    quit 1
+  end
+  if shunt_peak*1e6 > shunt_peak_ua
+    let shunt_peak_ua = shunt_peak*1e6
+  end
+  if shunt_rest*1e6 > shunt_rest_ua
+    let shunt_rest_ua = shunt_rest*1e6
+  end
 end
 echo "t_wake_light_us = $&t_wake_light_us"
 echo "vout_peak_v = $&vout_peak_v"
+echo "shunt_peak_ua = $&shunt_peak_ua"
+echo "shunt_rest_ua = $&shunt_rest_ua"
 .endc
 
 .end
