@@ -385,9 +385,14 @@ are from the CI run named in the README.
        on fb and vref with a 4:9 ratio, conducts only 3 to 4% over the level.
        It adds 3.6 uA of quiescent current and its own loop has at least
        67.0 deg. The 100 ns releases rise 189.2 mV
-       (ss, 85 C) at worst
+       (ss, 85 C) at worst. It is off at rest (row shunt_rest, and
+       shunt_rest_mismatch over 10 seeds at tt and ss), but not through a
+       wake-up: the rise of VOUT couples through its 0.5 pF into the drive
+       node and it conducts for about 0.15 us, 17.0 mA (ff, 85 C) at worst. That row,
+       shunt_wake, is open in signoff/pending
      - bench step_fast, rows step_fast_over and step_fast_zero_over; loop
-       bench, row pm_shunt
+       bench, row pm_shunt; benches wake_light and step_seeds, rows
+       shunt_wake, shunt_rest and shunt_rest_mismatch
    * - R5
      - Where python3 is the distribution's own and marked externally
        managed, `make deps` stops with "error: externally-managed-environment"

@@ -46,7 +46,7 @@ The macro has the pins below. Digital inputs swing between ground and VIN.
 
 ## 3 Results
 
-All figures below are from one CI run, `.ci/run` on a fresh clone of commit 7059d90 on 2026-12-26 with an empty HOME (`make check`, which runs pytest and then `signoff run` on signoff/bgr_core.toml, signoff/crossings.toml and signoff/prompt_rail.toml side by side on 8 cores), unless another run is named. bgr_core is simulated from its drawn layout: extracted with wire resistance ("rc") in signoff/bgr_core.toml, and with capacitance only in every whole-circuit bench. vref_trim, error_amp, pass_device and fb_divider are simulated from their SPICE netlists with junction areas and estimated wire loads, and rail_ctrl from its synthesised gate netlist on the kit's cell netlists. signoff/bgr_core.toml and signoff/crossings.toml ended SIGNOFF PASS and signoff/prompt_rail.toml SIGNOFF OPEN: 119 pytest cases passed, every locked and project row was met but the two dips with 100 ns edges and the time back within 2% after a rising 100 ns edge, which stand in signoff/pending with their figures, and all five planted faults were caught. The two stretch rows were missed. They gate nothing and stand in signoff/pending with their best figures. The run took 1,911 s, 111 s longer than the 30 minutes that CI aims at (section 3.5). doc/datasheet.md gives the same figures with the curves, the noise contributors and the trim procedure.
+All figures below are from one CI run, `.ci/run` on a fresh clone of commit 0629598 on 2026-12-26 with an empty HOME (`make check`, which runs pytest and then `signoff run` on signoff/bgr_core.toml, signoff/crossings.toml and signoff/prompt_rail.toml side by side on 8 cores), unless another run is named. bgr_core is simulated from its drawn layout: extracted with wire resistance ("rc") in signoff/bgr_core.toml, and with capacitance only in every whole-circuit bench. vref_trim, error_amp, pass_device and fb_divider are simulated from their SPICE netlists with junction areas and estimated wire loads, and rail_ctrl from its synthesised gate netlist on the kit's cell netlists. signoff/bgr_core.toml and signoff/crossings.toml ended SIGNOFF PASS and signoff/prompt_rail.toml SIGNOFF OPEN: 124 pytest cases passed, every locked and project row was met but the two dips with 100 ns edges, the time back within 2% after a rising 100 ns edge and the shunt's current during a wake-up, which stand in signoff/pending with their figures, and all five planted faults were caught. The two stretch rows were missed. They gate nothing and stand in signoff/pending with their best figures. The run took 1,880 s, 80 s longer than the 30 minutes that CI aims at (section 3.5). doc/datasheet.md gives the same figures with the curves, the noise contributors and the trim procedure.
 
 ### 3.1 Rows
 
@@ -89,6 +89,9 @@ The table gives every row at its limit. Typical is the tt corner at -20 and 85 C
 | Phase margin, 10 mA, 100 pF on the reference input, both supply ends (project) | at least 45 deg | 51.8 / 67.7 deg | 50.8 deg | ss, -20 C, 1.98 V | extracted |
 | Phase margin, 10 mA, undershoot comparator held engaged, both supply ends (project) | at least 45 deg | 54.2 / 59.1 deg | 51.7 deg | ss, -20 C, 1.98 V | extracted |
 | Phase margin of the shunt's loop, 1 mA forced into VOUT, both supply ends (project) | at least 45 deg | 70.5 / 69.4 deg | 67.0 deg | ff, 85 C, 1.62 V | extracted |
+| Shunt current during a wake-up, 0 and 0.1 mA (project) | at most 1 uA | 1.18 / 7.65 mA | 16.97 mA | ff, 85 C | extracted, missed |
+| Shunt current settled after a wake-up (project) | at most 1 uA | 0.0008 / 0.89 nA | 2.6 nA | ff, 85 C | extracted |
+| Shunt current at rest, 10 seeds at tt and at ss, -20 C (project) | at most 1 uA | | 35 pA | seed 9 at tt | extracted |
 | Phase margin, divider load only, slow transistors with low passives, both temperature and supply ends (project, signoff/crossings.toml) | at least 45 deg | | 54.1 deg | ss_rc_low, -20 C, 1.62 V | extracted |
 | Phase margin, undershoot comparator held engaged, the same crossing (project) | at least 45 deg | | 59.1 deg | ss_rc_low, -20 C, 1.98 V | extracted |
 | Phase margin of the shunt's loop, the same crossing (project) | at least 45 deg | | 68.6 deg | ss_rc_low, 85 C, 1.62 V | extracted |
@@ -170,11 +173,11 @@ The release path was run at the crossings outside CI, bgr_core extracted, with t
 
 ### 3.5 Run time
 
-The CI run of commit 7059d90 took 1,911 s of wall time on 8 cores, 111 s over the 30 minutes that CI aims at. The three configurations ran side by side: signoff/bgr_core.toml took 214 s for its rows, signoff/crossings.toml 116 s for its rows and 100 s for its fault, and signoff/prompt_rail.toml 1,782 s for its rows and 96 s for its three faults; pytest and the builds took the rest. The three longest benches in build/signoff/prompt_rail/, by the summed time of their runs, were trim (5,223 s over 24 runs, 305 s at most), model (2,653 s over 8 runs, 346 s at most, each run three ngspice processes at a time) and loop (818 s over 24 runs), ahead of step_seeds (757 s) and step_fast (751 s).
+The CI run of commit 0629598 took 1,880 s of wall time on 8 cores, 80 s over the 30 minutes that CI aims at. The three configurations ran side by side: signoff/bgr_core.toml took 221 s for its rows, signoff/crossings.toml 133 s for its rows and 93 s for its fault, and signoff/prompt_rail.toml 1,745 s for its rows and 97 s for its three faults; pytest and the builds took the rest. The three longest benches in build/signoff/prompt_rail/, by the summed time of their runs, were trim (5,019 s over 24 runs, 305 s at most), model (2,561 s over 8 runs, 335 s at most, each run three ngspice processes at a time) and loop (828 s over 24 runs), ahead of step_fast (767 s) and step_seeds (762 s).
 
-The CI run of commit ee16d3b took 3,304 s (the landing run of that commit 3,244 s), and that of commit 344a371 2,019 s. Between them the trim bench was put into one ngspice session, the model bench's block runs onto a 15 C grid with three runs at a time, the fault q2_loop_open onto one point of model_agreement, the loop bench onto one reference reading, and the largest steps of the transient benches raised where their figures stay; commit 7059d90 coarsened the core's temperature sweep to 2.5 C and moved the re-wake pulses closer. Each change was checked against the run before it (design failure notes, section 8), and no row moved by more than the changes listed there.
+The CI run of commit ee16d3b took 3,304 s (the landing run of that commit 3,244 s), that of commit 344a371 2,019 s and that of commit 7059d90 1,911 s. Between ee16d3b and 344a371 the trim bench was put into one ngspice session, the model bench's block runs onto a 15 C grid with three runs at a time, the fault q2_loop_open onto one point of model_agreement, the loop bench onto one reference reading, and the largest steps of the transient benches raised where their figures stay; commit 7059d90 coarsened the core's temperature sweep to 2.5 C and moved the re-wake pulses closer, and commit 0629598 added the shunt's rows to two benches. Each change was checked against the run before it (design failure notes, section 8), and no row moved by more than the changes listed there.
 
-What is left is mostly operating points of the whole regulator: about 1,000 of them a CI run, 720 in the trim bench and 256 in the model bench, each of which takes gmin stepping in the kit's compatibility mode. The two cuts that would close the last 111 s were not taken, because they cost accuracy in a row: the trim sweep at 21 C steps instead of 15 C (a bow peak between points could then be missed by up to 0.40 mV, against 0.21 mV now), and the 1 us step benches at a largest step of 20 ns instead of 10 ns (the dip of seed 1 at ss, -20 C read 104.1 against 107.5 mV). The plan gives 60 s for one trim-bench run; alone on this machine the trim bench at tt took 91 s (`signoff sim` of trim at tt on the tree of 7059d90, the netlisting included), and in the CI run, with every core busy, 167 to 305 s.
+What is left is mostly operating points of the whole regulator: about 1,000 of them a CI run, 720 in the trim bench and 256 in the model bench, each of which takes gmin stepping in the kit's compatibility mode. The two cuts that would close the last 80 s were not taken, because they cost accuracy in a row: the trim sweep at 21 C steps instead of 15 C (a bow peak between points could then be missed by up to 0.40 mV, against 0.21 mV now), and the 1 us step benches at a largest step of 20 ns instead of 10 ns (the dip of seed 1 at ss, -20 C read 104.1 against 107.5 mV). The plan gives 60 s for one trim-bench run; alone on this machine the trim bench at tt took 91 s (`signoff sim` of trim at tt on the tree of 7059d90, the netlisting included), and in the CI run of 7059d90, with every core busy, 167 to 305 s.
 
 ### 3.6 Fast gate driver and load steps from light load
 
@@ -202,7 +205,7 @@ The benches that the driver touches were run at the crossings outside CI on the 
 
 ### 3.7 Release path and the shunt on VOUT
 
-After a release to light load the driver of section 3.6 left three faults: its overshoot comparator's copy and threshold were small enough that mismatch moved its trip point (204.4 mV over at seed 1, ss, -20 C), the starved sink let the pass gate park near VIN so that VOUT dipped out of its band once it had come back (1.108 V at that seed, 1.014 V after a 100 ns release), and a 100 ns release lifted VOUT to 1.67 V because the macro could not sink current. The copies and thresholds are now four times their area at the same ratios, and the overshoot comparator trips once its copy's current has fallen by 13%. A shunt on VOUT, an NMOS 1:100 mirror driven class-AB from its own NMOS-LVT pair on fb and vref (four units against nine, so it trips 3 to 4% over the level), sinks up to about 5 mA once VOUT is above the band and is off at rest, at power-down and through a normal wake-up. Holding VOUT near 4% over its level after a release, it also lets the loop take the pass gate back to its no-load level before VOUT comes back. The enlarged copies load the mirror gate, so Rz went from 17 to 15 kohm and Cc from 35 to 40 pF, which keeps the zero in place and lowers the 10 mA crossover. The larger Cc slows the pass gate's fall at wake-up, and wake-up at 10 mA is now 4.04 us at worst (ss, -20 C) against the 5 us of the specification. A gate clamp on a replica of the pass device was built and removed, because with the shunt it moved no row and it doubled the time of every operating point in the trim and model benches (design failure notes, section 7).
+After a release to light load the driver of section 3.6 left three faults: its overshoot comparator's copy and threshold were small enough that mismatch moved its trip point (204.4 mV over at seed 1, ss, -20 C), the starved sink let the pass gate park near VIN so that VOUT dipped out of its band once it had come back (1.108 V at that seed, 1.014 V after a 100 ns release), and a 100 ns release lifted VOUT to 1.67 V because the macro could not sink current. The copies and thresholds are now four times their area at the same ratios, and the overshoot comparator trips once its copy's current has fallen by 13%. A shunt on VOUT, an NMOS 1:100 mirror driven class-AB from its own NMOS-LVT pair on fb and vref (four units against nine, so it trips 3 to 4% over the level), sinks up to about 5 mA once VOUT is above the band and is off at rest and at power-down. It is not off through a wake-up: while VOUT ramps through about 0.8 V, its rise couples into the shunt's drive node and the shunt conducts for about 0.15 us, 17.0 mA (ff, 85 C) at worst (row shunt_wake, in signoff/pending; design failure notes, section 6). Holding VOUT near 4% over its level after a release, it also lets the loop take the pass gate back to its no-load level before VOUT comes back. The enlarged copies load the mirror gate, so Rz went from 17 to 15 kohm and Cc from 35 to 40 pF, which keeps the zero in place and lowers the 10 mA crossover. The larger Cc slows the pass gate's fall at wake-up, and wake-up at 10 mA is now 4.04 us at worst (ss, -20 C) against the 5 us of the specification. A gate clamp on a replica of the pass device was built and removed, because with the shunt it moved no row and it doubled the time of every operating point in the trim and model benches (design failure notes, section 7).
 
 The quiescent current is 104.4 uA at tt, 27 C (103.1 uA in the CI run of 001ef8f), of which the shunt takes about 3.6 uA. The table gives the rows that the release path moves most, from the CI run of section 3, against the CI run of 001ef8f, or the review runs for the rows that are new.
 

@@ -4,7 +4,7 @@ Prompt-rail is a capless low-dropout regulator hard macro for SKY130. It supplie
 
 The reference is a current-mode (Banba) bandgap with a 1:8 pair of pnp_05v5 units, drawn 3 by 3 around Q1. Its output resistor carries a 5-bit level trim in 0.3% steps, and the production trim routine that sets the code ships with the macro. A two-stage Miller error amplifier drives a PMOS pass device through a resistive divider with a gain of 1.5, and a fast gate driver in the amplifier holds VOUT through load steps from and to light load with 1 us edges. A shunt in the amplifier sinks the excess once VOUT is 3 to 4% over its level, so a release from 10 mA with a 100 ns edge stays within 200 mV. Quiescent current is 104.4 uA at tt, 27 C, and with EN low the macro draws 8.4 nA at most (ff, 85 C), both from the CI run named below with the core extracted.
 
-All figures below come from the CI run of commit 7059d90 (`.ci/run` on a fresh clone on 2026-12-26 with an empty HOME, on 8 cores), unless another run is named. In that run the bandgap core is simulated from its drawn layout (extracted with capacitance in every whole-circuit bench, and with wire resistance for its level and slope), the other analog blocks from their SPICE netlists with junction areas and estimated wire loads, and the control logic from its synthesised gate netlist on the kit's cell netlists. Figures of the Python model say so.
+All figures below come from the CI run of commit 0629598 (`.ci/run` on a fresh clone on 2026-12-26 with an empty HOME, on 8 cores), unless another run is named. In that run the bandgap core is simulated from its drawn layout (extracted with capacitance in every whole-circuit bench, and with wire resistance for its level and slope), the other analog blocks from their SPICE netlists with junction areas and estimated wire loads, and the control logic from its synthesised gate netlist on the kit's cell netlists. Figures of the Python model say so.
 
 ## 1 Block diagram
 
@@ -24,7 +24,7 @@ The macro contains six leaf blocks under two levels of hierarchy. ldo_loop holds
 |---|---|
 | bgr_core | Q1 and eight Q2 units, R1 (13 units), R2a and R2b (130 units each) and R3 main (79 6/7 units) of one res_high_po unit, PMOS mirror, amplifier A1, start-up leg, power-down switches and the bias leg of the error amplifier, drawn and extracted |
 | vref_trim | 31 ladder steps of a quarter unit above R3 main and 32 one-hot transmission gates onto vref |
-| error_amp | two-stage Miller amplifier with an NMOS-LVT input pair, 40 pF MIM Cc with a 15 kohm res_high_po nulling resistor, soft-start capacitor on the reference input, a fast gate driver of two current comparators on the input pair that drive the first stage's output and the sink class-AB, and an NMOS shunt of 50 um on VOUT, driven class-AB from its own pair on fb and vref, that conducts only 3 to 4% over the regulated level |
+| error_amp | two-stage Miller amplifier with an NMOS-LVT input pair, 40 pF MIM Cc with a 15 kohm res_high_po nulling resistor, soft-start capacitor on the reference input, a fast gate driver of two current comparators on the input pair that drive the first stage's output and the sink class-AB, and an NMOS shunt of 50 um on VOUT, driven class-AB from its own pair on fb and vref, that conducts only 3 to 4% over the regulated level, except for about 0.15 us during a wake-up (open item) |
 | pass_device | pfet_01v8_hvt, W = 360 um, L = 0.15 um |
 | fb_divider | three equal res_high_po units, gain 1.5, 25 uA |
 | rail_ctrl | enable buffers and one-hot trim decode, synthesised onto sky130_fd_sc_hd cells |
@@ -98,6 +98,9 @@ The table gives each row of the specification and of the project at its limit. T
 | Phase margin, 10 mA, 100 pF on the reference input, both supply ends (project) | at least 45 deg | 51.8 / 67.7 deg | 50.8 deg | ss, -20 C, 1.98 V | extracted |
 | Phase margin, 10 mA, undershoot comparator held engaged, both supply ends (project) | at least 45 deg | 54.2 / 59.1 deg | 51.7 deg | ss, -20 C, 1.98 V | extracted |
 | Phase margin of the shunt's loop, 1 mA forced into VOUT, both supply ends (project) | at least 45 deg | 70.5 / 69.4 deg | 67.0 deg | ff, 85 C, 1.62 V | extracted |
+| Shunt current during a wake-up, 0 and 0.1 mA (project) | at most 1 uA | 1.18 / 7.65 mA | 16.97 mA | ff, 85 C | extracted, missed |
+| Shunt current settled after a wake-up (project) | at most 1 uA | 0.0008 / 0.89 nA | 2.6 nA | ff, 85 C | extracted |
+| Shunt current at rest, 10 seeds at tt and at ss, -20 C (project) | at most 1 uA | | 35 pA | seed 9 at tt | extracted |
 | Phase margin, divider load only, slow transistors with low passives, both temperature and supply ends (project, signoff/crossings.toml) | at least 45 deg | | 54.1 deg | ss_rc_low, -20 C, 1.62 V | extracted |
 | Phase margin, undershoot comparator held engaged, the same crossing (project) | at least 45 deg | | 59.1 deg | ss_rc_low, -20 C, 1.98 V | extracted |
 | Phase margin of the shunt's loop, the same crossing (project) | at least 45 deg | | 68.6 deg | ss_rc_low, 85 C, 1.62 V | extracted |
@@ -209,7 +212,7 @@ The error amplifier's offset and its spread are larger than the 0.2% that the pl
 
 ![VOUT against trim code, model and transistors](plots/vout_code.png)
 
-The plot shows VOUT at every code and the model's error at tt, -20 and 85 C, from the model bench of the CI run of commit 7059d90, drawn by scripts/plot_datasheet.py.
+The plot shows VOUT at every code and the model's error at tt, -20 and 85 C, from the model bench of the CI run of commit 0629598, drawn by scripts/plot_datasheet.py.
 
 ## 8 Control logic
 
@@ -229,7 +232,7 @@ The drawn core measures 227 by 303 um (68,809 um2). It is clean in Magic DRC and
 
 ## 10 Typical curves
 
-Every curve below is drawn by scripts/plot_datasheet.py from the tt runs of the CI run of commit 7059d90, with bgr_core extracted and the other blocks as schematics, and the PNGs are copied into doc/plots/. `make plots` draws the same curves from its own runs.
+Every curve below is drawn by scripts/plot_datasheet.py from the tt runs of the CI run of commit 0629598, with bgr_core extracted and the other blocks as schematics, and the PNGs are copied into doc/plots/. `make plots` draws the same curves from its own runs.
 
 ![VOUT against temperature](plots/vout_temperature.png)
 
@@ -268,4 +271,5 @@ The items below are open and listed in signoff/pending.
 | Load steps with 100 ns edges from light load | dip 325.1 mV from 0.1 mA and 476.7 mV from 0 mA (ss, 85 C) against 200 mV, and 2.24 us back within 2% after the rising edge against 2 us (ff_rc_high, 85 C). Three driver topologies were tried, and the releases now meet their rows with the shunt |
 | Wake-up stretch row, 2 us | 4.04 us at ss, -20 C. Three attempts with the fast gate driver (and Cc at 30 pF) reached 3.20 us at best, and three before it 3.09 us |
 | Supply rejection stretch row, 40 dB at 10 kHz | 34.0 dB at ff_rc_high, 85 C. Three attempts on the loop before the driver reached 38.7 dB at best, and three with it 33.0 dB. The reference's own path limits it |
+| Shunt on VOUT at wake-up, at most 1 uA | 17.0 mA (ff, 85 C) at worst for about 0.15 us while VOUT ramps through 0.8 V; the rise couples through the 0.5 pF from VOUT to the shunt's drive node. Found at the end of the release-path work, not fixed |
 | Second-temperature slope trim | later work of the specification, not built |

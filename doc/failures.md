@@ -183,6 +183,8 @@ The shunt was first drawn as a block of its own and is now a section of error_am
 
 **Kept shunt.** `signoff sim` of step_fast at tt, ss, ff and ff_rc_high, both temperature ends, on commit 9290534 (the amplifier as it was before section 7) gave 96.3 to 192.7 mV for the 100 ns releases (worst at ss, 85 C, 404.6 mV before the shunt), and the lowest VOUT after a release rose from 1.010 to 1.193 V at worst. The 100 ns dips grew by up to 14 mV (463.7 mV from 0 mA at ss, 85 C), because the pair's gates load fb. The shunt holds VOUT at 3 to 5% over its level until the pass gate has turned off, so the 1 us releases now take up to 4.96 us (ff_rc_high, 85 C) to re-enter the 2% band, against 3.31 us before.
 
+**On at wake-up, not fixed.** At the end of the release-path work the shunt's drain current was saved through a wake-up (`signoff sim` of wake_light at tt, ss, ff and ff_rc_high, both temperature ends, on a copy of the tree of commit cf1ade0 with a sense source in series with the shunt): at every point it turned on for about 0.15 us, 0.6 to 0.8 us after en, while VOUT ramped through about 0.8 V, with 1.2 mA at tt, -20 C and up to 17.0 mA and 1.5 nC at ff, 85 C; settled, it carried 2.6 nA at most. The ramp of VOUT couples through the 0.5 pF from VOUT to the drive node sy, the path that makes the shunt fast on a release: with that capacitor removed from the same run at ff, 85 C, the shunt's peak was 1.3 uA. Every locked and project row of the wake-up was met all the same, so the fault showed in no row until the rows shunt_wake, shunt_rest and shunt_rest_mismatch were added; shunt_wake stands in signoff/pending. A fix has to keep sy from following VOUT until the loop is up, without slowing the release; none was tried.
+
 ## 7 Release path and loop margins
 
 Figures in this section are from `signoff sim` with bgr_core extracted, on uncommitted trees after commit b2ed380, before the shunt of section 6 was added, unless a run is named. The short bench step_seeds (one 0 to 10 mA step and its release with 1 us edges, 10 seeds at tt and ss) reproduced the review's failing seed: 197.2 mV over at seed 1, ss, -20 C, and the lowest VOUT after the release at 1.127 V, with 10 of 20 seeds under 1.176 V.
@@ -218,7 +220,7 @@ The CI run of commit ee16d3b took 3,304 s on 8 cores against the plan's 30 minut
 - bgr_dc: the core's temperature sweep in 2.5 C steps instead of 1 C, with 27 C as an operating point of its own (span 0.2258 against 0.2185% at tt and 0.5717 against 0.5719% at ff, the scatter of reltol 1e-4, which is 80 uV at VREF).
 - The three configurations are signed off side by side.
 
-The CI run of commit 344a371 (all but the rewake and bgr_dc items) took 2,019 s, and that of commit 7059d90, with them, 1,911 s: still 111 s over the 30 minutes. The CI runs of both commits gave every row within the changes above; the 100 ns dips read 325.1 and 476.7 mV against 325.8 and 475.9 mV with the 5 ns step.
+The CI run of commit 344a371 (all but the rewake and bgr_dc items) took 2,019 s, and that of commit 7059d90, with them, 1,911 s: still 111 s over the 30 minutes. The CI run of commit 0629598, which adds the shunt's rows of section 6 to two benches, took 1,880 s. The CI runs of both commits gave every row within the changes above; the 100 ns dips read 325.1 and 476.7 mV against 325.8 and 475.9 mV with the 5 ns step.
 
 **Kept at the old step or length.** The 1 us dips need their 10 ns step: step_seeds read seed 1 at ss, -20 C as 108.7, 107.5, 104.1 and 103.7 mV with largest steps of 5, 10, 20 and 50 ns, so step, step_light and step_seeds keep 10 ns, and their dips read 1.2 and 2.3 mV (seeds 1 and 2) shallower than at 5 ns. The step bench kept its 60 us: with the 1 to 10 mA step at 13 us instead of 25 us, the rise after the release read 79.6 against 80.7 mV at ss, 85 C, though VOUT had settled within 0.5 mV by 8.7 us, so something slower than VOUT still moves after wake-up there; held at 10 mA for 12 us instead of 20 us, it read 78.4 mV.
 
