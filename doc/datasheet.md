@@ -271,5 +271,5 @@ The items below are open and listed in signoff/pending.
 | Load steps with 100 ns edges from light load | dip 325.1 mV from 0.1 mA and 476.7 mV from 0 mA (ss, 85 C) against 200 mV, and 2.24 us back within 2% after the rising edge against 2 us (ff_rc_high, 85 C). Three driver topologies were tried, and the releases now meet their rows with the shunt |
 | Wake-up stretch row, 2 us | 4.04 us at ss, -20 C. Three attempts with the fast gate driver (and Cc at 30 pF) reached 3.20 us at best, and three before it 3.09 us |
 | Supply rejection stretch row, 40 dB at 10 kHz | 34.0 dB at ff_rc_high, 85 C. Three attempts on the loop before the driver reached 38.7 dB at best, and three with it 33.0 dB. The reference's own path limits it |
-| Shunt on VOUT at wake-up, at most 1 uA | 17.0 mA (ff, 85 C) at worst for about 0.15 us while VOUT ramps through 0.8 V; the rise couples through the 0.5 pF from VOUT to the shunt's drive node. Found at the end of the release-path work, not fixed |
+| Shunt on VOUT at wake-up, at most 1 uA | 17.0 mA (ff, 85 C) at worst for about 0.15 us while VOUT ramps through 0.8 V; the rise couples through the 0.5 pF from VOUT to the shunt's drive node. Found at the end of the release-path work; two attempts, each of which cost the 100 ns rises more than it gained |
 | Second-temperature slope trim | later work of the specification, not built |

@@ -183,7 +183,7 @@ The shunt was first drawn as a block of its own and is now a section of error_am
 
 **Kept shunt.** `signoff sim` of step_fast at tt, ss, ff and ff_rc_high, both temperature ends, on commit 9290534 (the amplifier as it was before section 7) gave 96.3 to 192.7 mV for the 100 ns releases (worst at ss, 85 C, 404.6 mV before the shunt), and the lowest VOUT after a release rose from 1.010 to 1.193 V at worst. The 100 ns dips grew by up to 14 mV (463.7 mV from 0 mA at ss, 85 C), because the pair's gates load fb. The shunt holds VOUT at 3 to 5% over its level until the pass gate has turned off, so the 1 us releases now take up to 4.96 us (ff_rc_high, 85 C) to re-enter the 2% band, against 3.31 us before.
 
-**On at wake-up, not fixed.** At the end of the release-path work the shunt's drain current was saved through a wake-up (`signoff sim` of wake_light at tt, ss, ff and ff_rc_high, both temperature ends, on a copy of the tree of commit cf1ade0 with a sense source in series with the shunt): at every point it turned on for about 0.15 us, 0.6 to 0.8 us after en, while VOUT ramped through about 0.8 V, with 1.2 mA at tt, -20 C and up to 17.0 mA and 1.5 nC at ff, 85 C; settled, it carried 2.6 nA at most. The ramp of VOUT couples through the 0.5 pF from VOUT to the drive node sy, the path that makes the shunt fast on a release: with that capacitor removed from the same run at ff, 85 C, the shunt's peak was 1.3 uA. Every locked and project row of the wake-up was met all the same, so the fault showed in no row until the rows shunt_wake, shunt_rest and shunt_rest_mismatch were added; shunt_wake stands in signoff/pending. A fix has to keep sy from following VOUT until the loop is up, without slowing the release; none was tried.
+**On at wake-up, not fixed.** At the end of the release-path work the shunt's drain current was saved through a wake-up (`signoff sim` of wake_light at tt, ss, ff and ff_rc_high, both temperature ends, on a copy of the tree of commit cf1ade0 with a sense source in series with the shunt): at every point it turned on for about 0.15 us, 0.6 to 0.8 us after en, while VOUT ramped through about 0.8 V, with 1.2 mA at tt, -20 C and up to 17.0 mA and 1.5 nC at ff, 85 C; settled, it carried 2.6 nA at most. The ramp of VOUT couples through the 0.5 pF from VOUT to the drive node sy, the path that makes the shunt fast on a release: with that capacitor removed from the same run at ff, 85 C, the shunt's peak was 1.3 uA. Every locked and project row of the wake-up was met all the same, so the fault showed in no row until the rows shunt_wake, shunt_rest and shunt_rest_mismatch were added; shunt_wake stands in signoff/pending. A fix has to keep sy from following VOUT until the loop is up, without slowing the release. Two attempts on copies of the tree of commit c707593 (`signoff sim` of wake_light at tt and ff, 85 C, and of step_fast at ss and ff, 85 C), neither kept: an NMOS from sy to ground gated by the undershoot comparator's node un, which is high while VOUT is far below its level, 0.42 by 1 um, took the peak at ff, 85 C only from 17.0 to 15.4 mA and the 100 ns rise to 0 mA from 189.2 to 191.9 mV; at 4 by 0.5 um the shunt stayed off at tt, 85 C (0.9 nA) but still reached 3.1 mA at ff, 85 C, and the 100 ns rises grew to 210.7 and 211.5 mV, over their 200 mV rows, probably because the comparator, engaged by the dip before each release, still holds sy down when the release comes (not checked).
 
 ## 7 Release path and loop margins
 
