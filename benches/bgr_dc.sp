@@ -121,11 +121,16 @@ set highest_text = "$&highest"
 set span_text = "$&span_pct"
 
 * The swept state must be the one reached from en: an operating point at the
-* run's temperature, against the level after en
-option temp=$run_t_text
-op
-let swept = v(vref)
-if abs(swept - $level_text) > 2m
+* run's temperature, against the level after en. At 27 C that point is the one
+* above.
+set swept_text = "$level_27_text"
+if abs($run_t_text - 27) > 0.01
+  option temp=$run_t_text
+  op
+  let swept = v(vref)
+  set swept_text = "$&swept"
+end
+if abs($swept_text - $level_text) > 2m
   echo "error: swept level differs from the level reached from en"
   quit 1
 end

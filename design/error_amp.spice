@@ -234,7 +234,8 @@ xpb    sy    spa   vin   vin sky130_fd_pr__pfet_01v8     w=1.5 l=1.5
 * is what turns the shunt on within a 100 ns release. 0.3 pF took 6 mV off
 * the overshoot at ss, 85 C but left no margin with the shunt at 0.1 mA (ff,
 * -20 C), and a 60 kohm nulling resistor in series gave a resonance near
-* 20 MHz at that current.
+* 20 MHz at that current. The same path couples the ramp of VOUT at wake-up
+* and turns the shunt on for about 0.15 us (row shunt_wake, open).
 xcm    vout  sy    sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * Floor on sy

@@ -383,7 +383,7 @@ are from the CI run named in the README.
      - serious
      - A shunt on VOUT, a 1:100 NMOS mirror driven class-AB from its own pair
        on fb and vref with a 4:9 ratio, conducts only 3 to 4% over the level.
-       It adds 3.6 uA of quiescent current and its own loop has at least
+       It adds 3.6 uA of quiescent current (iq deck at tt) and its own loop has at least
        67.0 deg. The 100 ns releases rise 189.2 mV
        (ss, 85 C) at worst. It is off at rest (row shunt_rest, and
        shunt_rest_mismatch over 10 seeds at tt and ss), but not through a

@@ -16,7 +16,8 @@ class SpiceError(Exception):
 
 
 class Runner:
-    """Writes decks into the bench's own folder and runs them one at a time."""
+    """Writes decks into the bench's own folder and runs them, a few at a
+    time."""
 
     def __init__(self):
         try:
@@ -26,17 +27,6 @@ class Runner:
         except KeyError as missing:
             raise SpiceError(f"{missing} is not set; run this bench through signoff") from None
         self.runs = 0
-
-    def run(self, tag, text):
-        self.runs += 1
-        deck = self.folder / f"{tag}.sp"
-        deck.write_text(text)
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.folder,
-                                capture_output=True, text=True)
-        (self.folder / f"{tag}.log").write_text(result.stdout + result.stderr)
-        if result.returncode != 0:
-            raise SpiceError(f"ngspice failed on {tag} (exit {result.returncode})")
-        return result.stdout
 
     def run_all(self, decks, at_once):
         """Runs (tag, text) decks, at most at_once ngspice processes at a time,
@@ -83,7 +73,8 @@ class Session:
     """One ngspice process kept open on one deck, fed commands through its pipe
     mode, so that a search of several readings parses the corner's models and
     the netlist once. Each exchange ends with an echoed marker; everything
-    ngspice printed goes to TAG.log in the bench's folder."""
+    ngspice printed, its notes after its output, goes to TAG.log in the bench's
+    folder."""
 
     def __init__(self, runner, tag, text):
         self.tag = tag
@@ -92,9 +83,12 @@ class Session:
         deck = runner.folder / f"{tag}.sp"
         deck.write_text(text)
         self.folder = runner.folder
+        # stderr goes to a file of its own, as in Runner.run_all, so that
+        # ngspice's notes can't split a reading's line
+        self.err = open(runner.folder / f"{tag}.err", "w+")
         self.process = subprocess.Popen(["ngspice", "-p", str(deck)], cwd=runner.folder,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE,
-                                        stderr=subprocess.STDOUT, text=True, bufsize=1)
+                                        stderr=self.err, text=True, bufsize=1)
         self.send(["set noaskquit", "set num_threads=1"])
 
     def send(self, commands):
@@ -133,7 +127,10 @@ class Session:
         rest = self.process.stdout.read()
         self.process.stdout.close()
         self.process.wait()
-        (self.folder / f"{self.tag}.log").write_text("".join(self.log) + rest)
+        self.err.seek(0)
+        (self.folder / f"{self.tag}.log").write_text("".join(self.log) + rest + self.err.read())
+        self.err.close()
+        (self.folder / f"{self.tag}.err").unlink()
         return self.process.returncode
 
 

@@ -40,6 +40,7 @@ def test_session_readings_in_one_process(runner):
     assert session.close() == 0
     log = (runner.folder / "divider.log").read_text()
     assert "first = " in log and "second = " in log
+    assert not (runner.folder / "divider.err").exists()
 
 
 def test_session_reading_of_a_missing_node_fails(runner):

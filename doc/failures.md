@@ -183,7 +183,7 @@ The shunt was first drawn as a block of its own and is now a section of error_am
 
 **Kept shunt.** `signoff sim` of step_fast at tt, ss, ff and ff_rc_high, both temperature ends, on commit 9290534 (the amplifier as it was before section 7) gave 96.3 to 192.7 mV for the 100 ns releases (worst at ss, 85 C, 404.6 mV before the shunt), and the lowest VOUT after a release rose from 1.010 to 1.193 V at worst. The 100 ns dips grew by up to 14 mV (463.7 mV from 0 mA at ss, 85 C), because the pair's gates load fb. The shunt holds VOUT at 3 to 5% over its level until the pass gate has turned off, so the 1 us releases now take up to 4.96 us (ff_rc_high, 85 C) to re-enter the 2% band, against 3.31 us before.
 
-**On at wake-up, not fixed.** At the end of the release-path work the shunt's drain current was saved through a wake-up (`signoff sim` of wake_light at tt, ss, ff and ff_rc_high, both temperature ends, on a copy of the tree of commit cf1ade0 with a sense source in series with the shunt): at every point it turned on for about 0.15 us, 0.6 to 0.8 us after en, while VOUT ramped through about 0.8 V, with 1.2 mA at tt, -20 C and up to 17.0 mA and 1.5 nC at ff, 85 C; settled, it carried 2.6 nA at most. The ramp of VOUT couples through the 0.5 pF from VOUT to the drive node sy, the path that makes the shunt fast on a release: with that capacitor removed from the same run at ff, 85 C, the shunt's peak was 1.3 uA. Every locked and project row of the wake-up was met all the same, so the fault showed in no row until the rows shunt_wake, shunt_rest and shunt_rest_mismatch were added; shunt_wake stands in signoff/pending. A fix has to keep sy from following VOUT until the loop is up, without slowing the release. Two attempts on copies of the tree of commit c707593 (`signoff sim` of wake_light at tt and ff, 85 C, and of step_fast at ss and ff, 85 C), neither kept: an NMOS from sy to ground gated by the undershoot comparator's node un, which is high while VOUT is far below its level, 0.42 by 1 um, took the peak at ff, 85 C only from 17.0 to 15.4 mA and the 100 ns rise to 0 mA from 189.2 to 191.9 mV; at 4 by 0.5 um the shunt stayed off at tt, 85 C (0.9 nA) but still reached 3.1 mA at ff, 85 C, and the 100 ns rises grew to 210.7 and 211.5 mV, over their 200 mV rows, probably because the comparator, engaged by the dip before each release, still holds sy down when the release comes (not checked).
+**On at wake-up, not fixed.** At the end of the release-path work the shunt's drain current was saved through a wake-up (`signoff sim` of wake_light at tt, ss, ff and ff_rc_high, both temperature ends, bgr_core extracted and the other blocks as schematics, on a copy of the tree of commit cf1ade0 with a sense source in series with the shunt; the CI run of 0629598 gave the same figures within 0.2% from the shunt device's own drain current): at every point it turned on for about 0.15 us, 0.6 to 0.8 us after en, while VOUT ramped through about 0.8 V, with 1.2 mA at tt, -20 C and up to 17.0 mA and 1.5 nC at ff, 85 C; settled, it carried 2.6 nA at most. The ramp of VOUT couples through the 0.5 pF from VOUT to the drive node sy, the path that makes the shunt fast on a release: with that capacitor removed from the same run at ff, 85 C, the shunt's peak was 1.3 uA. Every locked and project row of the wake-up was met all the same, so the fault showed in no row until the rows shunt_wake, shunt_rest and shunt_rest_mismatch were added; shunt_wake stands in signoff/pending. A fix has to keep sy from following VOUT until the loop is up, without slowing the release. Two attempts on copies of the tree of commit c707593 (`signoff sim` of wake_light at tt and ff, 85 C, and of step_fast at ss and ff, 85 C, bgr_core extracted), neither kept: an NMOS from sy to ground gated by the undershoot comparator's node un, which is high while VOUT is far below its level, 0.42 by 1 um, took the peak at ff, 85 C only from 17.0 to 15.4 mA and the 100 ns rise to 0 mA from 189.2 to 191.9 mV; at 4 by 0.5 um the shunt stayed off at tt, 85 C (0.9 nA) but still reached 3.1 mA at ff, 85 C, and the 100 ns rises grew to 210.7 and 211.5 mV, over their 200 mV rows, probably because the comparator, engaged by the dip before each release, still holds sy down when the release comes (not checked).
 
 ## 7 Release path and loop margins
 
@@ -204,6 +204,8 @@ Figures in this section are from `signoff sim` with bgr_core extracted, on uncom
 **Clamp dropped.** With the shunt of section 6 the clamp moved no row: without it release_dip read 1.1947 V (1.1946 V with it), release_dip_fast 1.1948 V (1.1947 V) and release_dip_mismatch 1.1933 V (1.1931 V), and after a 1 us release the pass gate settled within 30 mV of its no-load level (`signoff sim` of step_light, step_fast and step_seeds at every corner on uncommitted trees with and without the clamp, the shunt in both). The shunt holds VOUT near 4% over its level, so the overshoot comparator no longer holds the gate near VIN for microseconds. The clamp doubled the time of every operating point (12.6 s against 5.7 s at 27 C, 1890 Newton iterations against 1088), and the first CI run of the tree with it, on a fresh clone of commit c019a3c, had spent 40 minutes on 8 cores before it reached the step benches, against an aim of 30 minutes for the whole run. It was stopped there and the clamp was removed.
 
 ## 8 CI time
+
+Figures in this section are from CI runs or from `signoff sim`, each named, with bgr_core extracted (capacitance only in the regulator's benches, wire resistance in bgr_dc) and the other blocks as schematics; the deck tests of the operating points ran the regulator's and the loop's decks of such runs directly in ngspice.
 
 The CI run of commit ee16d3b took 3,304 s on 8 cores against the plan's 30 minutes for the whole of CI, faults included. Summed over their runs, trim took 4,636 s, model 3,231 s and step_fast 1,345 s, and the fault q2_loop_open reran the model bench at all eight corner and temperature points, two at a time, for 885 s. Each run took three to four times as long in CI as alone: the trim bench at tt took 182 s there.
 
