@@ -175,7 +175,8 @@ xpuc   nsink pu    vin   vin sky130_fd_pr__pfet_01v8     w=10 l=1 nf=2
 * The macro cannot otherwise sink current, so after a 100 ns release VOUT rose
 * 460 mV while the pass gate rose through Cc. A 1:100 NMOS shunt on VOUT,
 * driven class-AB from its own pair on fb and vref, conducts only once VOUT is
-* 3 to 4% over its level and is off at rest and at power-down. It also ends
+* 3 to 4% over its level, is off at rest and at power-down, and is armed
+* only while fb is near its level, so that a wake-up cannot open it. It also ends
 * the dip after a release: VOUT no longer stays high for microseconds while
 * the overshoot comparator holds the pass gate near VIN. A gate clamp on a
 * replica of the pass device did the same and was dropped, because it doubled
@@ -234,8 +235,8 @@ xpb    sy    spa   vin   vin sky130_fd_pr__pfet_01v8     w=1.5 l=1.5
 * is what turns the shunt on within a 100 ns release. 0.3 pF took 6 mV off
 * the overshoot at ss, 85 C but left no margin with the shunt at 0.1 mA (ff,
 * -20 C), and a 60 kohm nulling resistor in series gave a resonance near
-* 20 MHz at that current. The same path couples the ramp of VOUT at wake-up
-* and turns the shunt on for about 0.15 us (row shunt_wake, open).
+* 20 MHz at that current. The same path couples the leap of VOUT at wake-up,
+* which the arming below keeps off the shunt.
 xcm    vout  sy    sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * Floor on sy
@@ -261,6 +262,32 @@ xmr1   svr1  svr1  gnd   gnd sky130_fd_pr__nfet_01v8     w=48 l=0.5 nf=24
 + ad=6.96 as=7.54 pd=54.96 ps=59.54
 * Source follower onto sy; off once the pair lifts y
 xmc    vin   svcl  sy    gnd sky130_fd_pr__nfet_01v8     w=1  l=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Arming
+
+* At wake-up VOUT leaps about 0.7 V within some 20 ns once the pass gate
+* falls, and through xcm that lifted sy far above what the pair's 2.25 uA
+* could hold, so the shunt drew up to 17 mA for 0.15 us. The shunt is
+* therefore armed only while fb is near its level: a copy of the pair's fb
+* side is compared with a fixed current, and while fb is more than 40 to
+* 80 mV below vref (DC, tt, ss and ff at -20 and 85 C), xclk holds sy at
+* ground. The shunt trips 29 to 41 mV above vref, and in a release fb is at
+* or above its level, so the arming is not in the way.
+* Copy of xpa, 1:1, so it carries the fb side's 0.69 uA at rest
+xpk    ok    spa   vin   vin sky130_fd_pr__pfet_01v8     w=1.5 l=1.5
++ ad=0.435 as=0.435 pd=3.58 ps=3.58
+* Threshold of 0.28 uA, 0.5 um at 4 um against the bias diode's 4 um at 2 um,
+* under half of the copy's current at rest
+xtk    ok    ibias gnd   gnd sky130_fd_pr__nfet_01v8     w=0.5 l=4
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Inverter at 1 um length, so the slow swing of ok draws little through it
+xiap   nok   ok    vin   vin sky130_fd_pr__pfet_01v8     w=0.42 l=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xian   nok   ok    gnd   gnd sky130_fd_pr__nfet_01v8     w=0.42 l=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Holds sy under xmn's threshold against the coupled ramp and xmc together
+xclk   sy    nok   gnd   gnd sky130_fd_pr__nfet_01v8     w=1   l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Class-AB drive and shunt
@@ -330,6 +357,8 @@ xsspa  spa   en_a  vin   vin sky130_fd_pr__pfet_01v8     w=0.42 l=0.15
 xsspr  spref en_a  vin   vin sky130_fd_pr__pfet_01v8     w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsspd  spd1  en_a  vin   vin sky130_fd_pr__pfet_01v8     w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsok   ok    en_n  gnd   gnd sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Wire-load estimates, output route to the pass gate, the soft-start route

@@ -118,12 +118,14 @@ class Session:
         """Ends the process once and writes the log; returns its exit code."""
         if self.process.stdout.closed:
             return self.process.returncode
-        if self.process.poll() is None:
-            try:
+        # stdin is closed here even when ngspice has already stopped, since a
+        # pipe left open would be flushed into a dead process when collected
+        try:
+            if self.process.poll() is None:
                 self.process.stdin.write("quit\n")
-                self.process.stdin.close()
-            except BrokenPipeError:
-                pass
+            self.process.stdin.close()
+        except BrokenPipeError:
+            pass
         rest = self.process.stdout.read()
         self.process.stdout.close()
         self.process.wait()
