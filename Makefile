@@ -104,9 +104,10 @@ $(PLOT_RUNS): run-%:
 # ------------------------------------------------------------------------------
 # Trim-yield sweep of the model (build/yield_runs/, not part of check)
 # ------------------------------------------------------------------------------
-# The model bench runs at 27 C alone. Its block runs sweep temperature and
-# supply by themselves, and the bench temperature only sets its comparison with
-# the regulator.
+# The model bench runs at 27 C alone, with its core tables over the whole grid
+# and its mismatch draws. Its block runs sweep temperature and supply by
+# themselves, and the bench temperature only sets its comparison with the
+# regulator.
 yield: deps netlist layout
 	$(call record_commit,$(YIELD_RUNS))
 	$(MAKE) --no-print-directory -j 2 $(YIELD_BENCH)
@@ -117,7 +118,8 @@ yield: deps netlist layout
 	@cat $(YIELD_RUNS)/figures.txt
 
 $(YIELD_BENCH): yield-%:
-	signoff sim signoff/prompt_rail.toml model --corner $* --at temp=27 -j 1 --out $(YIELD_RUNS)/$*
+	signoff sim signoff/prompt_rail.toml model --corner $* --at temp=27 -D model_tables=grid -j 1 \
+	  --out $(YIELD_RUNS)/$*
 
 # The configurations run side by side: the core's and the crossings' runs and
 # the regulator's faults keep few cores busy on their own. Each run's output

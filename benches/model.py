@@ -3,10 +3,19 @@
 # model.py    block runs, model fit, and model against transistors
 # ------------------------------------------------------------------------------
 """Figures go to stdout as 'name = value', each named model_ (from the
-fitted model) or tran_ (read from a transistor run). The fitted parameters go
-to model_params.json and the 32-code comparison to model_codes.csv in the
-bench's folder."""
+fitted model) or tran_ (read from a transistor run). The 32-code comparison
+goes to model_codes.csv in the bench's folder.
 
+--tables grid fits the core's and loop's tables over -20 to 85 C at the three
+supplies and their mismatch from 20 seeded draws, and writes the parameters
+to model_params.json, as the trim-yield sweep needs them. --tables point fits
+those tables at the bench's own temperature and supply alone, which is the
+grid point that the comparison reads in either mode, and draws no seeds: the
+comparison with the transistors is the same, with 23 operating points of the
+whole regulator fewer and no mismatch run. The PNP unit, the resistor unit,
+the divider and the ladder are fitted over their whole range in both."""
+
+import argparse
 import dataclasses
 import os
 import re
@@ -40,9 +49,10 @@ LADDER_TOP  = 0.8                        # r3_top near its level
 SEEDS       = 20                         # draws in the mismatch run
 NOISE_HZ    = (10.0, 100e3, 10e6)         # low edge, the two band tops
 NOISE_POINTS = 20                        # a decade
-REGULATOR_PARTS = 2                      # decks that share the 32 codes
-AT_ONCE     = 3                          # ngspice runs at a time, one thread each;
-                                         # eight benches at once stay within memory
+REGULATOR_PARTS = 4                      # decks that share the 32 codes
+AT_ONCE     = 4                          # ngspice runs at a time, one thread each;
+                                         # about 0.36 GB each, so eight benches at
+                                         # once stay within memory
 
 # Unit counts of the schematic (design/bgr_core.spice, design/vref_trim.spice):
 # R1 13 units, R2a and R2b 130 each, R3 main 79 6/7, a ladder step four units
@@ -181,9 +191,9 @@ def sweep_points():
 # ------------------------------------------------------------------------------
 
 PNP_VECTORS = [f"v(emitter{index})" for index in range(len(PNP_UA))]
-BLOCK_VECTORS = PNP_VECTORS + ["v(unit)", "v(div_fb)",
-                 "v(xbgr.node_a)", "v(xbgr.node_b)", "v(xbgr.node_q2)", "v(r3_top)",
-                 "v(vref)", "v(fb)", "v(vout)"]
+UNIT_VECTORS = PNP_VECTORS + ["v(unit)", "v(div_fb)"]
+BLOCK_VECTORS = UNIT_VECTORS + ["v(xbgr.node_a)", "v(xbgr.node_b)", "v(xbgr.node_q2)",
+                                "v(r3_top)", "v(vref)", "v(fb)", "v(vout)"]
 
 
 def ladder_deck(runner, root):
@@ -203,32 +213,39 @@ def read_ladder(output):
     return np.array([values[f"ladder_{code}"] for code in range(model.CODES)])
 
 
-def blocks_deck(runner, root):
+def blocks_deck(runner, root, grid):
+    """The units and the divider over temperature, and on the grid the core
+    and loop with them at each supply; at a point only the units, at the trim
+    supply."""
     commands = []
     start, stop, step = TEMPS_C
-    for index, vin in enumerate(SUPPLIES_V):
+    supplies = SUPPLIES_V if grid else (TRIM_VIN_V,)
+    vectors = BLOCK_VECTORS if grid else UNIT_VECTORS
+    for index, vin in enumerate(supplies):
         commands += [f"alter vsupply dc={vin}",
                      f"dc temp {start} {stop} {step}",
-                     f"wrdata blocks_{index}.txt " + " ".join(BLOCK_VECTORS)]
+                     f"wrdata blocks_{index}.txt " + " ".join(vectors)]
     text = deck_head(runner, root, "model blocks deck")
     text += BLOCKS.format(
         vin=TRIM_VIN_V, pnp_units=pnp_units(),
-        unit_ua=UNIT_UA, core=core(),
+        unit_ua=UNIT_UA, core=core() if grid else "",
         commands="\n".join(commands))
     return "blocks", text
 
 
-def read_blocks(runner):
+def read_blocks(runner, grid):
     temps = sweep_points()
+    supplies = SUPPLIES_V if grid else (TRIM_VIN_V,)
+    vectors = BLOCK_VECTORS if grid else UNIT_VECTORS
     sweeps = []
-    for index in range(len(SUPPLIES_V)):
-        rows = columns(runner.folder / f"blocks_{index}.txt", 2 * len(BLOCK_VECTORS),
+    for index in range(len(supplies)):
+        rows = columns(runner.folder / f"blocks_{index}.txt", 2 * len(vectors),
                        rows=len(temps))
         data = np.asarray(rows)
         if np.max(np.abs(data[:, 0] - temps)) > 1e-6:
             raise SpiceError(f"blocks_{index}.txt is not on the temperature grid")
         sweeps.append({name: data[:, 2 * position + 1]
-                       for position, name in enumerate(BLOCK_VECTORS)})
+                       for position, name in enumerate(vectors)})
     return temps, sweeps
 
 
@@ -257,6 +274,22 @@ def seeds_deck(runner, root):
     text += f"vsupply vin 0 {TRIM_VIN_V}\n{core()}\n.control\n" \
             "set num_threads=1\n" + "\n".join(commands) + "\n.endc\n\n.end\n"
     return "seeds", text
+
+
+def point_deck(runner, root, temp_c, vin):
+    """The core and loop at the bench's own temperature and supply."""
+    commands = [f"option temp={temp_c}", "op"]
+    for name, node in SEED_NODES.items():
+        commands += [f"let {name}_point = v({node})", f'echo "{name}_point = $&{name}_point"']
+    text = deck_head(runner, root, "model point deck")
+    text += f"vsupply vin 0 {vin}\n{core()}\n.control\n" \
+            "set num_threads=1\n" + "\n".join(commands) + "\n.endc\n\n.end\n"
+    return "point", text
+
+
+def read_point(output):
+    values = figures(output, [f"{name}_point" for name in SEED_NODES])
+    return {name: values[f"{name}_point"] for name in SEED_NODES}
 
 
 def read_seeds(output):
@@ -364,8 +397,10 @@ def read_regulator(outputs):
 # Fit
 # ------------------------------------------------------------------------------
 
-def fit(ladder, temps, sweeps, seeds):
-    nominal = sweeps[SUPPLIES_V.index(TRIM_VIN_V)]
+def fit(ladder, temps, nominal, core_grid, seeds):
+    """nominal holds the units' and the divider's sweeps at the trim supply;
+    core_grid is (supplies, temperatures, one mapping of node vectors a
+    supply) for the core and loop; seeds is None where no draws were run."""
 
     currents = np.concatenate([np.full(len(temps), ua * 1e-6) for ua in PNP_UA])
     vbes = np.concatenate([nominal[name] for name in PNP_VECTORS])
@@ -384,10 +419,11 @@ def fit(ladder, temps, sweeps, seeds):
     gain = model.Table(vins=(TRIM_VIN_V,), temps=tuple(temps),
                        values=(tuple(1.2 / gain_values),))
 
+    core_vins, core_temps, core_sweeps = core_grid
     tables = {name: [] for name in ("m12", "m13", "vos_a1", "vos_ea")}
-    for sweep in sweeps:
+    for sweep in core_sweeps:
         rows = {name: [] for name in tables}
-        for index, temp in enumerate(temps):
+        for index, temp in enumerate(core_temps):
             legs = model.legs_from_nodes(pnp, unit, design, temp,
                                          sweep["v(xbgr.node_a)"][index],
                                          sweep["v(xbgr.node_b)"][index],
@@ -398,18 +434,22 @@ def fit(ladder, temps, sweeps, seeds):
             rows["vos_ea"].append(sweep["v(fb)"][index] - sweep["v(vref)"][index])
         for name in tables:
             tables[name].append(tuple(rows[name]))
-    tables = {name: model.Table(vins=SUPPLIES_V, temps=tuple(temps), values=tuple(rows))
+    tables = {name: model.Table(vins=tuple(core_vins), temps=tuple(core_temps),
+                                values=tuple(rows))
               for name, rows in tables.items()}
 
     # mismatch: every instance's leg parameters about the instances' mean
     samples = []
-    for seed in seeds:
-        legs = model.legs_from_nodes(pnp, unit, design, TRIM_TEMP_C, seed["node_a"],
-                                     seed["node_b"], seed["node_q2"], seed["r3_top"])
-        samples.append([legs["vos_a1"], legs["m12"], legs["m13"], seed["fb"] - seed["vref"]])
-    covariance = np.cov(np.asarray(samples), rowvar=False)
-    mismatch = model.Mismatch(covariance=tuple(tuple(float(v) for v in row)
-                                               for row in covariance))
+    mismatch = model.Mismatch()
+    if seeds is not None:
+        for seed in seeds:
+            legs = model.legs_from_nodes(pnp, unit, design, TRIM_TEMP_C, seed["node_a"],
+                                         seed["node_b"], seed["node_q2"], seed["r3_top"])
+            samples.append([legs["vos_a1"], legs["m12"], legs["m13"],
+                            seed["fb"] - seed["vref"]])
+        covariance = np.cov(np.asarray(samples), rowvar=False)
+        mismatch = model.Mismatch(covariance=tuple(tuple(float(v) for v in row)
+                                                   for row in covariance))
 
     params = model.Parameters(pnp=pnp, unit=unit, design=design, gain=gain,
                               mismatch=mismatch, **tables)
@@ -423,6 +463,11 @@ def fit(ladder, temps, sweeps, seeds):
 # ------------------------------------------------------------------------------
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--tables", choices=("grid", "point"), required=True,
+                        help="the core's tables over the whole grid with mismatch draws, "
+                             "or at the bench's own point alone")
+    grid = parser.parse_args().tables == "grid"
     runner = Runner()
     temp_c = float(os.environ.get("SIGNOFF_TEMP", "nan"))
     vin = float(os.environ.get("SIGNOFF_VDD", "nan"))
@@ -430,19 +475,29 @@ def main():
         raise SpiceError("SIGNOFF_TEMP and SIGNOFF_VDD must be set")
 
     # the longest runs first, so that the last to start are the short ones
+    extra = seeds_deck(runner, ROOT) if grid else point_deck(runner, ROOT, temp_c, vin)
     outputs = runner.run_all(regulator_decks(runner, ROOT, temp_c, vin) + [
-        blocks_deck(runner, ROOT), seeds_deck(runner, ROOT), ladder_deck(runner, ROOT)],
-        AT_ONCE)
+        blocks_deck(runner, ROOT, grid), extra, ladder_deck(runner, ROOT)], AT_ONCE)
     transistors = read_regulator(outputs[:REGULATOR_PARTS])
-    temps, sweeps = read_blocks(runner)
-    seeds = read_seeds(outputs[REGULATOR_PARTS + 1])
+    temps, sweeps = read_blocks(runner, grid)
     ladder = read_ladder(outputs[REGULATOR_PARTS + 2])
-    params, residuals, samples = fit(ladder, temps, sweeps, seeds)
-    params.save(runner.folder / "model_params.json")
+    nominal = sweeps[SUPPLIES_V.index(TRIM_VIN_V)] if grid else sweeps[0]
+    if grid:
+        seeds = read_seeds(outputs[REGULATOR_PARTS + 1])
+        core_grid = (SUPPLIES_V, temps, sweeps)
+        level = model.Table(vins=SUPPLIES_V, temps=tuple(temps),
+                            values=tuple(tuple(sweep["v(vref)"]) for sweep in sweeps))(vin, temp_c)
+    else:
+        seeds = None
+        point = read_point(outputs[REGULATOR_PARTS + 1])
+        core_grid = ((vin,), (temp_c,), [{f"v({node})": np.array([point[name]])
+                                          for name, node in SEED_NODES.items()}])
+        level = point["vref"]
+    params, residuals, samples = fit(ladder, temps, nominal, core_grid, seeds)
+    if grid:
+        params.save(runner.folder / "model_params.json")
 
     # the quiet source stands at the reference's own level at this condition
-    level = model.Table(vins=SUPPLIES_V, temps=tuple(temps),
-                        values=tuple(tuple(sweep["v(vref)"]) for sweep in sweeps))(vin, temp_c)
     runner.run_all(noise_decks(runner, ROOT, temp_c, vin, level), AT_ONCE)
     noise = estimate_noise(*read_noise(runner))
     predicted = model.vout_codes(params, temp_c, vin)
@@ -473,7 +528,6 @@ def main():
         print(f"  code {index:2d}  transistors {transistors[index]:.5f} V  "
               f"model {predicted[index]:.5f} V", file=sys.stderr)
 
-    nominal = sweeps[SUPPLIES_V.index(TRIM_VIN_V)]
     at_report = int(np.argmin(np.abs(temps - REPORT_TEMP_C)))
     sigma = params.mismatch.sigma()
     report = {
@@ -498,17 +552,20 @@ def main():
         "model_m13":              params.m13(vin, temp_c),
         "model_vos_a1_mv":        1e3 * params.vos_a1(vin, temp_c),
         "model_vos_ea_mv":        1e3 * params.vos_ea(vin, temp_c),
-        "model_sigma_vos_a1_mv":  1e3 * sigma["vos_a1"],
-        "model_sigma_m12_pct":    100 * sigma["m12"],
-        "model_sigma_m13_pct":    100 * sigma["m13"],
-        "model_sigma_vos_ea_mv":  1e3 * sigma["vos_ea"],
         "model_noise_100k_uv":    1e6 * noise["100k"]["total"],
         "model_noise_10m_uv":     1e6 * noise["10m"]["total"],
         "model_noise_ref_10m_uv": 1e6 * noise["10m"]["reference"],
         "model_noise_loop_10m_uv": 1e6 * noise["10m"]["loop"],
-        "tran_seed_vref_sigma_pct": 100 * float(np.std([s["vref"] for s in seeds], ddof=1)
-                                                / np.mean([s["vref"] for s in seeds])),
     }
+    if grid:
+        report.update({
+            "model_sigma_vos_a1_mv":  1e3 * sigma["vos_a1"],
+            "model_sigma_m12_pct":    100 * sigma["m12"],
+            "model_sigma_m13_pct":    100 * sigma["m13"],
+            "model_sigma_vos_ea_mv":  1e3 * sigma["vos_ea"],
+            "tran_seed_vref_sigma_pct": 100 * float(np.std([s["vref"] for s in seeds], ddof=1)
+                                                    / np.mean([s["vref"] for s in seeds])),
+        })
     for name, value in report.items():
         print(f"{name} = {value:.6g}")
 

@@ -11,16 +11,22 @@ xdut vin en trim0 trim1 trim2 trim3 trim4 vout 0 prompt_rail
 xload vout 0 domain_load
 
 * Load steps
-* 0 to 10 mA at 10 us and back at 18 us, then 0.1 to 10 mA at 38 us and back
-* at 46 us. The load stays off until en has come up.
-iload vout 0 pwl(0 0 10u 0 11u 10m 18u 10m 19u 0 32u 0 33u 0.1m
-+                38u 0.1m 39u 10m 46u 10m 47u 0.1m 60u 0.1m)
+* 0 to 10 mA at 2 us and back at 10 us, then 0.1 to 10 mA at 30 us and back
+* at 38 us.
+iload vout 0 pwl(0 0 2u 0 3u 10m 10u 10m 11u 0 24u 0 25u 0.1m
++                30u 0.1m 31u 10m 38u 10m 39u 0.1m 52u 0.1m)
 
 * ------------------------------------------------------------------------------
-* Supply, en rising at 1 us, code 16
+* Supply, en high from the start, code 16
 * ------------------------------------------------------------------------------
+* The steps start from the regulator's operating point, as a part that has
+* idled. Woken from en 8 us before the first step, the overshoot
+* comparator's node no was still charged from the wake-up (it decays through
+* its diode's subthreshold current), so the driver answered the next rise
+* sooner: step_light's 1 us rise read 83.0 against 91.6 mV from the operating
+* point (ss, 85 C).
 vsupply vin      0 {vdd}
-ven     en_drive 0 pwl(0 0 1u 0 1.001u {vdd})
+ven     en_drive 0 {vdd}
 ren     en_drive en    1k
 rtrim0  0        trim0 1k
 rtrim1  0        trim1 1k
@@ -31,7 +37,7 @@ rtrim4  vin      trim4 1k
 .control
 set num_threads=1
 save v(vout) v(xdut.xloop.gate) @iload[current]
-tran 5n 60u 0 10n
+tran 5n 52u 0 10n
 set wr_singlescale
 set wr_vecnames
 wrdata step_light_waveform.txt v(vout) v(xdut.xloop.gate) @iload[current]
@@ -45,12 +51,12 @@ let v_zero2  = -999
 let v_light  = -999
 let v_heavy2 = -999
 let v_light2 = -999
-meas tran v_zero   avg v(vout) from=8u to=10u
-meas tran v_heavy1 avg v(vout) from=16u to=18u
-meas tran v_zero2  avg v(vout) from=30u to=32u
-meas tran v_light  avg v(vout) from=36u to=38u
-meas tran v_heavy2 avg v(vout) from=44u to=46u
-meas tran v_light2 avg v(vout) from=58u to=60u
+meas tran v_zero   avg v(vout) from=0 to=2u
+meas tran v_heavy1 avg v(vout) from=8u to=10u
+meas tran v_zero2  avg v(vout) from=22u to=24u
+meas tran v_light  avg v(vout) from=28u to=30u
+meas tran v_heavy2 avg v(vout) from=36u to=38u
+meas tran v_light2 avg v(vout) from=50u to=52u
 if v_zero = -999 or v_heavy1 = -999 or v_zero2 = -999 or v_light = -999 or v_heavy2 = -999 or v_light2 = -999
   echo "error: settled levels not measured"
   quit 1
@@ -67,10 +73,10 @@ let min_zero  = -999
 let max_zero  = -999
 let min_light = -999
 let max_light = -999
-meas tran min_zero  min v(vout) from=10u to=18u
-meas tran max_zero  max v(vout) from=18u to=32u
-meas tran min_light min v(vout) from=38u to=46u
-meas tran max_light max v(vout) from=46u to=60u
+meas tran min_zero  min v(vout) from=2u to=10u
+meas tran max_zero  max v(vout) from=10u to=24u
+meas tran min_light min v(vout) from=30u to=38u
+meas tran max_light max v(vout) from=38u to=52u
 if min_zero = -999 or max_zero = -999 or min_light = -999 or max_light = -999
   echo "error: step extremes not measured"
   quit 1
@@ -95,8 +101,8 @@ let recovery = vector(4)
 let edge_end = vector(4)
 let hold_end = vector(4)
 let level    = vector(4)
-compose edge_end values 11u 19u 39u 47u
-compose hold_end values 18u 32u 46u 60u
+compose edge_end values 3u 11u 31u 39u
+compose hold_end values 10u 24u 38u 52u
 let level[0] = v_heavy1
 let level[1] = v_zero2
 let level[2] = v_heavy2
@@ -180,8 +186,8 @@ echo "release_us = $&release_us"
 * the figure compares with the band of a trimmed part.
 let low_zero  = -999
 let low_light = -999
-meas tran low_zero  min v(vout) from=18u to=32u
-meas tran low_light min v(vout) from=46u to=60u
+meas tran low_zero  min v(vout) from=10u to=24u
+meas tran low_light min v(vout) from=38u to=52u
 if low_zero = -999 or low_light = -999
   echo "error: release lows not measured"
   quit 1

@@ -11,15 +11,19 @@ xdut vin en trim0 trim1 trim2 trim3 trim4 vout 0 prompt_rail
 xload vout 0 domain_load
 
 * Load step
-* 0 to 10 mA at 8 us and back at 13 us, 1 us edges. The step from and the
+* 0 to 10 mA at 2 us and back at 7 us, 1 us edges. The step from and the
 * release to no load are the worse pair of step_light at every corner.
-iload vout 0 pwl(0 0 8u 0 9u 10m 13u 10m 14u 0 22u 0)
+iload vout 0 pwl(0 0 2u 0 3u 10m 7u 10m 8u 0 16u 0)
 
 * ------------------------------------------------------------------------------
-* Supply, en rising at 1 us, code 16
+* Supply, en high from the start, code 16
 * ------------------------------------------------------------------------------
+* The step starts from the regulator's operating point at no load, as a part
+* that has idled (benches/step.sp says why). Woken 7 us before the step, the
+* dip of seed 5 at ff_rc_high read 200.1 mV, against 222.9 mV from the
+* operating point.
 vsupply vin      0 {vdd}
-ven     en_drive 0 pwl(0 0 1u 0 1.001u {vdd})
+ven     en_drive 0 {vdd}
 ren     en_drive en    1k
 rtrim0  0        trim0 1k
 rtrim1  0        trim1 1k
@@ -30,7 +34,7 @@ rtrim4  vin      trim4 1k
 .control
 set num_threads=1
 save v(vout) v(xdut.xloop.gate) @iload[current] @m.xdut.xloop.xamp.xsh.msky130_fd_pr__nfet_01v8[id]
-tran 5n 22u 0 10n
+tran 5n 16u 0 10n
 set wr_singlescale
 set wr_vecnames
 wrdata step_seeds_waveform.txt v(vout) v(xdut.xloop.gate) @iload[current]
@@ -41,11 +45,11 @@ wrdata step_seeds_waveform.txt v(vout) v(xdut.xloop.gate) @iload[current]
 let v_zero  = -999
 let v_heavy = -999
 let v_end   = -999
-meas tran v_zero  avg v(vout) from=7u  to=8u
-meas tran v_heavy avg v(vout) from=12u to=13u
-meas tran v_end   avg v(vout) from=21u to=22u
+meas tran v_zero  avg v(vout) from=1u  to=2u
+meas tran v_heavy avg v(vout) from=6u  to=7u
+meas tran v_end   avg v(vout) from=15u to=16u
 let shunt_rest = -999
-meas tran shunt_rest avg @m.xdut.xloop.xamp.xsh.msky130_fd_pr__nfet_01v8[id] from=7u to=8u
+meas tran shunt_rest avg @m.xdut.xloop.xamp.xsh.msky130_fd_pr__nfet_01v8[id] from=1u to=2u
 if shunt_rest = -999
   echo "error: shunt current at rest not measured"
   quit 1
@@ -66,9 +70,9 @@ end
 let v_min     = -999
 let v_max     = -999
 let v_release = -999
-meas tran v_min     min v(vout) from=8u  to=13u
-meas tran v_max     max v(vout) from=13u to=22u
-meas tran v_release min v(vout) from=13u to=22u
+meas tran v_min     min v(vout) from=2u  to=7u
+meas tran v_max     max v(vout) from=7u  to=16u
+meas tran v_release min v(vout) from=7u  to=16u
 if v_min = -999 or v_max = -999 or v_release = -999
   echo "error: step extremes not measured"
   quit 1

@@ -137,7 +137,8 @@ class Resistor:
 @dataclass(frozen=True)
 class Table:
     """One figure on a grid of supply (rows) and temperature (columns),
-    linear between points and held at the edges."""
+    linear between points and held at the edges, so that a table of one
+    point holds its value everywhere."""
     vins:   tuple
     temps:  tuple
     values: tuple
@@ -146,8 +147,8 @@ class Table:
         vins = np.asarray(self.vins, dtype=float)
         temps = np.asarray(self.temps, dtype=float)
         values = np.asarray(self.values, dtype=float)
-        if vins.ndim != 1 or temps.ndim != 1 or len(temps) < 2:
-            raise ModelError("a table needs a supply list and two or more temperatures")
+        if vins.ndim != 1 or temps.ndim != 1 or len(vins) < 1 or len(temps) < 1:
+            raise ModelError("a table needs a supply list and a temperature list")
         if values.shape != (len(vins), len(temps)):
             raise ModelError(f"table values are {values.shape}, not {(len(vins), len(temps))}")
         if not (np.all(np.isfinite(values)) and np.all(np.isfinite(vins))
@@ -155,13 +156,17 @@ class Table:
             raise ModelError("a table holds a value that is not finite")
         if np.any(np.diff(temps) <= 0) or np.any(np.diff(vins) <= 0):
             raise ModelError("table axes must rise")
-        grid = None if len(vins) == 1 else RegularGridInterpolator((vins, temps), values)
+        grid = None if len(vins) == 1 or len(temps) == 1 else \
+            RegularGridInterpolator((vins, temps), values)
         object.__setattr__(self, "_grid", grid)
 
     def __call__(self, vin, temp_c):
         temps = self.temps
         temp_c = min(max(float(temp_c), temps[0]), temps[-1])
         if self._grid is None:
+            if len(temps) == 1:
+                vin = min(max(float(vin), self.vins[0]), self.vins[-1])
+                return float(np.interp(vin, self.vins, [row[0] for row in self.values]))
             return float(np.interp(temp_c, temps, self.values[0]))
         vin = min(max(float(vin), self.vins[0]), self.vins[-1])
         return float(self._grid([vin, temp_c])[0])

@@ -144,6 +144,20 @@ def test_table_is_linear_between_points_and_held_beyond():
     assert table(2.50, 200.0) == pytest.approx(4.0)
 
 
+def test_table_of_one_temperature_is_held_over_temperature():
+    point = model.Table(vins=(1.8,), temps=(85.0,), values=((0.7,),))
+    assert point(1.8, 85.0) == pytest.approx(0.7)
+    assert point(1.62, -20.0) == pytest.approx(0.7)
+    column = model.Table(vins=(1.62, 1.98), temps=(27.0,), values=((1.0,), (3.0,)))
+    assert column(1.80, -20.0) == pytest.approx(2.0)
+    assert column(2.50, 85.0) == pytest.approx(3.0)
+
+
+def test_table_without_a_temperature_fails():
+    with pytest.raises(ModelError):
+        model.Table(vins=(1.8,), temps=(), values=((),))
+
+
 # ------------------------------------------------------------------------------
 # Worst difference, both orders
 # ------------------------------------------------------------------------------

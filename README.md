@@ -205,7 +205,7 @@ The benches that the driver touches were run at the crossings outside CI on the 
 
 ### 3.7 Release path and the shunt on VOUT
 
-After a release to light load the driver of section 3.6 left three faults: its overshoot comparator's copy and threshold were small enough that mismatch moved its trip point (204.4 mV over at seed 1, ss, -20 C), the starved sink let the pass gate park near VIN so that VOUT dipped out of its band once it had come back (1.108 V at that seed, 1.014 V after a 100 ns release), and a 100 ns release lifted VOUT to 1.67 V because the macro could not sink current. The copies and thresholds are now four times their area at the same ratios, and the overshoot comparator trips once its copy's current has fallen by 13%. A shunt on VOUT, an NMOS 1:100 mirror driven class-AB from its own NMOS-LVT pair on fb and vref (four units against nine, so it trips 3 to 4% over the level), sinks up to about 5 mA once VOUT is above the band and is off at rest and at power-down. It is not off through a wake-up: while VOUT ramps through about 0.8 V, its rise couples into the shunt's drive node and the shunt conducts for about 0.15 us, 17.0 mA (ff, 85 C) at worst (row shunt_wake, in signoff/pending; design failure notes, section 6). Holding VOUT near 4% over its level after a release, it also lets the loop take the pass gate back to its no-load level before VOUT comes back. The enlarged copies load the mirror gate, so Rz went from 17 to 15 kohm and Cc from 35 to 40 pF, which keeps the zero in place and lowers the 10 mA crossover. The larger Cc slows the pass gate's fall at wake-up, and wake-up at 10 mA is now 4.04 us at worst (ss, -20 C) against the 5 us of the specification. A gate clamp on a replica of the pass device was built and removed, because with the shunt it moved no row and it doubled the time of every operating point in the trim and model benches (design failure notes, section 7).
+After a release to light load the driver of section 3.6 left three faults: its overshoot comparator's copy and threshold were small enough that mismatch moved its trip point (204.4 mV over at seed 1, ss, -20 C), the starved sink let the pass gate park near VIN so that VOUT dipped out of its band once it had come back (1.108 V at that seed, 1.014 V after a 100 ns release), and a 100 ns release lifted VOUT to 1.67 V because the macro could not sink current. The copies and thresholds are now four times their area at the same ratios, and the overshoot comparator trips once its copy's current has fallen by 13%. A shunt on VOUT, an NMOS 1:100 mirror driven class-AB from its own NMOS-LVT pair on fb and vref (four units against nine, so it trips 3 to 4% over the level), sinks up to about 5 mA once VOUT is above the band and is off at rest and at power-down. It is armed only while fb is near its level: at wake-up VOUT leaps by about 0.7 V within some 20 ns once the pass gate falls, which the Miller capacitor of the shunt's drive node couples in whole, and before the arming the shunt drew up to 17.0 mA for about 0.15 us there (ff, 85 C). A 1:1 copy of its pair's fb side against 0.28 uA now holds that node at ground while fb is 40 to 80 mV or more below vref, so through a wake-up the shunt carries its current at rest, at most 2.7 nA (row shunt_wake; design failure notes, section 6). Holding VOUT near 4% over its level after a release, it also lets the loop take the pass gate back to its no-load level before VOUT comes back. The enlarged copies load the mirror gate, so Rz went from 17 to 15 kohm and Cc from 35 to 40 pF, which keeps the zero in place and lowers the 10 mA crossover. The larger Cc slows the pass gate's fall at wake-up, and wake-up at 10 mA is now 4.04 us at worst (ss, -20 C) against the 5 us of the specification. A gate clamp on a replica of the pass device was built and removed, because with the shunt it moved no row and it doubled the time of every operating point in the trim and model benches (design failure notes, section 7).
 
 The quiescent current is 104.4 uA at tt, 27 C (103.1 uA in the CI run of 001ef8f), of which the shunt takes about 3.6 uA (3.57 uA, the supply currents of its devices in the iq deck of that CI run at tt, run again in ngspice with those currents saved; bgr_core extracted, the other blocks as schematics). The table gives the rows that the release path moves most, from the CI run of section 3, against the CI run of 001ef8f, or the review runs for the rows that are new.
 

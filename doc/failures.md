@@ -183,7 +183,9 @@ The shunt was first drawn as a block of its own and is now a section of error_am
 
 **Kept shunt.** `signoff sim` of step_fast at tt, ss, ff and ff_rc_high, both temperature ends, on commit 9290534 (the amplifier as it was before section 7) gave 96.3 to 192.7 mV for the 100 ns releases (worst at ss, 85 C, 404.6 mV before the shunt), and the lowest VOUT after a release rose from 1.010 to 1.193 V at worst. The 100 ns dips grew by up to 14 mV (463.7 mV from 0 mA at ss, 85 C), because the pair's gates load fb. The shunt holds VOUT at 3 to 5% over its level until the pass gate has turned off, so the 1 us releases now take up to 4.96 us (ff_rc_high, 85 C) to re-enter the 2% band, against 3.31 us before.
 
-**On at wake-up, not fixed.** At the end of the release-path work the shunt's drain current was saved through a wake-up (`signoff sim` of wake_light at tt, ss, ff and ff_rc_high, both temperature ends, bgr_core extracted and the other blocks as schematics, on a copy of the tree of commit cf1ade0 with a sense source in series with the shunt; the CI run of 0629598 gave the same figures within 0.2% from the shunt device's own drain current): at every point it turned on for about 0.15 us, 0.6 to 0.8 us after en, while VOUT ramped through about 0.8 V, with 1.2 mA at tt, -20 C and up to 17.0 mA and 1.5 nC at ff, 85 C; settled, it carried 2.6 nA at most. The ramp of VOUT couples through the 0.5 pF from VOUT to the drive node sy, the path that makes the shunt fast on a release: with that capacitor removed from the same run at ff, 85 C, the shunt's peak was 1.3 uA. Every locked and project row of the wake-up was met all the same, so the fault showed in no row until the rows shunt_wake, shunt_rest and shunt_rest_mismatch were added; shunt_wake stands in signoff/pending. A fix has to keep sy from following VOUT until the loop is up, without slowing the release. Two attempts on copies of the tree of commit c707593 (`signoff sim` of wake_light at tt and ff, 85 C, and of step_fast at ss and ff, 85 C, bgr_core extracted), neither kept: an NMOS from sy to ground gated by the undershoot comparator's node un, which is high while VOUT is far below its level, 0.42 by 1 um, took the peak at ff, 85 C only from 17.0 to 15.4 mA and the 100 ns rise to 0 mA from 189.2 to 191.9 mV; at 4 by 0.5 um the shunt stayed off at tt, 85 C (0.9 nA) but still reached 3.1 mA at ff, 85 C, and the 100 ns rises grew to 210.7 and 211.5 mV, over their 200 mV rows, probably because the comparator, engaged by the dip before each release, still holds sy down when the release comes (not checked).
+**On at wake-up.** At the end of the release-path work the shunt's drain current was saved through a wake-up (`signoff sim` of wake_light at tt, ss, ff and ff_rc_high, both temperature ends, bgr_core extracted and the other blocks as schematics, on a copy of the tree of commit cf1ade0 with a sense source in series with the shunt; the CI run of 0629598 gave the same figures within 0.2% from the shunt device's own drain current): at every point it turned on for about 0.15 us, 0.6 to 0.8 us after en, while VOUT ramped through about 0.8 V, with 1.2 mA at tt, -20 C and up to 17.0 mA and 1.5 nC at ff, 85 C; settled, it carried 2.6 nA at most. The ramp of VOUT couples through the 0.5 pF from VOUT to the drive node sy, the path that makes the shunt fast on a release: with that capacitor removed from the same run at ff, 85 C, the shunt's peak was 1.3 uA. Every locked and project row of the wake-up was met all the same, so the fault showed in no row until the rows shunt_wake, shunt_rest and shunt_rest_mismatch were added; shunt_wake stands in signoff/pending. A fix has to keep sy from following VOUT until the loop is up, without slowing the release. Two attempts on copies of the tree of commit c707593 (`signoff sim` of wake_light at tt and ff, 85 C, and of step_fast at ss and ff, 85 C, bgr_core extracted), neither kept: an NMOS from sy to ground gated by the undershoot comparator's node un, which is high while VOUT is far below its level, 0.42 by 1 um, took the peak at ff, 85 C only from 17.0 to 15.4 mA and the 100 ns rise to 0 mA from 189.2 to 191.9 mV; at 4 by 0.5 um the shunt stayed off at tt, 85 C (0.9 nA) but still reached 3.1 mA at ff, 85 C, and the 100 ns rises grew to 210.7 and 211.5 mV, over their 200 mV rows, probably because the comparator, engaged by the dip before each release, still holds sy down when the release comes (not checked).
+
+**Armed only near its level (kept, third attempt).** At wake-up VOUT does not ramp so much as leap: once the sink turns on, the pass gate falls from VIN and VOUT rises from 0 to about 0.7 V within some 20 ns, about 19 uA through the 0.5 pF into sy against the 2.25 uA that the pair can sink (development deck of wake_light at ff, 85 C, 1.98 V, with the amplifier's inner nodes saved). The kept fix arms the shunt from its own pair: a 1:1 copy of the pair's fb side (xpk, beside the mirror diode xpa) against 0.28 uA from the bias (xtk), through an inverter, gates an NMOS of 1 by 0.15 um (xclk) that holds sy at ground while fb is 40 to 80 mV or more below vref (a DC sweep of fb with the amplifier alone, tt, ss and ff at -20 and 85 C; the shunt itself trips 29 to 41 mV above vref there). Until VOUT has leapt, fb is far below vref and sy is held; the clamp lets go about 50 ns after the leap (tt, 27 C), before the loop brings VOUT to its level, and in a release fb is at or above its level, so the clamp is off. `signoff sim` of wake_light, step_fast, step_light, step and loop at tt, ss, ff and ff_rc_high, both temperature ends, and of step_seeds, rewake, wake, iq, pd and en_float, on a copy of the tree of commit d77af8e before its comments were final (bgr_core extracted, the other blocks as schematics): the shunt's peak through a wake-up fell from 16,967 uA to 0.0026 uA at ff, 85 C, which is its current at rest. The copy's gate doubles the load on the mirror node spa, which slows the pair's mirror: the 100 ns rises grew from 188.5 and 189.2 to 190.1 and 190.8 mV (ss, 85 C) and pm_shunt fell from 67.0 to 65.8 deg (ff, 85 C, 1.62 V); the quiescent current rose by 0.31 uA to 104.7 uA (tt), so the shunt now takes about 3.9 uA. Every other row moved by under 1 mV, 0.1 deg or 0.05 us (the most, wake_light_peak from 1.2086 to 1.2079 V), except step_light_over_mismatch, which fell from 100.0 to 97.6 mV. A power-up with en tied to VIN through 1 kohm and VIN ramped in 1 us (development deck, no load) drew 15.9 mA at ff, 85 C and 11.6 mA at tt, 27 C through the shunt before the arming and its rest current after it (2.6 nA and 34 pA); with a 10 us ramp, at tt, ss and ff, it stayed at its rest current too.
 
 ## 7 Release path and loop margins
 
@@ -227,3 +229,14 @@ The CI run of commit 344a371 (all but the rewake and bgr_dc items) took 2,019 s,
 **Kept at the old step or length.** The 1 us dips need their 10 ns step: step_seeds read seed 1 at ss, -20 C as 108.7, 107.5, 104.1 and 103.7 mV with largest steps of 5, 10, 20 and 50 ns, so step, step_light and step_seeds keep 10 ns, and their dips read 1.2 and 2.3 mV (seeds 1 and 2) shallower than at 5 ns. The step bench kept its 60 us: with the 1 to 10 mA step at 13 us instead of 25 us, the rise after the release read 79.6 against 80.7 mV at ss, 85 C, though VOUT had settled within 0.5 mV by 8.7 us, so something slower than VOUT still moves after wake-up there; held at 10 mA for 12 us instead of 20 us, it read 78.4 mV.
 
 **Slips on the way.** The first version of the parallel runs merged ngspice's notes into its output, and a gmin note split a figure's line in the seeds run; the first single reference reading in the loop bench made the failure count in the operating point's plot, where the AC analyses could not see it. Both were caught by their test runs before the commit.
+
+**Operating points, found later.** Runs of the trim deck of the CI run of d4efa82 at tt, by hand in ngspice, found where the iterations go. A trace of the dynamic gmin stepping passes ten decades in 41 steps, 25 of them near 1.24e-8 S, where the loop turns on: with that conductance from every node the pass gate sits at VIN and the 1 mA load pulls VOUT to -0.68 V, and a little below it the loop regulates. That turning point is a fold of the homotopy, which the stepping passes in steps of 0.1% and less. A load resistor in place of the current sink left it (1,141 against 1,118 iterations), fixed gmin steps (5, 10 and 20) failed, and source stepping (10 and 30 steps) failed and fell back to the transient operating point (1,618 and 1,692 iterations). The kit's compatibility mode also runs the whole ladder at every point of a DC sweep, not only at the first: a supply sweep of 201 points in 0.1 mV steps of a pass device, divider and ideal saturating amplifier took 148,658 iterations with ngbehavior=hsa and 1,297 without (684 of them for the first point in both), so no sweep here can continue from its last point.
+
+**Less work per run, later.** Each checked against a run on the tree before it, bgr_core extracted:
+
+- model: CI fits the core's and loop's tables at the bench's own temperature and supply, one operating point, instead of over the grid of 24 (`--tables point`), and leaves the 20 mismatch draws, which no row reads, to make yield, which needs both (`-D model_tables=grid`). The bench's point is a point of the grid, so the comparison reads the same tables either way: `signoff sim` of model at tt on a copy of the tree of commit d77af8e gave model_agreement 0.7824 and 0.5807 mV at -20 and 85 C against 0.7886 and 0.5888 mV on the grid (the grid's figures equal to the CI run of d4efa82; the difference is the scatter of a separate operating point at reltol 1e-4), in 478 against 722 s of processor time for the two runs. The 32 codes now go in four decks, four at a time (each ngspice about 0.36 GB).
+- step, step_light, step_fast and step_seeds start from the regulator's operating point with en high instead of a wake-up 8 us (7 us in step_seeds, 24 us in step) before the first edge, which also shortens them to 38, 52, 52 and 16 us. This was done for the time and changed figures, so it is a failure of the benches as they were, in the next section.
+
+## 9 Load steps from a woken regulator
+
+Up to commit d77af8e every load-step bench woke the regulator from en at 1 us and stepped the load 7 to 24 us later. Started instead from the operating point with en high (`signoff sim` of step, step_light, step_fast and step_seeds at tt, ss, ff and ff_rc_high, both temperature ends, and of step_seeds with 10 seeds at ff and ff_rc_high, on copies of the tree after commit d77af8e, bgr_core extracted), the 1 us rises grew: overshoot 80.7 to 87.3 mV and step_light_over 83.0 to 91.6 mV (both ss, 85 C), and at ff_rc_high the dip from no load of seeds 5 and 2 grew from 200.1 to 222.9 mV and to 227.4 mV, over the 200 mV of the row. The 100 ns rows moved by under 1 mV and 0.1 us, the other 1 us rows by under 1 mV and 0.1 us, and the seed rows at tt and ss by under 1.1 mV. The cause of the rises: the overshoot comparator's NMOS mirror node no is driven to about 0.6 V during a wake-up, and once the comparator turns off it decays only through its diode's subthreshold current, so 60 us after a wake-up at ss, 85 C it still stood at 0.21 V against 0.05 V at the operating point, and the comparator answered a rise sooner; discharged by a switch for 4 us before the step, the woken step bench read 87.6 mV, as from the operating point. The seeds' dips are likely the undershoot comparator, which idles at its knee and starts from cut-off where mismatch puts its copy under its threshold, and whose node the wake-up had charged the same way; that was not checked node by node. A part that has idled meets its load steps from the operating point, so the benches start there. The rows at the operating point are met but for the dip over seeds at ff_rc_high, which stands in signoff/pending as row step_light_under_mismatch_fast; the driver's history effect itself, a faster answer for tens of microseconds after any event that engaged a comparator, is not mended.
