@@ -342,10 +342,14 @@ are from the CI run named in the README.
      - Copies and thresholds at four times their area and the same
        width-to-length ratios, thresholds retuned so the overshoot comparator
        trips at a 13% fall of its copy's current. Over 10 seeds at tt and at
-       ss, -20 C the release rises 100.0 mV and the step
-       dips 165.3 mV at worst
+       ss, -20 C the release rises 96.5 mV and the step
+       dips 165.7 mV at worst. At the project corner ff_rc_high (-20 C,
+       1.62 V), once the benches started from the operating point, two of
+       10 seeds dip 222.9 and 227.4 mV (design failure notes, section 9):
+       open, no fix attempted yet
      - bench step_seeds, rows step_light_over_mismatch and
-       step_light_under_mismatch
+       step_light_under_mismatch; step_light_under_mismatch_fast at
+       ff_rc_high, in signoff/pending
    * - R2
      - After a 10 to 0 mA release VOUT falls to 1.108 V at seed 1, ss, -20 C,
        and 1.014 V after a 100 ns release (tt, -20 C), because the starved sink
@@ -383,13 +387,14 @@ are from the CI run named in the README.
      - serious
      - A shunt on VOUT, a 1:100 NMOS mirror driven class-AB from its own pair
        on fb and vref with a 4:9 ratio, conducts only 3 to 4% over the level.
-       It adds 3.6 uA of quiescent current (iq deck at tt) and its own loop has at least
-       67.0 deg. The 100 ns releases rise 189.2 mV
-       (ss, 85 C) at worst. It is off at rest (row shunt_rest, and
-       shunt_rest_mismatch over 10 seeds at tt and ss), but not through a
-       wake-up: the rise of VOUT couples through its 0.5 pF into the drive
-       node and it conducts for about 0.15 us, 17.0 mA (ff, 85 C) at worst. That row,
-       shunt_wake, is open in signoff/pending
+       It adds 3.9 uA of quiescent current (iq deck at tt) and its own loop
+       has at least 65.8 deg. The 100 ns releases rise 190.5 mV (ss, 85 C)
+       at worst. It is off at rest (row shunt_rest, and shunt_rest_mismatch
+       over 10 seeds at tt and ss). It is armed only while fb is no more than
+       40 to 80 mV below vref, since at wake-up the leap of VOUT, coupled through its
+       0.5 pF into the drive node, had turned it on for about 0.15 us, at
+       17.0 mA (ff, 85 C); armed, it carries 2.6 nA through a wake-up, its
+       current at rest (design failure notes, section 6)
      - bench step_fast, rows step_fast_over and step_fast_zero_over; loop
        bench, row pm_shunt; benches wake_light and step_seeds, rows
        shunt_wake, shunt_rest and shunt_rest_mismatch

@@ -28,9 +28,9 @@ from prompt_rail.stability import LoopError, loop_curve  # noqa: E402
 FIGURE_SIZE    = (6.4, 4.0)          # inches at 100 dpi, 640 x 400 px
 DPI            = 100
 WAKE_WINDOW_US = (0.0, 8.0)
-STEP_WINDOW_US = (20.0, 55.0)
-LIGHT_WINDOW_US = (9.0, 26.0)        # 0 to 10 mA and back in both step benches
-RELEASE_WINDOW_US = (17.5, 26.0)     # 10 to 0 mA release in both step benches
+STEP_WINDOW_US = (0.0, 33.0)         # from the operating point to 10 us after the release
+LIGHT_WINDOW_US = (1.0, 18.0)        # 0 to 10 mA and back in both step benches
+RELEASE_WINDOW_US = (9.5, 18.0)      # 10 to 0 mA release in both step benches
 MODEL_ERROR_MV = 4.0                 # row model_agreement
 MODEL_HEADER   = ("code", "vout_transistors_v", "vout_model_v")
 TEMP_STYLES    = {-20.0: "-", 27.0: "-", 85.0: "--"}

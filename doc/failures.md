@@ -237,6 +237,8 @@ The CI run of commit 344a371 (all but the rewake and bgr_dc items) took 2,019 s,
 - model: CI fits the core's and loop's tables at the bench's own temperature and supply, one operating point, instead of over the grid of 24 (`--tables point`), and leaves the 20 mismatch draws, which no row reads, to make yield, which needs both (`-D model_tables=grid`). The bench's point is a point of the grid, so the comparison reads the same tables either way: `signoff sim` of model at tt on a copy of the tree of commit d77af8e gave model_agreement 0.7824 and 0.5807 mV at -20 and 85 C against 0.7886 and 0.5888 mV on the grid (the grid's figures equal to the CI run of d4efa82; the difference is the scatter of a separate operating point at reltol 1e-4), in 478 against 722 s of processor time for the two runs. The 32 codes now go in four decks, four at a time (each ngspice about 0.36 GB).
 - step, step_light, step_fast and step_seeds start from the regulator's operating point with en high instead of a wake-up 8 us (7 us in step_seeds, 24 us in step) before the first edge, which also shortens them to 38, 52, 52 and 16 us. This was done for the time and changed figures, so it is a failure of the benches as they were, in the next section.
 
+The CI run of commit 2b120ef, with these changes, took 2,861 s, longer than any run since ee16d3b, on a machine that was then slower: one operating point of the trim deck took 4.07 s alone and 7.2 s a copy with eight copies at once at 13:17, and 5.6 and 11.6 s at 15:18, just after that run. The shunt's arming of section 6 also added Newton iterations to every operating point of the regulator, 1,310 and 48 gmin steps at tt in the trim deck against 1,118 and 41, which the trim bench pays 720 times a run; its comparator and inverter are one more turning point for the gmin homotopy. No cut was made for that. The first draw of the datasheet curves from that run failed, because scripts/plot_datasheet.py still held the step benches' old time windows; the windows follow the new timelines since the commit of the documents.
+
 ## 9 Load steps from a woken regulator
 
 Up to commit d77af8e every load-step bench woke the regulator from en at 1 us and stepped the load 7 to 24 us later. Started instead from the operating point with en high (`signoff sim` of step, step_light, step_fast and step_seeds at tt, ss, ff and ff_rc_high, both temperature ends, and of step_seeds with 10 seeds at ff and ff_rc_high, on copies of the tree after commit d77af8e, bgr_core extracted), the 1 us rises grew: overshoot 80.7 to 87.3 mV and step_light_over 83.0 to 91.6 mV (both ss, 85 C), and at ff_rc_high the dip from no load of seeds 5 and 2 grew from 200.1 to 222.9 mV and to 227.4 mV, over the 200 mV of the row. The 100 ns rows moved by under 1 mV and 0.1 us, the other 1 us rows by under 1 mV and 0.1 us, and the seed rows at tt and ss by under 1.1 mV. The cause of the rises: the overshoot comparator's NMOS mirror node no is driven to about 0.6 V during a wake-up, and once the comparator turns off it decays only through its diode's subthreshold current, so 60 us after a wake-up at ss, 85 C it still stood at 0.21 V against 0.05 V at the operating point, and the comparator answered a rise sooner; discharged by a switch for 4 us before the step, the woken step bench read 87.6 mV, as from the operating point. The seeds' dips are likely the undershoot comparator, which idles at its knee and starts from cut-off where mismatch puts its copy under its threshold, and whose node the wake-up had charged the same way; that was not checked node by node. A part that has idled meets its load steps from the operating point, so the benches start there. The rows at the operating point are met but for the dip over seeds at ff_rc_high, which stands in signoff/pending as row step_light_under_mismatch_fast; the driver's history effect itself, a faster answer for tens of microseconds after any event that engaged a comparator, is not mended.
