@@ -237,7 +237,7 @@ The CI run of commit 344a371 (all but the rewake and bgr_dc items) took 2,019 s,
 - model: CI fits the core's and loop's tables at the bench's own temperature and supply, one operating point, instead of over the grid of 24 (`--tables point`), and leaves the 20 mismatch draws, which no row reads, to make yield, which needs both (`-D model_tables=grid`). The bench's point is a point of the grid, so the comparison reads the same tables either way: `signoff sim` of model at tt on a copy of the tree of commit d77af8e gave model_agreement 0.7824 and 0.5807 mV at -20 and 85 C against 0.7886 and 0.5888 mV on the grid (the grid's figures equal to the CI run of d4efa82; the difference is the scatter of a separate operating point at reltol 1e-4), in 478 against 722 s of processor time for the two runs. The 32 codes now go in four decks, four at a time (each ngspice about 0.36 GB).
 - step, step_light, step_fast and step_seeds start from the regulator's operating point with en high instead of a wake-up 8 us (7 us in step_seeds, 24 us in step) before the first edge, which also shortens them to 38, 52, 52 and 16 us. This was done for the time and changed figures, so it is a failure of the benches as they were, in the next section.
 
-The CI run of commit 2b120ef, with these changes, took 2,861 s, longer than any run since ee16d3b, on a machine that was then slower: one operating point of the trim deck took 4.07 s alone and 7.2 s a copy with eight copies at once at 13:17, and 5.6 and 11.6 s at 15:18, just after that run. The shunt's arming of section 6 also added Newton iterations to every operating point of the regulator, 1,310 and 48 gmin steps at tt in the trim deck against 1,118 and 41, which the trim bench pays 720 times a run; its comparator and inverter are one more turning point for the gmin homotopy. No cut was made for that. The first draw of the datasheet curves from that run failed, because scripts/plot_datasheet.py still held the step benches' old time windows; the windows follow the new timelines since the commit of the documents.
+The CI run of commit 2b120ef, with these changes, took 2,861 s, longer than any run since ee16d3b, on a machine that was then slower: one operating point of the trim deck took 4.07 s alone and 7.2 s a copy with eight copies at once at 13:17, and 5.6 and 11.6 s at 15:18, just after that run. The shunt's arming of section 6 also added Newton iterations to every operating point of the regulator, 1,310 iterations in 48 gmin steps at tt in the trim deck against 1,118 in 41, which the trim bench pays 720 times a run; its comparator and inverter are one more turning point for the gmin homotopy. No cut was made for that. The first draw of the datasheet curves from that run failed, because scripts/plot_datasheet.py still held the step benches' old time windows; the windows follow the new timelines since the commit of the documents.
 
 ## 9 Load steps from a woken regulator
 
