@@ -345,8 +345,9 @@ are from the CI run named in the README.
        ss, -20 C the release rises 96.5 mV and the step
        dips 165.7 mV at worst. At the project corner ff_rc_high (-20 C,
        1.62 V), once the benches started from the operating point, two of
-       10 seeds dip 222.9 and 227.4 mV (design failure notes, section 9):
-       open, no fix attempted yet
+       10 seeds dip 222.9 and 227.4 mV, where the undershoot comparator idles
+       below its knee (design failure notes, section 9): open, no fix
+       attempted yet
      - bench step_seeds, rows step_light_over_mismatch and
        step_light_under_mismatch; step_light_under_mismatch_fast at
        ff_rc_high, in signoff/pending
@@ -405,8 +406,8 @@ are from the CI run named in the README.
      - `make deps` installs into a virtual environment under build/ whose
        bin folder leads PATH in every recipe, and .ci/run installs
        python3-venv
-     - `make sim` on a fresh clone of commit ee16d3b with PATH holding only
-       the system's python3, exit 0 (README, section 4)
+     - `make sim` on fresh clones of commits ee16d3b and eaa5555 with PATH
+       holding only the system's python3, exit 0 (README, section 4)
 
 5 Not a fault
 -------------

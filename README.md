@@ -241,7 +241,7 @@ The plot is drawn by scripts/plot_datasheet.py from the tt waveforms of the step
 
 ## 4 Use
 
-The commands below do all the set-up on a fresh machine with the kit and the tools installed. `make deps`, which every target below runs first, creates a virtual environment in build/venv/ from the python3 on PATH and installs numpy, scipy, matplotlib and pytest into it, because a distribution's own python3 is marked externally managed and refuses pip. Its bin folder leads PATH in every recipe, so the benches and their post commands find the same python3. Debian's python3-venv package must be installed, as .ci/run does. On a fresh clone of commit ee16d3b, `make sim` ran to its end (exit 0) with only PDK_ROOT, PDK, PYTHON_EXE, FLOW_HOME, an empty HOME and PATH=/usr/local/bin:/usr/bin:/bin set, where python3 is the distribution's /usr/bin/python3 (3.13), whose pip stops with "error: externally-managed-environment".
+The commands below do all the set-up on a fresh machine with the kit and the tools installed. `make deps`, which every target below runs first, creates a virtual environment in build/venv/ from the python3 on PATH and installs numpy, scipy, matplotlib and pytest into it, because a distribution's own python3 is marked externally managed and refuses pip. Its bin folder leads PATH in every recipe, so the benches and their post commands find the same python3. Debian's python3-venv package must be installed, as .ci/run does. On fresh clones of commits ee16d3b and eaa5555, `make sim` ran to its end (exit 0) with only PDK_ROOT, PDK, PYTHON_EXE, FLOW_HOME, an empty HOME and PATH=/usr/local/bin:/usr/bin:/bin set, where python3 is the distribution's /usr/bin/python3 (3.13), whose pip stops with "error: externally-managed-environment".
 
 | Command | What it does |
 |---|---|
