@@ -178,7 +178,7 @@ The shunt's arming and the load-step benches' start from the operating point wer
 
 The CI run of commit 2b120ef took 2,861 s of wall time on 8 cores, 1,061 s over the 30 minutes that CI aims at. The three configurations ran side by side: signoff/bgr_core.toml took 290 s for its rows, signoff/crossings.toml 161 s for its rows and 158 s for its fault, and signoff/prompt_rail.toml 2,711 s for its rows and 108 s for its three faults; pytest and the builds took the rest. The three longest benches in build/signoff/prompt_rail/, by the summed time of their runs, were trim (7,939 s over 24 runs, 486 s at most), model (2,791 s over 8 runs, 378 s at most, each run four ngspice processes at a time) and step_seeds (2,029 s over 30 runs), ahead of loop (1,429 s over 24 runs).
 
-The machine was slower during that run than earlier the same day. One operating point of the regulator (the trim deck of the CI run of d4efa82 at tt, code 0) took 4.07 s alone and 7.2 s a copy with eight copies at once at 13:17, and 5.6 s alone and 11.6 s a copy with eight at once at 15:18, just after the run, on the same deck and build; with 16 and 32 copies at once a copy took 1.38 and 1.36 s of the batch's time, against 1.45 s with eight, so running more ngspice processes than cores neither gains nor loses. Benches whose decks did not change took longer too, summed over their runs, than in the CI run of d4efa82 (2,128 s): 1.10 times (startup, the core alone) to 1.66 times (rewake), and that run had itself taken a tenth longer over the same benches than the CI run of 0629598 (1,880 s). Between runs this machine's speed has spread by more than one and a half times, so no time of this section can be compared between runs without it. The shunt's arming (section 3.7) also costs every operating point of the regulator time: 1,310 Newton iterations and 48 gmin steps at tt in the trim deck, against 1,118 and 41 before it.
+The machine was slower during that run than earlier the same day. One operating point of the regulator (the trim deck of the CI run of d4efa82 at tt, code 0) took 4.07 s alone and 7.2 s a copy with eight copies at once at 13:17, and 5.6 s alone and 11.6 s a copy with eight at once at 15:18, just after the run, on the same deck and build; with 16 and 32 copies at once a copy took 1.38 and 1.36 s of the batch's time, against 1.45 s with eight, so running more ngspice processes than cores neither gains nor loses. The summed times of benches are no guide between runs either, because runs share the cores differently (the model bench now runs four ngspice processes a run): top, whose deck did not change, summed 2.5 times its time in the CI run of d4efa82 (2,128 s) and startup 1.10 times, and that run had taken a tenth longer over the same benches than the CI run of 0629598 (1,880 s). This machine's speed has spread by 1.6 times within one day, so no time of this section can be compared between runs without it. The shunt's arming (section 3.7) also costs every operating point of the regulator time: 1,310 Newton iterations and 48 gmin steps at tt in the trim deck, against 1,118 and 41 before it.
 
 Since the CI run of d4efa82 the model bench fits the core's and loop's tables at its own point (one operating point of the regulator in place of 24, and no mismatch draws, which make yield still runs), and the load-step benches start from the operating point instead of a wake-up, which shortened them by 8 to 22 us and moved their figures (design failure notes, sections 8 and 9). The new row step_light_under_mismatch_fast added 10 step_seeds runs. Earlier, between the CI runs of ee16d3b (3,304 s) and 0629598 (1,880 s), the trim bench was put into one ngspice session, the model bench's block runs onto a 15 C grid, the fault q2_loop_open onto one point of model_agreement, the loop bench onto one reference reading, the core's temperature sweep onto 2.5 C steps and the re-wake pulses closer, and the largest steps of the transient benches were raised where their figures stay. Each change was checked against the run before it (design failure notes, section 8).
 
