@@ -346,8 +346,8 @@ are from the CI run named in the README.
        dips 165.7 mV at worst. At the project corner ff_rc_high (-20 C,
        1.62 V), once the benches started from the operating point, two of
        10 seeds dip 222.9 and 227.4 mV, where the undershoot comparator idles
-       below its knee (design failure notes, section 9): open, no fix
-       attempted yet
+       below its knee (design failure notes, section 9): open; a narrower
+       threshold device gave 147.4 mV outside the tree, not kept yet
      - bench step_seeds, rows step_light_over_mismatch and
        step_light_under_mismatch; step_light_under_mismatch_fast at
        ff_rc_high, in signoff/pending

@@ -272,5 +272,5 @@ The items below are open and listed in signoff/pending.
 | Load steps with 100 ns edges from light load | dip 325.1 mV from 0.1 mA and 477.5 mV from 0 mA (ss, 85 C) against 200 mV, and 2.24 us back within 2% after the rising edge against 2 us (ff_rc_high, 85 C). Three driver topologies were tried, and the releases now meet their rows with the shunt |
 | Wake-up stretch row, 2 us | 4.04 us at ss, 85 C. Three attempts with the fast gate driver (and Cc at 30 pF) reached 3.20 us at best, and three before it 3.09 us |
 | Supply rejection stretch row, 40 dB at 10 kHz | 34.0 dB at ff_rc_high, 85 C. Three attempts on the loop before the driver reached 38.7 dB at best, and three with it 33.0 dB. The reference's own path limits it |
-| Dip, 0 to 10 mA in 1 us, 10 seeds at ff_rc_high, at most 200 mV | 227.4 mV at seed 2 and 222.9 mV at seed 5 (ff_rc_high, -20 C, 1.62 V), the other eight at most 164 mV. Found once the load-step benches started from the operating point (a woken regulator had read 200.1 mV at seed 5); at its operating point seed 2's undershoot comparator idles below its knee, so it starts from cut-off. No fix attempted yet |
+| Dip, 0 to 10 mA in 1 us, 10 seeds at ff_rc_high, at most 200 mV | 227.4 mV at seed 2 and 222.9 mV at seed 5 (ff_rc_high, -20 C, 1.62 V), the other eight at most 164 mV. Found once the load-step benches started from the operating point (a woken regulator had read 200.1 mV at seed 5); at its operating point seed 2's undershoot comparator idles below its knee, so it starts from cut-off. A narrower threshold device gave 147.4 mV over the same seeds outside the tree; not kept until the other rows are run with it |
 | Second-temperature slope trim | later work of the specification, not built |
