@@ -143,16 +143,18 @@ xnob   out1  no    gnd   gnd sky130_fd_pr__nfet_01v8     w=30 l=1 nf=6
 xnoc   nsink no    gnd   gnd sky130_fd_pr__nfet_01v8     w=4  l=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Undershoot. At balance the saturated copy carries 1.19 uA (tt) against the
-* 1.12 uA of xthu, so this comparator idles at its knee with 0.06 uA in its
-* rectifier. A comparator that starts from cut-off is slow: a threshold above
-* the copy's current let the 1 us dip from 0 mA grow from 146 to 373 mV.
+* Undershoot. At balance the saturated copy carries 1.16 uA (tt) against the
+* 1.05 uA of xthu, so this comparator idles just above its knee with 0.11 uA
+* in its rectifier. A comparator that starts from cut-off is slow: a threshold
+* above the copy's current let the 1 us dip from 0 mA grow from 146 to 373 mV,
+* and with xthu at 1.8 um, which left 0.06 uA in the rectifier, mismatch put
+* two of ten seeds at ff_rc_high under the knee, and they dipped 227 mV.
 * Copy of xm2's current, an eighth of xm3 at twice its length
 xm3b   un    pg    vin   vin sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2
 + ad=0.435 as=0.435 pd=3.58 ps=3.58
-* Threshold, 1.8 um at 4 um against the bias diode's 4 um at 2 um
-xthu   un    ibias gnd   gnd sky130_fd_pr__nfet_01v8     w=1.8 l=4
-+ ad=0.522 as=0.522 pd=3.98 ps=3.98
+* Threshold, 1.7 um at 4 um against the bias diode's 4 um at 2 um
+xthu   un    ibias gnd   gnd sky130_fd_pr__nfet_01v8     w=1.7 l=4
++ ad=0.493 as=0.493 pd=3.98 ps=3.98
 * Rectifier and 1:1 turn to a PMOS mirror, small for a fast node at 1 uA
 xnud   un    un    gnd   gnd sky130_fd_pr__nfet_01v8     w=1  l=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
