@@ -342,15 +342,16 @@ are from the CI run named in the README.
      - Copies and thresholds at four times their area and the same
        width-to-length ratios, thresholds retuned so the overshoot comparator
        trips at a 13% fall of its copy's current. Over 10 seeds at tt and at
-       ss, -20 C the release rises 96.5 mV and the step
-       dips 165.7 mV at worst. At the project corner ff_rc_high (-20 C,
+       ss, -20 C the release rises 93.5 mV and the step
+       dips 150.7 mV at worst. At the project corner ff_rc_high (-20 C,
        1.62 V), once the benches started from the operating point, two of
-       10 seeds dip 222.9 and 227.4 mV, where the undershoot comparator idles
-       below its knee (design failure notes, section 9): open; a narrower
-       threshold device gave 147.4 mV outside the tree, not kept yet
+       10 seeds had dipped 222.9 and 227.4 mV, where the undershoot
+       comparator idled below its knee; its threshold at 1.7 um instead of
+       1.8 um keeps it above the knee, and the 10 seeds there dip 147.4 mV
+       at worst (design failure notes, section 9)
      - bench step_seeds, rows step_light_over_mismatch and
        step_light_under_mismatch; step_light_under_mismatch_fast at
-       ff_rc_high, in signoff/pending
+       ff_rc_high
    * - R2
      - After a 10 to 0 mA release VOUT falls to 1.108 V at seed 1, ss, -20 C,
        and 1.014 V after a 100 ns release (tt, -20 C), because the starved sink
@@ -359,8 +360,8 @@ are from the CI run named in the README.
      - The earlier trip of R1 and the shunt of R4, which holds VOUT near 4%
        over its level, so the pass gate settles near its no-load level before
        VOUT comes back. The lowest VOUT after a release, referred to a part
-       settled at 1.200 V, is 1.195 V with 1 us edges,
-       1.195 V with 100 ns edges and 1.193 V over
+       settled at 1.200 V, is 1.198 V with 1 us edges,
+       1.198 V with 100 ns edges and 1.194 V over
        the 10 seeds at ss, -20 C. A gate clamp on a replica of the pass device
        gave the same figures at twice the operating-point time and was removed
        (design failure notes, section 7)
@@ -389,7 +390,7 @@ are from the CI run named in the README.
      - A shunt on VOUT, a 1:100 NMOS mirror driven class-AB from its own pair
        on fb and vref with a 4:9 ratio, conducts only 3 to 4% over the level.
        It adds 3.9 uA of quiescent current (iq deck at tt) and its own loop
-       has at least 65.8 deg. The 100 ns releases rise 190.5 mV (ss, 85 C)
+       has at least 65.8 deg. The 100 ns releases rise 184.6 mV (ss, 85 C)
        at worst. It is off at rest (row shunt_rest, and shunt_rest_mismatch
        over 10 seeds at tt and ss). It is armed only while fb is no more than
        40 to 80 mV below vref, since at wake-up the leap of VOUT, coupled through its

@@ -46,7 +46,7 @@ The macro has the pins below. Digital inputs swing between ground and VIN.
 
 ## 3 Results
 
-All figures below are from one CI run, `.ci/run` on a fresh clone of commit 2b120ef on 2026-12-26 with an empty HOME (`make check`, which runs pytest and then `signoff run` on signoff/bgr_core.toml, signoff/crossings.toml and signoff/prompt_rail.toml side by side on 8 cores), unless another run is named. bgr_core is simulated from its drawn layout: extracted with wire resistance ("rc") in signoff/bgr_core.toml, and with capacitance only in every whole-circuit bench. vref_trim, error_amp, pass_device and fb_divider are simulated from their SPICE netlists with junction areas and estimated wire loads, and rail_ctrl from its synthesised gate netlist on the kit's cell netlists. signoff/bgr_core.toml and signoff/crossings.toml ended SIGNOFF PASS and signoff/prompt_rail.toml SIGNOFF OPEN: 126 pytest cases passed, every locked and project row was met but the two dips with 100 ns edges, the time back within 2% after a rising 100 ns edge and the 1 us dip over seeds at ff_rc_high, which stand in signoff/pending with their figures, and all five planted faults were caught. The two stretch rows were missed. They gate nothing and stand in signoff/pending with their best figures. The run took 2,861 s, 1,061 s longer than the 30 minutes that CI aims at, on a machine that was then 1.6 times slower than earlier that day (section 3.5). doc/datasheet.md gives the same figures with the curves, the noise contributors and the trim procedure.
+All figures below are from one CI run, `.ci/run` on a fresh clone of commit 104359b on 2026-12-26 with an empty HOME (`make check`, which runs pytest and then `signoff run` on signoff/bgr_core.toml, signoff/crossings.toml and signoff/prompt_rail.toml side by side on 8 cores), unless another run is named. bgr_core is simulated from its drawn layout: extracted with wire resistance ("rc") in signoff/bgr_core.toml, and with capacitance only in every whole-circuit bench. vref_trim, error_amp, pass_device and fb_divider are simulated from their SPICE netlists with junction areas and estimated wire loads, and rail_ctrl from its synthesised gate netlist on the kit's cell netlists. signoff/bgr_core.toml and signoff/crossings.toml ended SIGNOFF PASS and signoff/prompt_rail.toml SIGNOFF OPEN: 126 pytest cases passed, every locked and project row was met but the two dips with 100 ns edges, and the time back within 2% after a rising 100 ns edge, which stand in signoff/pending with their figures, and all five planted faults were caught. The two stretch rows were missed. They gate nothing and stand in signoff/pending with their best figures. The run took 2,543 s, 743 s longer than the 30 minutes that CI aims at, on a machine that was then much slower than earlier that day (section 3.5). doc/datasheet.md gives the same figures with the curves, the noise contributors and the trim procedure.
 
 ### 3.1 Rows
 
@@ -54,47 +54,47 @@ The table gives every row at its limit. Typical is the tt corner at -20 and 85 C
 
 | Row | Limit | Typical | Worst | Where | Source |
 |---|---|---|---|---|---|
-| VOUT from EN, code 16, 1 mA, typical corner | 1.146 to 1.254 V | 1.204 V | | tt, 27 C | extracted |
-| VOUT from EN, code 16, 1 mA, every corner | 1.146 to 1.254 V | 1.199 / 1.206 V | 1.196 V | ff, -20 C | extracted |
-| VOUT after trim, lowest over -20 to 85 C and 1.62 to 1.98 V | at least 1.176 V | 1.196 V | 1.193 V | ff_rc_high | extracted |
+| VOUT from EN, code 16, 1 mA, typical corner | 1.146 to 1.254 V | 1.208 V | | tt, 27 C | extracted |
+| VOUT from EN, code 16, 1 mA, every corner | 1.146 to 1.254 V | 1.202 / 1.210 V | 1.200 V | ff, -20 C | extracted |
+| VOUT after trim, lowest over -20 to 85 C and 1.62 to 1.98 V | at least 1.176 V | 1.195 V | 1.193 V | ff_rc_high | extracted |
 | VOUT after trim, highest | at most 1.224 V | 1.204 V | 1.204 V | tt | extracted |
-| VOUT after trim, lowest, 20 seeds at tt | at least 1.176 V | | 1.192 V | seed 6 at tt | extracted |
-| VOUT after trim, highest, 20 seeds at tt | at most 1.224 V | | 1.206 V | seed 7 at tt | extracted |
-| Load regulation, 0.1 to 10 mA at 1.62 V | at most 15 mV | 0.40 / 0.72 mV | 1.40 mV | ff, 85 C, 1.62 V | extracted |
-| Undershoot, 1 to 10 mA in 1 us | at most 200 mV | 49.6 / 64.0 mV | 77.7 mV | ff_rc_high, -20 C | extracted |
-| Overshoot, 10 to 1 mA in 1 us (project) | at most 200 mV | 52.6 / 72.8 mV | 87.3 mV | ss, 85 C | extracted |
-| Dip, 0 or 0.1 to 10 mA in 1 us (project) | at most 200 mV | 111.1 / 139.9 mV | 152.8 mV | ss, 85 C | extracted |
-| Rise, 10 to 0 or 0.1 mA in 1 us (project) | at most 200 mV | 70.8 / 75.7 mV | 91.6 mV | ss, 85 C | extracted |
-| Dip, 0 to 10 mA in 1 us, 10 seeds at tt and at ss, -20 C (project) | at most 200 mV | | 165.7 mV | seed 5 at tt | extracted |
-| Dip, the same, 10 seeds at ff_rc_high, -20 C, 1.62 V (project) | at most 200 mV | | 227.4 mV | seed 2 at ff_rc_high | extracted, missed |
-| Rise, 10 to 0 mA in 1 us, 10 seeds at tt and at ss, -20 C (project) | at most 200 mV | | 96.5 mV | seed 8 at tt | extracted |
-| Lowest VOUT after a 1 us release to 0 or 0.1 mA, referred to 1.200 V (project) | at least 1.176 V | 1.1971 / 1.1960 V | 1.1947 V | ff, 85 C | extracted |
-| The same after a release to 0 mA, 10 seeds at ss, -20 C (project) | at least 1.176 V | | 1.1930 V | seed 6 at ss | extracted |
-| Back within 2% after a rising 1 us edge from light load (project) | at most 2 us | 0.79 / 1.13 us | 1.62 us | ff_rc_high, 85 C | extracted |
-| Back within 2% after a falling 1 us edge to light load (project) | at most 10 us | 1.27 / 2.68 us | 3.92 us | ff_rc_high, 85 C | extracted |
-| Dip, 0.1 to 10 mA in 100 ns (project) | at most 200 mV | 234.3 / 292.9 mV | 325.1 mV | ss, 85 C | extracted, missed |
-| Rise, 10 to 0.1 mA in 100 ns (project) | at most 200 mV | 131.8 / 160.6 mV | 190.1 mV | ss, 85 C | extracted |
-| Dip, 0 to 10 mA in 100 ns (project) | at most 200 mV | 349.9 / 400.8 mV | 477.5 mV | ss, 85 C | extracted, missed |
-| Rise, 10 to 0 mA in 100 ns (project) | at most 200 mV | 132.2 / 160.9 mV | 190.5 mV | ss, 85 C | extracted |
-| Lowest VOUT after a 100 ns release to 0 or 0.1 mA, referred to 1.200 V (project) | at least 1.176 V | 1.1972 / 1.1961 V | 1.1947 V | ff, 85 C | extracted |
-| Back within 2% after a rising 100 ns edge from light load (project) | at most 2 us | 1.38 / 1.73 us | 2.24 us | ff_rc_high, 85 C | extracted, missed |
-| Back within 2% after a falling 100 ns edge to light load (project) | at most 10 us | 1.81 / 3.30 us | 4.56 us | ff_rc_high, 85 C | extracted |
-| Wake-up, EN to VOUT within 2%, 10 mA | at most 5 us | 2.98 / 3.02 us | 4.04 us | ss, 85 C | extracted |
-| Wake-up, stretch row | at most 2 us | 2.98 / 3.02 us | 4.04 us | ss, 85 C | extracted, missed |
-| Wake-up at 0 and 0.1 mA, last entry into 2% (project) | at most 5 us | 2.24 / 2.11 us | 3.10 us | ss, -20 C | extracted |
-| VOUT peak at wake-up, 0 and 0.1 mA (project) | at most 1.26 V | 1.199 / 1.206 V | 1.208 V | ss, 85 C | extracted |
-| Re-wake after EN low for 50 ns, 200 ns and 1 us (project) | at most 5 us | 2.68 / 2.73 us | 3.51 us | ss, 85 C | extracted |
-| Phase margin, 0.1 mA, 200 pF | at least 45 deg | 61.8 / 59.3 deg | 56.8 deg | ff, 85 C | extracted |
-| Phase margin, 10 mA, 200 pF | at least 45 deg | 59.6 / 75.5 deg | 59.6 deg | tt, -20 C | extracted |
-| Phase margin, divider load only, both supply ends (project) | at least 45 deg | 55.6 / 60.5 deg | 46.8 deg | ff, -20 C, 1.62 V | extracted |
-| Phase margin, 10 mA, 100 pF on the reference input, both supply ends (project) | at least 45 deg | 51.8 / 67.7 deg | 50.8 deg | ss, -20 C, 1.98 V | extracted |
-| Phase margin, 10 mA, undershoot comparator held engaged, both supply ends (project) | at least 45 deg | 54.2 / 59.1 deg | 51.7 deg | ss, -20 C, 1.98 V | extracted |
+| VOUT after trim, lowest, 20 seeds at tt | at least 1.176 V | | 1.191 V | seed 6 at tt | extracted |
+| VOUT after trim, highest, 20 seeds at tt | at most 1.224 V | | 1.207 V | seed 7 at tt | extracted |
+| Load regulation, 0.1 to 10 mA at 1.62 V | at most 15 mV | 0.39 / 0.70 mV | 1.30 mV | ff, 85 C, 1.62 V | extracted |
+| Undershoot, 1 to 10 mA in 1 us | at most 200 mV | 48.7 / 63.5 mV | 76.7 mV | ss, 85 C | extracted |
+| Overshoot, 10 to 1 mA in 1 us (project) | at most 200 mV | 49.5 / 68.3 mV | 83.0 mV | ss, 85 C | extracted |
+| Dip, 0 or 0.1 to 10 mA in 1 us (project) | at most 200 mV | 101.6 / 134.3 mV | 146.1 mV | ss, 85 C | extracted |
+| Rise, 10 to 0 or 0.1 mA in 1 us (project) | at most 200 mV | 68.5 / 71.4 mV | 87.1 mV | ss, 85 C | extracted |
+| Dip, 0 to 10 mA in 1 us, 10 seeds at tt and at ss, -20 C (project) | at most 200 mV | | 150.7 mV | seed 5 at tt | extracted |
+| Dip, the same, 10 seeds at ff_rc_high, -20 C, 1.62 V (project) | at most 200 mV | | 147.4 mV | seed 5 at ff_rc_high | extracted |
+| Rise, 10 to 0 mA in 1 us, 10 seeds at tt and at ss, -20 C (project) | at most 200 mV | | 93.5 mV | seed 8 at tt | extracted |
+| Lowest VOUT after a 1 us release to 0 or 0.1 mA, referred to 1.200 V (project) | at least 1.176 V | 1.1996 / 1.1993 V | 1.1984 V | ff_rc_high, 85 C | extracted |
+| The same after a release to 0 mA, 10 seeds at ss, -20 C (project) | at least 1.176 V | | 1.1943 V | seed 2 at ss | extracted |
+| Back within 2% after a rising 1 us edge from light load (project) | at most 2 us | 0.77 / 1.12 us | 1.61 us | ff_rc_high, 85 C | extracted |
+| Back within 2% after a falling 1 us edge to light load (project) | at most 10 us | 1.17 / 2.57 us | 3.79 us | ff_rc_high, 85 C | extracted |
+| Dip, 0.1 to 10 mA in 100 ns (project) | at most 200 mV | 198.9 / 270.4 mV | 295.7 mV | ss, 85 C | extracted, missed |
+| Rise, 10 to 0.1 mA in 100 ns (project) | at most 200 mV | 126.8 / 154.2 mV | 184.1 mV | ss, 85 C | extracted |
+| Dip, 0 to 10 mA in 100 ns (project) | at most 200 mV | 287.7 / 367.8 mV | 426.6 mV | ss, 85 C | extracted, missed |
+| Rise, 10 to 0 mA in 100 ns (project) | at most 200 mV | 127.3 / 154.5 mV | 184.6 mV | ss, 85 C | extracted |
+| Lowest VOUT after a 100 ns release to 0 or 0.1 mA, referred to 1.200 V (project) | at least 1.176 V | 1.1996 / 1.1993 V | 1.1985 V | ff_rc_high, 85 C | extracted |
+| Back within 2% after a rising 100 ns edge from light load (project) | at most 2 us | 1.36 / 1.72 us | 2.23 us | ff_rc_high, 85 C | extracted, missed |
+| Back within 2% after a falling 100 ns edge to light load (project) | at most 10 us | 1.70 / 3.18 us | 4.43 us | ff_rc_high, 85 C | extracted |
+| Wake-up, EN to VOUT within 2%, 10 mA | at most 5 us | 2.94 / 2.99 us | 4.00 us | ss, 85 C | extracted |
+| Wake-up, stretch row | at most 2 us | 2.94 / 2.99 us | 4.00 us | ss, 85 C | extracted, missed |
+| Wake-up at 0 and 0.1 mA, last entry into 2% (project) | at most 5 us | 2.21 / 2.09 us | 3.07 us | ss, -20 C | extracted |
+| VOUT peak at wake-up, 0 and 0.1 mA (project) | at most 1.26 V | 1.203 / 1.210 V | 1.212 V | ss, 85 C | extracted |
+| Re-wake after EN low for 50 ns, 200 ns and 1 us (project) | at most 5 us | 2.65 / 2.71 us | 3.48 us | ss, 85 C | extracted |
+| Phase margin, 0.1 mA, 200 pF | at least 45 deg | 62.0 / 61.8 deg | 59.4 deg | ff, 85 C | extracted |
+| Phase margin, 10 mA, 200 pF | at least 45 deg | 60.8 / 72.4 deg | 60.8 deg | tt, -20 C | extracted |
+| Phase margin, divider load only, both supply ends (project) | at least 45 deg | 62.8 / 62.9 deg | 58.1 deg | ff, -20 C, 1.62 V | extracted |
+| Phase margin, 10 mA, 100 pF on the reference input, both supply ends (project) | at least 45 deg | 53.2 / 65.4 deg | 51.6 deg | ss, -20 C, 1.98 V | extracted |
+| Phase margin, 10 mA, undershoot comparator held engaged, both supply ends (project) | at least 45 deg | 52.8 / 57.3 deg | 50.5 deg | ss, -20 C, 1.98 V | extracted |
 | Phase margin of the shunt's loop, 1 mA forced into VOUT, both supply ends (project) | at least 45 deg | 69.5 / 68.4 deg | 65.8 deg | ff, 85 C, 1.62 V | extracted |
-| Shunt current during a wake-up, 0 and 0.1 mA (project) | at most 1 uA | 0.00083 / 0.89 nA | 2.6 nA | ff, 85 C | extracted |
-| Shunt current settled after a wake-up (project) | at most 1 uA | 0.00083 / 0.89 nA | 2.6 nA | ff, 85 C | extracted |
-| Shunt current at rest, 10 seeds at tt and at ss, -20 C (project) | at most 1 uA | | 36 pA | seed 7 at tt | extracted |
-| Phase margin, divider load only, slow transistors with low passives, both temperature and supply ends (project, signoff/crossings.toml) | at least 45 deg | | 54.1 deg | ss_rc_low, -20 C, 1.62 V | extracted |
-| Phase margin, undershoot comparator held engaged, the same crossing (project) | at least 45 deg | | 59.2 deg | ss_rc_low, -20 C, 1.98 V | extracted |
+| Shunt current during a wake-up, 0 and 0.1 mA (project) | at most 1 uA | 0.00085 / 0.9 nA | 2.6 nA | ff, 85 C | extracted |
+| Shunt current settled after a wake-up (project) | at most 1 uA | 0.00085 / 0.9 nA | 2.6 nA | ff, 85 C | extracted |
+| Shunt current at rest, 10 seeds at tt and at ss, -20 C (project) | at most 1 uA | | 37 pA | seed 7 at tt | extracted |
+| Phase margin, divider load only, slow transistors with low passives, both temperature and supply ends (project, signoff/crossings.toml) | at least 45 deg | | 59.8 deg | ss_rc_low, 85 C, 1.62 V | extracted |
+| Phase margin, undershoot comparator held engaged, the same crossing (project) | at least 45 deg | | 57.3 deg | ss_rc_low, -20 C, 1.98 V | extracted |
 | Phase margin of the shunt's loop, the same crossing (project) | at least 45 deg | | 67.4 deg | ss_rc_low, 85 C, 1.62 V | extracted |
 | Phase margin of A1's loop | at least 45 deg | 60.5 / 66.3 deg | 58.8 deg | ss, -20 C | extracted |
 | Reference after a 1 ms VIN ramp, dead starts and a brown-out | 0.76 to 0.84 V | 0.7986 / 0.7990 V | 0.7930 V | ff_rc_high, 85 C | extracted |
@@ -102,21 +102,21 @@ The table gives every row at its limit. Typical is the tt corner at -20 and 85 C
 | Reference settling from EN, within 1% (project) | at most 2 us | 0.88 to 1.37 us | 1.53 us | ff_rc_high, 85 C, 1.62 V | extracted |
 | Reference overshoot at wake-up (project) | at most 3% | 0.04 to 0.46 % | 0.50 % | ss, 85 C, 1.98 V | extracted |
 | Reference line, 1.62 to 1.98 V, 20 seeds at ss, 85 C (project) | -0.2 to 0.2% | | 0.123 % | seed 17 at ss | extracted |
-| Pass gate at 10 mA (project) | at least 0.18 V | 0.463 / 0.594 V | 0.197 V | ss, -20 C | extracted |
-| Quiescent current, no load | at most 120 uA | 104.7 uA | | tt, 27 C | extracted |
+| Pass gate at 10 mA (project) | at least 0.18 V | 0.462 / 0.593 V | 0.196 V | ss, -20 C | extracted |
+| Quiescent current, no load | at most 120 uA | 107.3 uA | | tt, 27 C | extracted |
 | Power-down current, EN low | at most 2 uA | | 0.0084 uA | ff, 85 C | extracted |
 | VOUT with EN open after a VIN ramp (project) | at most 0.1 V | 0.03 / 0.30 uV | 2.39 uV | ff, 85 C | extracted |
 | EN level when open, during and after the ramp (project) | at most 0.1 V | 1.48 / 1.53 mV | 1.63 mV | ff_rc_high, 85 C | extracted |
-| Supply rejection at 10 kHz, worst of 0.1 and 10 mA, stretch row | at least 40 dB | 45.9 / 39.7 dB | 34.0 dB | ff_rc_high, 85 C | extracted, missed |
-| Output noise, 10 Hz to 10 MHz, 1 mA (project, from .noise) | at most 1 mV rms | 573 / 710 uV | 739 uV | ff, 85 C | extracted |
-| Model against transistors, largest VOUT difference over 32 codes | at most 4 mV | 0.78 / 0.58 mV | 0.83 mV | ss, -20 C | model and extracted |
-| The same at tt, -20 C alone, the point on which the fault q2_loop_open is judged (project) | at most 4 mV | 0.78 mV | | tt, -20 C | model and extracted |
+| Supply rejection at 10 kHz, worst of 0.1 and 10 mA, stretch row | at least 40 dB | 45.5 / 39.4 dB | 33.8 dB | ff_rc_high, 85 C | extracted, missed |
+| Output noise, 10 Hz to 10 MHz, 1 mA (project, from .noise) | at most 1 mV rms | 583 / 722 uV | 749 uV | ff, 85 C | extracted |
+| Model against transistors, largest VOUT difference over 32 codes | at most 4 mV | 0.77 / 0.56 mV | 0.81 mV | ss, -20 C | model and extracted |
+| The same at tt, -20 C alone, the point on which the fault q2_loop_open is judged (project) | at most 4 mV | 0.77 mV | | tt, -20 C | model and extracted |
 | Reference level at code 16, 27 C | 0.788 to 0.812 V | 0.7993 V | 0.7981 V | ff | extracted rc |
 | Reference span over -20 to 85 C at code 16 | at most 1.0% | 0.23% | 0.57% | ff | extracted rc |
 
 The logic rows were met in the same run: the decode testbench found 0 failures and the reset test 0 unknown outputs (RTL and gate netlist in Icarus), and the stock OpenROAD flow routed rail_ctrl with 0 violations and a worst slack of 8.69 ns (setup) and 8.46 ns (hold) over the slow and fast corners with a 5% derate against a 20 ns virtual clock.
 
-Several margins are thin: pm_noload (1.8 deg at ff, -20 C, 1.62 V), step_fast_over and step_fast_zero_over (9.9 and 9.5 mV), pass_gate_headroom (17 mV), pm_heavy_gate (5.8 deg) and pm_engaged (6.7 deg).
+Several margins are thin: pm_engaged (5.5 deg at ss, -20 C, 1.98 V), pm_heavy_gate (6.6 deg), pass_gate_headroom (16 mV), pm_noload (13.1 deg at ff, -20 C, 1.62 V) and step_fast_over and step_fast_zero_over (15.9 and 15.4 mV).
 
 The core measures 227 by 303 um (68,809 um2, the figure bgr_core.area_um2 of the same run).
 
@@ -142,15 +142,15 @@ The trim bench measures VOUT at 27 C, 1.8 V and 1 mA at code 16, searches the co
 
 | Case | Before trim | After trim | Code |
 |---|---|---|---|
-| tt | +0.34% | +0.04% | 15 |
-| ss | +0.59% | -0.01% | 14 |
-| ff | +0.11% | +0.11% | 16 |
-| ff_rc_high | +0.19% | -0.11% | 15 |
-| 20 seeds at tt, mean | -0.12% | -0.01% | 9 to 28 |
-| 20 seeds at tt, one sigma | 1.23% | 0.08% | |
-| 20 seeds at tt, worst | -3.60% (seed 6) | +0.13% (seed 1) | 28 and 17 |
+| tt | +0.64% | +0.04% | 14 |
+| ss | +0.90% | -0.00% | 13 |
+| ff | +0.40% | +0.10% | 15 |
+| ff_rc_high | +0.47% | -0.13% | 14 |
+| 20 seeds at tt, mean | +0.17% | -0.02% | 8 to 27 |
+| 20 seeds at tt, one sigma | 1.23% | 0.10% | |
+| 20 seeds at tt, worst | -3.32% (seed 6) | +0.14% (seed 7) | 27 and 18 |
 
-The error before trim at the corners fell from +0.47 to +0.81% in the CI run of 001ef8f to +0.11 to +0.59%, because the enlarged undershoot comparator idles closer to its knee (0.06 uA in its rectifier at tt against 0.1 uA) and lifts out1 less. Seed 6 lies about 0.7 points inside the trim's reach. Without it the 19 other seeds span -1.57% to +2.07% (one sigma 0.94%, against 0.95% in the CI run of 001ef8f). The seeds' draws changed with the shunt's arming (commit d77af8e), which added devices to the netlist, so a seed is not the sample of the same number in earlier runs.
+The error before trim at the corners fell from +0.47 to +0.81% in the CI run of 001ef8f to +0.11 to +0.59%, because the enlarged undershoot comparator idles closer to its knee (0.06 uA in its rectifier at tt against 0.1 uA) and lifts out1 less. Seed 6 lies about 1.0 point inside the trim's reach. Without it the 19 other seeds span -1.23% to +2.38% (one sigma 0.94%, against 0.95% in the CI run of 001ef8f). The seeds' draws changed with the shunt's arming (commit d77af8e), which added devices to the netlist, so a seed is not the sample of the same number in earlier runs.
 
 `make yield` was run once, on a clean clone of commit 6dfcf8c with seed 1 (6 min 33 s on two cores), before the fast gate driver, and was not run again on the driver, on the release path of section 3.7 or on the 15 C grid that the model bench's block runs now use. It runs the model bench at 27 C at tt, ss and ff, then draws 2,000 mismatch samples a corner through the model, trims each with the production routine at 27 C and 1.8 V, and sweeps it over -20 to 85 C in 5 C steps at VIN 1.62, 1.8 and 1.98 V. The table gives its figures, all from the model. No draw failed and none was out of the trim's reach.
 
@@ -172,13 +172,13 @@ The reference's line shift from 1.62 to 1.98 V (`signoff sim` of bgr_line withou
 
 The release path was run at the crossings outside CI, bgr_core extracted, with the circuits of commit ee16d3b, which later commits leave as they are (`signoff sim` of loop and wake_light on the tree of ee16d3b, of step_fast and step_seeds on the tree of 344a371): slow transistors with low resistors and capacitors at 1.62 and 1.98 V, ss at 1.98 V, ff with low passives at 1.62 V and fast transistors with high passives at 1.98 V, each at -20 and 85 C, the loop's project rows also at both supply ends, and step_seeds with 3 seeds at each of these corners at its own temperature. Every row met in CI was met there. The thinnest were pm_noload at 46.8 deg (ff, low passives, -20 C, 1.62 V, the point that CI also runs), pm_heavy_gate at 50.8 deg and pm_engaged at 51.7 deg (ss, -20 C, 1.98 V), the 1 us dip over seeds at 167.8 mV and the lowest VOUT after a 1 us release over seeds at 1.1854 V (seed 2, slow transistors with low passives, 85 C, 1.62 V), the 100 ns rises at 182.2 mV (0 mA) and 181.5 mV (0.1 mA) and the lowest VOUT after a 100 ns release at 1.1913 V (all three there too). Over the seeds the 1 us rise reached 93.3 mV, the shunt's loop kept at least 67.0 deg, and wake-up at light load took 2.51 us with a peak of 1.2114 V (ss, 1.98 V). The three 100 ns rows of signoff/pending read 339.0 mV, 476.5 mV and 2.14 us at worst there.
 
-The shunt's arming and the load-step benches' start from the operating point were run at the same crossings outside CI, bgr_core extracted: `signoff sim` of loop, wake_light, step_fast and step_seeds (3 seeds a corner) on a copy of the tree of commit d77af8e (the step benches still woken before their steps), of step_seeds and wake_light with 10 seeds at ff and ff_rc_high on the same tree and of step_seeds with 10 seeds there again once the benches started from the operating point, and of step, step_light, step_fast and step_seeds (3 seeds) at the five crossings on the tree of commit 2b120ef. Through a wake-up the shunt carried at most 2.7 nA (fast transistors with high passives, 85 C, 1.98 V), and at most 2.8 nA over the seeds at ff and ff_rc_high, its current at rest; pm_shunt was at least 65.8 deg (ff, low passives, 85 C, 1.62 V), and light-load wake-up took 2.53 us at most with a peak of 1.2109 V. From the operating point every row met in CI was met at the crossings; the thinnest were the 1 us dip over seeds at 178.9 mV (seed 2, fast transistors with high passives, -20 C, 1.98 V), the 100 ns rises at 183.2 and 183.6 mV and the lowest VOUT after a 1 us release over seeds at 1.1851 V (slow transistors with low passives, 85 C, 1.62 V), and the three pending 100 ns rows read 339.0 mV, 477.3 mV and 2.13 us. At ff_rc_high itself (-20 C, 1.62 V) two of the 10 seeds dipped 222.9 and 227.4 mV on a 1 us step from no load, over the 200 mV of the row: the project row step_light_under_mismatch_fast now judges that corner in CI and stands in signoff/pending (design failure notes, section 9). A power-up with en tied to VIN and VIN ramped in 10 us (tt, ss and ff) or 1 us (tt and ff), with no load, left the shunt at its current at rest (development deck run by hand on the tree of d77af8e; 15.9 mA at ff, 85 C with the 1 us ramp before the arming).
+The shunt's arming and the load-step benches' start from the operating point were run at the same crossings outside CI, bgr_core extracted: `signoff sim` of loop, wake_light, step_fast and step_seeds (3 seeds a corner) on a copy of the tree of commit d77af8e (the step benches still woken before their steps), of step_seeds and wake_light with 10 seeds at ff and ff_rc_high on the same tree and of step_seeds with 10 seeds there again once the benches started from the operating point, and of step, step_light, step_fast and step_seeds (3 seeds) at the five crossings on the tree of commit 2b120ef. Through a wake-up the shunt carried at most 2.7 nA (fast transistors with high passives, 85 C, 1.98 V), and at most 2.8 nA over the seeds at ff and ff_rc_high, its current at rest; pm_shunt was at least 65.8 deg (ff, low passives, 85 C, 1.62 V), and light-load wake-up took 2.53 us at most with a peak of 1.2109 V. From the operating point every row met in CI was met at the crossings; the thinnest were the 1 us dip over seeds at 178.9 mV (seed 2, fast transistors with high passives, -20 C, 1.98 V), the 100 ns rises at 183.2 and 183.6 mV and the lowest VOUT after a 1 us release over seeds at 1.1851 V (slow transistors with low passives, 85 C, 1.62 V), and the three pending 100 ns rows read 339.0 mV, 477.3 mV and 2.13 us. At ff_rc_high itself (-20 C, 1.62 V) two of the 10 seeds dipped 222.9 and 227.4 mV on a 1 us step from no load, over the 200 mV of the row, because the undershoot comparator idled below its knee; with its threshold narrowed (commit 2547b3f) the ten seeds there dip 147.4 mV at worst, judged in CI by the project row step_light_under_mismatch_fast (design failure notes, section 9). A power-up with en tied to VIN and VIN ramped in 10 us (tt, ss and ff) or 1 us (tt and ff), with no load, left the shunt at its current at rest (development deck run by hand on the tree of d77af8e; 15.9 mA at ff, 85 C with the 1 us ramp before the arming).
 
 ### 3.5 Run time
 
-The CI run of commit 2b120ef took 2,861 s of wall time on 8 cores, 1,061 s over the 30 minutes that CI aims at. The three configurations ran side by side: signoff/bgr_core.toml took 290 s for its rows, signoff/crossings.toml 161 s for its rows and 158 s for its fault, and signoff/prompt_rail.toml 2,711 s for its rows and 108 s for its three faults; pytest and the builds took the rest. The three longest benches in build/signoff/prompt_rail/, by the summed time of their runs, were trim (7,939 s over 24 runs, 486 s at most), model (2,791 s over 8 runs, 378 s at most, each run four ngspice processes at a time) and step_seeds (2,029 s over 30 runs), ahead of loop (1,429 s over 24 runs).
+The CI run of commit 104359b took 2,543 s of wall time on 8 cores, 743 s over the 30 minutes that CI aims at. The three configurations ran side by side: signoff/bgr_core.toml took 219 s for its rows, signoff/crossings.toml 138 s for its rows and 116 s for its fault, and signoff/prompt_rail.toml 0 s for its rows and 2318 s for its three faults; pytest and the builds took the rest. The three longest benches in build/signoff/prompt_rail/, by the summed time of their runs, were trim (6,812 s over 24 runs, 383 s at most), model (2,163 s over 8 runs, 296 s at most) and step_seeds (1,864 s over 30 runs), ahead of loop (1,246 s over 24 runs). The CI run of commit 2b120ef, before the undershoot threshold of 2547b3f, took 2,861 s.
 
-The machine was slower during that run than earlier the same day. One operating point of the regulator (the trim deck of the CI run of d4efa82 at tt, code 0) took 4.07 s alone and 7.2 s a copy with eight copies at once at 13:17, and 5.6 s alone and 11.6 s a copy with eight at once at 15:18, just after the run, on the same deck and build; with 16 and 32 copies at once a copy took 1.38 and 1.36 s of the batch's time, against 1.45 s with eight, so running more ngspice processes than cores neither gains nor loses. The summed times of benches are no guide between runs either, because runs share the cores differently (the model bench now runs four ngspice processes a run): top, whose deck did not change, summed 2.5 times its time in the CI run of d4efa82 (2,128 s) and startup 1.10 times, and that run had taken a tenth longer over the same benches than the CI run of 0629598 (1,880 s). This machine's speed has spread by 1.6 times within one day, so no time of this section can be compared between runs without it. The shunt's arming (section 3.7) also costs every operating point of the regulator time: 1,310 Newton iterations and 48 gmin steps at tt in the trim deck, against 1,118 and 41 before it.
+The machine was slower during these runs than earlier the same day. One operating point of the regulator (the trim deck of the CI run of d4efa82 at tt, code 0) took 4.07 s alone and 7.2 s a copy with eight copies at once at 13:17, and 5.6 s alone and 11.6 s a copy with eight at once at 15:18, just after the run, on the same deck and build; with 16 and 32 copies at once a copy took 1.38 and 1.36 s of the batch's time, against 1.45 s with eight, so running more ngspice processes than cores neither gains nor loses. The summed times of benches are no guide between runs either, because runs share the cores differently (the model bench now runs four ngspice processes a run): top, whose deck did not change, summed 2.5 times its time in the CI run of d4efa82 (2,128 s) and startup 1.10 times, and that run had taken a tenth longer over the same benches than the CI run of 0629598 (1,880 s). This machine's speed has spread by 1.6 times within one day, so no time of this section can be compared between runs without it. The shunt's arming (section 3.7) also costs every operating point of the regulator time: 1,310 Newton iterations and 48 gmin steps at tt in the trim deck, against 1,118 and 41 before it.
 
 Since the CI run of d4efa82 the model bench fits the core's and loop's tables at its own point (one operating point of the regulator in place of 24, and no mismatch draws, which make yield still runs), and the load-step benches start from the operating point instead of a wake-up, which shortened them by 8 to 22 us and moved their figures (design failure notes, sections 8 and 9). The new row step_light_under_mismatch_fast added 10 step_seeds runs. Earlier, between the CI runs of ee16d3b (3,304 s) and 0629598 (1,880 s), the trim bench was put into one ngspice session, the model bench's block runs onto a 15 C grid, the fault q2_loop_open onto one point of model_agreement, the loop bench onto one reference reading, the core's temperature sweep onto 2.5 C steps and the re-wake pulses closer, and the largest steps of the transient benches were raised where their figures stay. Each change was checked against the run before it (design failure notes, section 8).
 
@@ -188,7 +188,7 @@ What is left is mostly operating points of the whole regulator: about 1,150 of t
 
 A load step from 0 or 0.1 mA to 10 mA, or back, must move the pass gate by about 0.5 V. The error amplifier's second stage sinks a fixed 27 uA and drives the gate behind the Miller capacitor, so without a driver the gate moved at 0.4 to 0.9 V/us and a 0 to 10 mA step with 1 us edges dipped by up to 691 mV (review runs on a copy of commit 2eeb39d). The driver copies the current of the input pair's xm2 with two small mirrors and rectifies each copy against a fixed share of the tail. Once the pair is steered by an undershoot, the excess lifts the first stage's output and feeds the sink's bias, so the second stage pulls the gate down class-AB. Once it is steered by an overshoot, the excess pulls the first stage's output down and starves the sink, so the second stage's PMOS lifts the gate. Cc went from 30 to 35 pF with the driver (design failure notes, section 5).
 
-The driver adds 8.0 uA of quiescent current (103.1 uA at tt, 27 C, against 95.1 uA before it). Its undershoot comparator idles at its knee, which lifts VOUT by about 7 mV before trim, makes the threshold device the loop's largest noise source (datasheet, section 6) and widens the error amplifier's offset spread. The table gives the rows that the driver moves most, from the CI run of 001ef8f (bgr_core extracted, the other blocks as schematics), against the worst figure before the driver (the CI run of 6dfcf8c, or runs on a copy of commit 2eeb39d for the new rows).
+The driver adds 8.0 uA of quiescent current (103.1 uA at tt, 27 C, against 95.1 uA before it). Its undershoot comparator idles at its knee (just above it since commit 2547b3f, 0.11 uA in its rectifier at tt), which lifts VOUT by about 7 mV before trim (3.6 mV more since that commit), makes the threshold device the loop's largest noise source (datasheet, section 6) and widens the error amplifier's offset spread. The table gives the rows that the driver moves most, from the CI run of 001ef8f (bgr_core extracted, the other blocks as schematics), against the worst figure before the driver (the CI run of 6dfcf8c, or runs on a copy of commit 2eeb39d for the new rows).
 
 | Row | Worst before | Worst with the driver |
 |---|---|---|
@@ -210,28 +210,28 @@ The benches that the driver touches were run at the crossings outside CI on the 
 
 ### 3.7 Release path and the shunt on VOUT
 
-After a release to light load the driver of section 3.6 left three faults: its overshoot comparator's copy and threshold were small enough that mismatch moved its trip point (204.4 mV over at seed 1, ss, -20 C), the starved sink let the pass gate park near VIN so that VOUT dipped out of its band once it had come back (1.108 V at that seed, 1.014 V after a 100 ns release), and a 100 ns release lifted VOUT to 1.67 V because the macro could not sink current. The copies and thresholds are now four times their area at the same ratios, and the overshoot comparator trips once its copy's current has fallen by 13%. A shunt on VOUT, an NMOS 1:100 mirror driven class-AB from its own NMOS-LVT pair on fb and vref (four units against nine, so it trips 3 to 4% over the level), sinks up to about 5 mA once VOUT is above the band and is off at rest and at power-down. It is armed only while fb is near its level: at wake-up VOUT leaps by about 0.7 V within some 20 ns once the pass gate falls, which the Miller capacitor of the shunt's drive node couples in whole, and before the arming the shunt drew up to 17.0 mA for about 0.15 us there (ff, 85 C). A 1:1 copy of its pair's fb side against 0.28 uA now holds that node at ground while fb is 40 to 80 mV or more below vref, so through a wake-up the shunt carries its current at rest, at most 2.6 nA (ff, 85 C; row shunt_wake) and 2.7 nA at the crossings of section 3.4 (design failure notes, section 6). Holding VOUT near 4% over its level after a release, it also lets the loop take the pass gate back to its no-load level before VOUT comes back. The enlarged copies load the mirror gate, so Rz went from 17 to 15 kohm and Cc from 35 to 40 pF, which keeps the zero in place and lowers the 10 mA crossover. The larger Cc slows the pass gate's fall at wake-up, and wake-up at 10 mA is now 4.04 us at worst (ss, 85 C) against the 5 us of the specification. A gate clamp on a replica of the pass device was built and removed, because with the shunt it moved no row and it doubled the time of every operating point in the trim and model benches (design failure notes, section 7).
+After a release to light load the driver of section 3.6 left three faults: its overshoot comparator's copy and threshold were small enough that mismatch moved its trip point (204.4 mV over at seed 1, ss, -20 C), the starved sink let the pass gate park near VIN so that VOUT dipped out of its band once it had come back (1.108 V at that seed, 1.014 V after a 100 ns release), and a 100 ns release lifted VOUT to 1.67 V because the macro could not sink current. The copies and thresholds are now four times their area at the same ratios, and the overshoot comparator trips once its copy's current has fallen by 13%. A shunt on VOUT, an NMOS 1:100 mirror driven class-AB from its own NMOS-LVT pair on fb and vref (four units against nine, so it trips 3 to 4% over the level), sinks up to about 5 mA once VOUT is above the band and is off at rest and at power-down. It is armed only while fb is near its level: at wake-up VOUT leaps by about 0.7 V within some 20 ns once the pass gate falls, which the Miller capacitor of the shunt's drive node couples in whole, and before the arming the shunt drew up to 17.0 mA for about 0.15 us there (ff, 85 C). A 1:1 copy of its pair's fb side against 0.28 uA now holds that node at ground while fb is 40 to 80 mV or more below vref, so through a wake-up the shunt carries its current at rest, at most 2.6 nA (ff, 85 C; row shunt_wake) and 2.7 nA at the crossings of section 3.4 (design failure notes, section 6). Holding VOUT near 4% over its level after a release, it also lets the loop take the pass gate back to its no-load level before VOUT comes back. The enlarged copies load the mirror gate, so Rz went from 17 to 15 kohm and Cc from 35 to 40 pF, which keeps the zero in place and lowers the 10 mA crossover. The larger Cc slows the pass gate's fall at wake-up, and wake-up at 10 mA is now 4.00 us at worst (ss, 85 C) against the 5 us of the specification. A gate clamp on a replica of the pass device was built and removed, because with the shunt it moved no row and it doubled the time of every operating point in the trim and model benches (design failure notes, section 7).
 
-The quiescent current is 104.7 uA at tt, 27 C (103.1 uA in the CI run of 001ef8f), of which the shunt takes about 3.9 uA: 3.57 uA before its arming (the supply currents of its devices in the iq deck of the CI run of 0629598 at tt, run again in ngspice with those currents saved; bgr_core extracted, the other blocks as schematics), and the arming added 0.31 uA to the quiescent current. The table gives the rows that the release path moves most, from the CI run of section 3, against the CI run of 001ef8f, or the review runs for the rows that are new.
+The quiescent current is 107.3 uA at tt, 27 C (103.1 uA in the CI run of 001ef8f): the undershoot comparator's narrower threshold (commit 2547b3f) added 2.6 uA, and the shunt takes about 3.9 uA, 3.57 uA before its arming (the supply currents of its devices in the iq deck of the CI run of 0629598 at tt, run again in ngspice with those currents saved; bgr_core extracted, the other blocks as schematics), and the arming added 0.31 uA to the quiescent current. The table gives the rows that the release path moves most, from the CI run of section 3, against the CI run of 001ef8f, or the review runs for the rows that are new.
 
 | Row | Worst before | Worst now |
 |---|---|---|
-| Rise, 10 to 0 mA in 1 us, 10 seeds at tt and at ss, -20 C | 197.2 mV (seed 1 at ss) | 96.5 mV (seed 8 at tt) |
-| Lowest VOUT after a 1 us release, 10 seeds at ss, -20 C | 1.127 V (seed 1) | 1.193 V (seed 6) |
-| Lowest VOUT after a 1 us release, every corner | 1.149 V (tt, -20 C) | 1.195 V (ff, 85 C) |
-| Lowest VOUT after a 100 ns release, every corner | 1.014 V (tt, -20 C) | 1.195 V (ff, 85 C) |
-| Rise, 10 to 0 mA in 100 ns | 462.6 mV (tt, 85 C), missed | 190.5 mV (ss, 85 C) |
-| Rise, 10 to 0.1 mA in 100 ns | 446.9 mV (tt, 85 C), missed | 190.1 mV (ss, 85 C) |
-| Rise, 10 to 0 or 0.1 mA in 1 us | 167.8 mV (ff_rc_high, 85 C) | 91.6 mV (ss, 85 C) |
-| Back within 2% after a falling 1 us edge | 3.31 us (ss, 85 C) | 3.92 us (ff_rc_high, 85 C) |
-| Back within 2% after a falling 100 ns edge | 8.93 us (ss, 85 C) | 4.56 us (ff_rc_high, 85 C) |
-| Dip, 0 to 10 mA in 100 ns | 449.4 mV (ss, 85 C), missed | 477.5 mV (ss, 85 C), missed |
-| Dip, 0.1 to 10 mA in 100 ns | 316.6 mV (ss, 85 C), missed | 325.1 mV (ss, 85 C), missed |
-| Back within 2% after a rising 100 ns edge | 2.09 us (ss, 85 C), missed | 2.24 us (ff_rc_high, 85 C), missed |
-| Phase margin, undershoot comparator engaged, both supply ends | 43.9 deg (ff_rc_high, -20 C, 1.98 V, a crossing run) | 51.7 deg (ss, -20 C, 1.98 V) |
-| Phase margin, divider load only, slow transistors and low passives | 45.9 deg (85 C, 1.62 V, a crossing run) | 54.1 deg (ss_rc_low, -20 C, 1.62 V) |
-| Wake-up at 10 mA | 3.85 us (ss, 85 C) | 4.04 us (ss, 85 C) |
-| Supply rejection at 10 kHz (stretch row) | 32.5 dB (ff_rc_high, 85 C) | 34.0 dB (ff_rc_high, 85 C) |
+| Rise, 10 to 0 mA in 1 us, 10 seeds at tt and at ss, -20 C | 197.2 mV (seed 1 at ss) | 93.5 mV (seed 8 at tt) |
+| Lowest VOUT after a 1 us release, 10 seeds at ss, -20 C | 1.127 V (seed 1) | 1.194 V (seed 2) |
+| Lowest VOUT after a 1 us release, every corner | 1.149 V (tt, -20 C) | 1.198 V (ff_rc_high, 85 C) |
+| Lowest VOUT after a 100 ns release, every corner | 1.014 V (tt, -20 C) | 1.198 V (ff_rc_high, 85 C) |
+| Rise, 10 to 0 mA in 100 ns | 462.6 mV (tt, 85 C), missed | 184.6 mV (ss, 85 C) |
+| Rise, 10 to 0.1 mA in 100 ns | 446.9 mV (tt, 85 C), missed | 184.1 mV (ss, 85 C) |
+| Rise, 10 to 0 or 0.1 mA in 1 us | 167.8 mV (ff_rc_high, 85 C) | 87.1 mV (ss, 85 C) |
+| Back within 2% after a falling 1 us edge | 3.31 us (ss, 85 C) | 3.79 us (ff_rc_high, 85 C) |
+| Back within 2% after a falling 100 ns edge | 8.93 us (ss, 85 C) | 4.43 us (ff_rc_high, 85 C) |
+| Dip, 0 to 10 mA in 100 ns | 449.4 mV (ss, 85 C), missed | 426.6 mV (ss, 85 C), missed |
+| Dip, 0.1 to 10 mA in 100 ns | 316.6 mV (ss, 85 C), missed | 295.7 mV (ss, 85 C), missed |
+| Back within 2% after a rising 100 ns edge | 2.09 us (ss, 85 C), missed | 2.23 us (ff_rc_high, 85 C), missed |
+| Phase margin, undershoot comparator engaged, both supply ends | 43.9 deg (ff_rc_high, -20 C, 1.98 V, a crossing run) | 50.5 deg (ss, -20 C, 1.98 V) |
+| Phase margin, divider load only, slow transistors and low passives | 45.9 deg (85 C, 1.62 V, a crossing run) | 59.8 deg (ss_rc_low, 85 C, 1.62 V) |
+| Wake-up at 10 mA | 3.85 us (ss, 85 C) | 4.00 us (ss, 85 C) |
+| Supply rejection at 10 kHz (stretch row) | 32.5 dB (ff_rc_high, 85 C) | 33.8 dB (ff_rc_high, 85 C) |
 
 The fb input of the shunt's pair loads the error amplifier's input, and Cc is larger, so the dips with 100 ns edges grew and the time back within 2% after a rising 100 ns edge with them. Those three rows stay in signoff/pending with their figures. The 1 us releases take longer to re-enter the 2% band, because the shunt holds VOUT at 3 to 5% over its level until the pass gate has turned off. The shunt's own loop, with 1 mA forced into VOUT at no load, has at least 65.8 deg of phase margin (ff, 85 C, 1.62 V). The rows of this table come from load-step benches that start from the operating point; the figures before are from benches that woke the regulator first, which read the 1 us rises up to 8.6 mV lower (design failure notes, section 9).
 

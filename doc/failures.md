@@ -241,7 +241,7 @@ The CI run of commit 2b120ef, with these changes, took 2,861 s, longer than any 
 
 ## 9 Load steps from a woken regulator
 
-Up to commit d77af8e every load-step bench woke the regulator from en at 1 us and stepped the load 7 to 24 us later. Started instead from the operating point with en high (`signoff sim` of step, step_light, step_fast and step_seeds at tt, ss, ff and ff_rc_high, both temperature ends, and of step_seeds with 10 seeds at ff and ff_rc_high, on copies of the tree after commit d77af8e, bgr_core extracted), the 1 us rises grew: overshoot 80.7 to 87.3 mV and step_light_over 83.0 to 91.6 mV (both ss, 85 C), and at ff_rc_high the dip from no load of seeds 5 and 2 grew from 200.1 to 222.9 mV and to 227.4 mV, over the 200 mV of the row. The 100 ns rows moved by under 1 mV and 0.1 us, the other 1 us rows by under 1 mV and 0.1 us, and the seed rows at tt and ss by under 1.1 mV. The cause of the rises: the overshoot comparator's NMOS mirror node no is driven to about 0.6 V during a wake-up, and once the comparator turns off it decays only through its diode's subthreshold current, so 60 us after a wake-up at ss, 85 C it still stood at 0.21 V against 0.05 V at the operating point, and the comparator answered a rise sooner; discharged by a switch for 4 us before the step, the woken step bench read 87.6 mV, as from the operating point. The seeds' dips are the undershoot comparator, which idles at its knee: at the operating point of seed 2 at ff_rc_high (227.4 mV) its rectifier node un sat at 0.24 V and its mirror node pu 0.59 V under VIN, against 0.49 V and 0.92 V for seed 1 (121.5 mV) and 0.32 V and 0.66 V for seed 9 (163.9 mV), so for seed 2 it starts from cut-off (the step_seeds decks of the CI run of 2b120ef, run again by hand with those nodes saved). How the wake-up had helped it was not looked at node by node. A part that has idled meets its load steps from the operating point, so the benches start there. The rows at the operating point are met but for the dip over seeds at ff_rc_high, which stands in signoff/pending as row step_light_under_mismatch_fast; the driver's history effect itself, a faster answer for tens of microseconds after any event that engaged a comparator, is not mended.
+Up to commit d77af8e every load-step bench woke the regulator from en at 1 us and stepped the load 7 to 24 us later. Started instead from the operating point with en high (`signoff sim` of step, step_light, step_fast and step_seeds at tt, ss, ff and ff_rc_high, both temperature ends, and of step_seeds with 10 seeds at ff and ff_rc_high, on copies of the tree after commit d77af8e, bgr_core extracted), the 1 us rises grew: overshoot 80.7 to 87.3 mV and step_light_over 83.0 to 91.6 mV (both ss, 85 C), and at ff_rc_high the dip from no load of seeds 5 and 2 grew from 200.1 to 222.9 mV and to 227.4 mV, over the 200 mV of the row. The 100 ns rows moved by under 1 mV and 0.1 us, the other 1 us rows by under 1 mV and 0.1 us, and the seed rows at tt and ss by under 1.1 mV. The cause of the rises: the overshoot comparator's NMOS mirror node no is driven to about 0.6 V during a wake-up, and once the comparator turns off it decays only through its diode's subthreshold current, so 60 us after a wake-up at ss, 85 C it still stood at 0.21 V against 0.05 V at the operating point, and the comparator answered a rise sooner; discharged by a switch for 4 us before the step, the woken step bench read 87.6 mV, as from the operating point. The seeds' dips are the undershoot comparator, which idles at its knee: at the operating point of seed 2 at ff_rc_high (227.4 mV) its rectifier node un sat at 0.24 V and its mirror node pu 0.59 V under VIN, against 0.49 V and 0.92 V for seed 1 (121.5 mV) and 0.32 V and 0.66 V for seed 9 (163.9 mV), so for seed 2 it starts from cut-off (the step_seeds decks of the CI run of 2b120ef, run again by hand with those nodes saved). How the wake-up had helped it was not looked at node by node. A part that has idled meets its load steps from the operating point, so the benches start there. The rows at the operating point were met but for the dip over seeds at ff_rc_high, now row step_light_under_mismatch_fast, which the narrower threshold below mends; the driver's history effect itself, a faster answer for tens of microseconds after any event that engaged a comparator, is not mended.
 
-**A first candidate for the dip, not kept yet.** The undershoot comparator's threshold xthu narrowed from 1.8 to 1.7 and to 1.6 um (at 4 um), so it idles further above its knee, on copies of the tree of commit 2b120ef (`signoff sim` of step_seeds with 10 seeds at ff_rc_high, of loop and step_light at ss, ff and ff_rc_high, both temperature ends, and of iq and noise at tt and ff, bgr_core extracted). 1.7 and 1.6 um took the dip over the ten seeds at ff_rc_high from 227.4 to 147.4 and 137.1 mV, step_light_under from 152.8 to 146.1 and 140.8 mV (ss, 85 C), pm_light from 56.8 to 59.4 and 61.5 deg (ff, 85 C) and the lowest pm_noload of those corners from 46.8 to 58.1 and 62.4 deg, but pm_engaged from 51.7 to 50.5 and 49.4 deg (ss, -20 C, 1.98 V), the quiescent current from 104.7 to 107.3 and 110.0 uA (tt) and the output noise from 739 to 749 and 756 uV (ff, 85 C). The trim, wake-up, 100 ns, crossing and other seed rows were not run with it, so it stays outside the tree until they are.
+**Threshold narrowed (kept).** The undershoot comparator's threshold xthu narrowed from 1.8 to 1.7 and to 1.6 um (at 4 um), so it idles further above its knee, on copies of the tree of commit 2b120ef (`signoff sim` of step_seeds with 10 seeds at ff_rc_high, of loop and step_light at ss, ff and ff_rc_high, both temperature ends, and of iq and noise at tt and ff, bgr_core extracted). 1.7 and 1.6 um took the dip over the ten seeds at ff_rc_high from 227.4 to 147.4 and 137.1 mV, step_light_under from 152.8 to 146.1 and 140.8 mV (ss, 85 C), pm_light from 56.8 to 59.4 and 61.5 deg (ff, 85 C) and the lowest pm_noload of those corners from 46.8 to 58.1 and 62.4 deg, but pm_engaged from 51.7 to 50.5 and 49.4 deg (ss, -20 C, 1.98 V), the quiescent current from 104.7 to 107.3 and 110.0 uA (tt) and the output noise from 739 to 749 and 756 uV (ff, 85 C). It was kept at 1.7 um (commit 2547b3f). Its CI run failed only on the pending row of the dip, which signoff refuses once the row is met, and the CI run of 104359b, without that row, gave every row against the CI run of 2b120ef: the dip over the ten seeds at ff_rc_high 147.4 mV, at tt and ss 150.7 mV (165.7 before), the 100 ns dips 295.7 and 426.6 mV (325.1 and 477.5), the 100 ns rises 184.1 and 184.6 mV (190.1 and 190.5), wake-up 4.00 us (4.04), pm_noload 58.1 deg (46.8) and pm_light 59.4 deg (56.8); pm_engaged fell to 50.5 deg (51.7) and 57.3 deg at the crossing (59.2), pass_gate_headroom to 0.196 V (0.197), the stretch row psrr_10k to 33.8 dB (34.0), and the quiescent current rose to 107.3 uA and the output noise to 749 uV (ff, 85 C). VOUT at code 16 rose by 3.6 mV at tt, and the trim codes fell by one.
 
