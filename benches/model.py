@@ -253,6 +253,27 @@ SEED_NODES = {"node_a": "xbgr.node_a", "node_b": "xbgr.node_b", "node_q2": "xbgr
               "r3_top": "r3_top", "vref": "vref", "fb": "fb"}
 
 
+def node_readings(tag):
+    """Commands that print the core's nodes, each name suffixed with tag."""
+    commands = []
+    for name, node in SEED_NODES.items():
+        commands += [f"let {name}_{tag} = v({node})", f'echo "{name}_{tag} = $&{name}_{tag}"']
+    return commands
+
+
+def read_nodes(output, tags):
+    """The core's nodes of each tag, as one mapping a tag."""
+    values = figures(output, [f"{name}_{tag}" for tag in tags for name in SEED_NODES])
+    return [{name: values[f"{name}_{tag}"] for name in SEED_NODES} for tag in tags]
+
+
+def core_deck(runner, root, title, vin, commands, header=None):
+    """The core and loop alone at one supply, running the commands."""
+    return deck_head(runner, root, title, header=header) + \
+        f"vsupply vin 0 {vin}\n{core()}\n.control\n" \
+        "set num_threads=1\n" + "\n".join(commands) + "\n.endc\n\n.end\n"
+
+
 def seeds_deck(runner, root):
     """The core and loop drawn again for each seed. mc_source re-reads the
     deck, so the header loses its own seed option, which would reset every
@@ -268,35 +289,15 @@ def seeds_deck(runner, root):
     commands = [f"option temp={TRIM_TEMP_C}"]
     for seed in range(1, SEEDS + 1):
         commands += [f"setseed {seed}", "mc_source", f"option temp={TRIM_TEMP_C}", "op"]
-        for name, node in SEED_NODES.items():
-            commands += [f"let {name}_{seed} = v({node})", f'echo "{name}_{seed} = $&{name}_{seed}"']
-    text = deck_head(runner, root, "model seeds deck", header=mismatch_header)
-    text += f"vsupply vin 0 {TRIM_VIN_V}\n{core()}\n.control\n" \
-            "set num_threads=1\n" + "\n".join(commands) + "\n.endc\n\n.end\n"
-    return "seeds", text
+        commands += node_readings(seed)
+    return "seeds", core_deck(runner, root, "model seeds deck", TRIM_VIN_V, commands,
+                              header=mismatch_header)
 
 
 def point_deck(runner, root, temp_c, vin):
     """The core and loop at the bench's own temperature and supply."""
-    commands = [f"option temp={temp_c}", "op"]
-    for name, node in SEED_NODES.items():
-        commands += [f"let {name}_point = v({node})", f'echo "{name}_point = $&{name}_point"']
-    text = deck_head(runner, root, "model point deck")
-    text += f"vsupply vin 0 {vin}\n{core()}\n.control\n" \
-            "set num_threads=1\n" + "\n".join(commands) + "\n.endc\n\n.end\n"
-    return "point", text
-
-
-def read_point(output):
-    values = figures(output, [f"{name}_point" for name in SEED_NODES])
-    return {name: values[f"{name}_point"] for name in SEED_NODES}
-
-
-def read_seeds(output):
-    values = figures(output, [f"{name}_{seed}" for seed in range(1, SEEDS + 1)
-                              for name in SEED_NODES])
-    return [{name: values[f"{name}_{seed}"] for name in SEED_NODES}
-            for seed in range(1, SEEDS + 1)]
+    commands = [f"option temp={temp_c}", "op"] + node_readings("point")
+    return "point", core_deck(runner, root, "model point deck", vin, commands)
 
 
 def noise_decks(runner, root, temp_c, vin, level):
@@ -483,13 +484,13 @@ def main():
     ladder = read_ladder(outputs[REGULATOR_PARTS + 2])
     nominal = sweeps[SUPPLIES_V.index(TRIM_VIN_V)] if grid else sweeps[0]
     if grid:
-        seeds = read_seeds(outputs[REGULATOR_PARTS + 1])
+        seeds = read_nodes(outputs[REGULATOR_PARTS + 1], range(1, SEEDS + 1))
         core_grid = (SUPPLIES_V, temps, sweeps)
         level = model.Table(vins=SUPPLIES_V, temps=tuple(temps),
                             values=tuple(tuple(sweep["v(vref)"]) for sweep in sweeps))(vin, temp_c)
     else:
         seeds = None
-        point = read_point(outputs[REGULATOR_PARTS + 1])
+        point = read_nodes(outputs[REGULATOR_PARTS + 1], ["point"])[0]
         core_grid = ((vin,), (temp_c,), [{f"v({node})": np.array([point[name]])
                                           for name, node in SEED_NODES.items()}])
         level = point["vref"]

@@ -172,11 +172,11 @@ The reference's line shift from 1.62 to 1.98 V (`signoff sim` of bgr_line withou
 
 The release path was run at the crossings outside CI, bgr_core extracted, with the circuits of commit ee16d3b, which later commits leave as they are (`signoff sim` of loop and wake_light on the tree of ee16d3b, of step_fast and step_seeds on the tree of 344a371): slow transistors with low resistors and capacitors at 1.62 and 1.98 V, ss at 1.98 V, ff with low passives at 1.62 V and fast transistors with high passives at 1.98 V, each at -20 and 85 C, the loop's project rows also at both supply ends, and step_seeds with 3 seeds at each of these corners at its own temperature. Every row met in CI was met there. The thinnest were pm_noload at 46.8 deg (ff, low passives, -20 C, 1.62 V, the point that CI also runs), pm_heavy_gate at 50.8 deg and pm_engaged at 51.7 deg (ss, -20 C, 1.98 V), the 1 us dip over seeds at 167.8 mV and the lowest VOUT after a 1 us release over seeds at 1.1854 V (seed 2, slow transistors with low passives, 85 C, 1.62 V), the 100 ns rises at 182.2 mV (0 mA) and 181.5 mV (0.1 mA) and the lowest VOUT after a 100 ns release at 1.1913 V (all three there too). Over the seeds the 1 us rise reached 93.3 mV, the shunt's loop kept at least 67.0 deg, and wake-up at light load took 2.51 us with a peak of 1.2114 V (ss, 1.98 V). The three 100 ns rows of signoff/pending read 339.0 mV, 476.5 mV and 2.14 us at worst there.
 
-The shunt's arming and the load-step benches' start from the operating point were run at the same crossings outside CI, bgr_core extracted: `signoff sim` of loop, wake_light, step_fast and step_seeds (3 seeds a corner) on a copy of the tree of commit d77af8e (the step benches still woken before their steps), of step_seeds and wake_light with 10 seeds at ff and ff_rc_high on the same tree and of step_seeds with 10 seeds there again once the benches started from the operating point, and of step, step_light, step_fast and step_seeds (3 seeds) at the five crossings on the tree of commit 2b120ef. Through a wake-up the shunt carried at most 2.7 nA (fast transistors with high passives, 85 C, 1.98 V), and at most 2.8 nA over the seeds at ff and ff_rc_high, its current at rest; pm_shunt was at least 65.8 deg (ff, low passives, 85 C, 1.62 V), and light-load wake-up took 2.53 us at most with a peak of 1.2109 V. From the operating point every row met in CI was met at the crossings; the thinnest were the 1 us dip over seeds at 178.9 mV (seed 2, fast transistors with high passives, -20 C, 1.98 V), the 100 ns rises at 183.2 and 183.6 mV and the lowest VOUT after a 1 us release over seeds at 1.1851 V (slow transistors with low passives, 85 C, 1.62 V), and the three pending 100 ns rows read 339.0 mV, 477.3 mV and 2.13 us. At ff_rc_high itself (-20 C, 1.62 V) two of the 10 seeds dipped 222.9 and 227.4 mV on a 1 us step from no load, over the 200 mV of the row, because the undershoot comparator idled below its knee; with its threshold narrowed (commit 2547b3f) the ten seeds there dip 147.4 mV at worst, judged in CI by the project row step_light_under_mismatch_fast (design failure notes, section 9). A power-up with en tied to VIN and VIN ramped in 10 us (tt, ss and ff) or 1 us (tt and ff), with no load, left the shunt at its current at rest (development deck run by hand on the tree of d77af8e; 15.9 mA at ff, 85 C with the 1 us ramp before the arming).
+The shunt's arming and the load-step benches' start from the operating point were run at the same crossings outside CI, bgr_core extracted: `signoff sim` of loop, wake_light, step_fast and step_seeds (3 seeds a corner) on a copy of the tree of commit d77af8e (the step benches still woken before their steps), of step_seeds and wake_light with 10 seeds at ff and ff_rc_high on the same tree and of step_seeds with 10 seeds there again once the benches started from the operating point, and of step, step_light, step_fast and step_seeds (3 seeds) at the five crossings on the tree of commit 2b120ef. Through a wake-up the shunt carried at most 2.7 nA (fast transistors with high passives, 85 C, 1.98 V), and at most 2.8 nA over the seeds at ff and ff_rc_high, its current at rest; pm_shunt was at least 65.8 deg (ff, low passives, 85 C, 1.62 V), and light-load wake-up took 2.53 us at most with a peak of 1.2109 V. From the operating point every row met in CI was met at the crossings; the thinnest were the 1 us dip over seeds at 178.9 mV (seed 2, fast transistors with high passives, -20 C, 1.98 V), the 100 ns rises at 183.2 and 183.6 mV and the lowest VOUT after a 1 us release over seeds at 1.1851 V (slow transistors with low passives, 85 C, 1.62 V), and the three pending 100 ns rows read 339.0 mV, 477.3 mV and 2.13 us. At ff_rc_high itself (-20 C, 1.62 V) two of the 10 seeds dipped 222.9 and 227.4 mV on a 1 us step from no load, over the 200 mV of the row, because the undershoot comparator idled below its knee; with its threshold narrowed (commit 2547b3f) the ten seeds there dip 147.4 mV at worst, judged in CI by the project row step_light_under_mismatch_fast (design failure notes, section 9). With that threshold, `signoff sim` of step_seeds (3 seeds a corner), loop, step_light and wake_light at the five crossings on the tree of commit 2547b3f (bgr_core extracted, the other blocks as schematics) met every row: the 1 us dip over seeds at most 150.3 mV and the lowest VOUT after a 1 us release over seeds 1.1893 V (seed 2, slow transistors with low passives, 85 C, 1.62 V), pm_engaged 50.5 deg and pm_heavy_gate 51.6 deg (ss, -20 C, 1.98 V), pm_noload at least 58.1 deg, pm_shunt 65.8 deg, pm_light 59.7 deg and pm_heavy 55.4 deg, light-load wake-up 2.50 us with a peak of 1.2151 V, and the shunt through a wake-up at most 2.8 nA. step and step_fast were not run at the crossings with it. A power-up with en tied to VIN and VIN ramped in 10 us (tt, ss and ff) or 1 us (tt and ff), with no load, left the shunt at its current at rest (development deck run by hand on the tree of d77af8e; 15.9 mA at ff, 85 C with the 1 us ramp before the arming).
 
 ### 3.5 Run time
 
-The CI run of commit 104359b took 2,543 s of wall time on 8 cores, 743 s over the 30 minutes that CI aims at. The three configurations ran side by side: signoff/bgr_core.toml took 219 s for its rows, signoff/crossings.toml 138 s for its rows and 116 s for its fault, and signoff/prompt_rail.toml 0 s for its rows and 2318 s for its three faults; pytest and the builds took the rest. The three longest benches in build/signoff/prompt_rail/, by the summed time of their runs, were trim (6,812 s over 24 runs, 383 s at most), model (2,163 s over 8 runs, 296 s at most) and step_seeds (1,864 s over 30 runs), ahead of loop (1,246 s over 24 runs). The CI run of commit 2b120ef, before the undershoot threshold of 2547b3f, took 2,861 s.
+The CI run of commit 104359b took 2,543 s of wall time on 8 cores, 743 s over the 30 minutes that CI aims at. The three configurations ran side by side: signoff/bgr_core.toml took 219 s for its rows, signoff/crossings.toml 138 s for its rows and 116 s for its fault, and signoff/prompt_rail.toml 2,318 s for its rows and 186 s for its three faults; pytest and the builds took the rest. The three longest benches in build/signoff/prompt_rail/, by the summed time of their runs, were trim (6,812 s over 24 runs, 383 s at most), model (2,163 s over 8 runs, 296 s at most) and step_seeds (1,864 s over 30 runs), ahead of loop (1,246 s over 24 runs). The CI run of commit 2b120ef, before the undershoot threshold of 2547b3f, took 2,861 s.
 
 The machine was slower during these runs than earlier the same day. One operating point of the regulator (the trim deck of the CI run of d4efa82 at tt, code 0) took 4.07 s alone and 7.2 s a copy with eight copies at once at 13:17, and 5.6 s alone and 11.6 s a copy with eight at once at 15:18, just after the run, on the same deck and build; with 16 and 32 copies at once a copy took 1.38 and 1.36 s of the batch's time, against 1.45 s with eight, so running more ngspice processes than cores neither gains nor loses. The summed times of benches are no guide between runs either, because runs share the cores differently (the model bench now runs four ngspice processes a run): top, whose deck did not change, summed 2.5 times its time in the CI run of d4efa82 (2,128 s) and startup 1.10 times, and that run had taken a tenth longer over the same benches than the CI run of 0629598 (1,880 s). This machine's speed has spread by 1.6 times within one day, so no time of this section can be compared between runs without it. The shunt's arming (section 3.7) also costs every operating point of the regulator time: 1,310 Newton iterations and 48 gmin steps at tt in the trim deck, against 1,118 and 41 before it.
 
